@@ -1,0 +1,80 @@
+* NAGEL load step
+
+.include spice/nagel_core.spice
+.include spice/nagel_wires.spice
+.include spice/nagel_ldo.spice
+
+* supply ramp, 10 us, through 1 Ohm
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vin 1
+
+* bias current from VIN, ramping with it
+ibias vin ibias pwl(0 0 10u 2u)
+ribias vin ibias 100meg
+
+* reference, 0.9 V through 10 kOhm
+vref refsrc 0 pwl(0 0 10u 0.9)
+rref refsrc ref 10k
+
+* load, 10 uA to 10 mA at 40 us and back at 60 us, 1 us edges
+* The 10 uA ramps in with VIN, so VOUT is not pulled below ground at power-up.
+iload out 0 pwl(0 0 10u 10u 40u 10u 41u 10m 60u 10m 61u 10u 80u 10u)
+cload out 0 200p
+
+xdut vin 0 ref ibias out nagel_ldo
+
+.control
+save v(out)
+
+* fine steps, so the 12 mV band and the peaks are resolved
+* A 5 ns limit read the falling-edge peak 1.5 mV low against 1 ns, and 2 ns came within 0.3 mV.
+tran 0.5n 80u 0 2n
+
+* output before each edge and at the end of each window
+meas tran before_rise find v(out) at=40u
+meas tran before_fall find v(out) at=60u
+meas tran end_rise find v(out) at=41u
+meas tran end_fall find v(out) at=61u
+meas tran final_rise avg v(out) from=59.5u to=60u
+meas tran final_fall avg v(out) from=79.5u to=80u
+
+* peaks from the waveform, each inside its own window
+let vout = v(out)
+let in_rise = (time ge 40u) * (time lt 60u)
+let in_fall = (time ge 60u) * (time le 80u)
+let undershoot = abs(vecmax((before_rise - vout) * in_rise)) * 1000
+let overshoot = abs(vecmax((vout - before_fall) * in_fall)) * 1000
+
+* swing the other way, after each edge
+let rebound_rise = abs(vecmax((vout - before_rise) * in_rise)) * 1000
+let dip_fall = abs(vecmax((before_fall - vout) * in_fall)) * 1000
+
+* recovery, last sample more than 12 mV from the final value
+* A window that never leaves the band gives 0, as the definition asks.
+let out_rise = (abs(vout - final_rise) gt 0.012) * in_rise
+let out_fall = (abs(vout - final_fall) gt 0.012) * in_fall
+let last_rise = vecmax(out_rise * time)
+let last_fall = vecmax(out_fall * time)
+let recovery_rise = 0
+let recovery_fall = 0
+if last_rise > 0
+  let recovery_rise = (last_rise - 40u) * 1e6
+end
+if last_fall > 0
+  let recovery_fall = (last_fall - 60u) * 1e6
+end
+
+echo "recovery_rise_us = $&recovery_rise"
+echo "recovery_fall_us = $&recovery_fall"
+echo "undershoot_mv = $&undershoot"
+echo "overshoot_mv = $&overshoot"
+echo "rebound_rise_mv = $&rebound_rise"
+echo "dip_fall_mv = $&dip_fall"
+echo "vout_end_rise_v = $&end_rise"
+echo "vout_end_fall_v = $&end_fall"
+echo "vout_before_rise_v = $&before_rise"
+echo "vout_final_rise_v = $&final_rise"
+echo "vout_before_fall_v = $&before_fall"
+echo "vout_final_fall_v = $&final_fall"
+.endc
+.end

@@ -1,0 +1,56 @@
+* NAGEL error amplifier
+
+.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL
+
+* input pair, weak inversion at 2 uA a side
+* 40 um2 a device keeps the pair's offset near 1.6 mV sigma
+XM1 F1 REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2 F2 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* tail, 4 uA at twice the unit density
+XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* folding sources, 5 uA each
+* 100 um2 a device for matching, W/L 16 to hold Vsd near 0.15 V at the gate ceiling
+XM3 F1 BP VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM4 F2 BP VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* PMOS cascodes, OUT on the REF side so OUT rises with FB
+XM5 OUT BPC F1 VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6 X BPC F2 VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascoded NMOS mirror load, 50 um2 a device
+* W/L 2 at 3 uA leaves about 0.1 V saturation, so GATE reaches 0.35 V
+XM7 OUT BNC Y1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 X BNC Y2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM9 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM10 Y2 X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* adaptive bias, sense current into a diode
+* mirrored 1:1 into the tail and into each folding node
+XMA ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT TAIL ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAN PA ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAP PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3 F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4 F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* release detector, a second pair whose FB side works against a 2.5 uA source
+* the excess above 62.5% of the 4 uA tail, which starts about 17 mV above REF
+* at 27 C, flows in the diode XRD, so the release is proportional to the
+* overshoot and has no comparator delay to chatter against
+XR1 RD FB RT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2 VIN REF RT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRT RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRK RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRD RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* release pull-up on OUT, 20 times the excess
+XRU OUT RD VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* release output, the excess into a diode that the overshoot sink mirrors
+XRM REL RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN REL REL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS REL BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends nagel_ea

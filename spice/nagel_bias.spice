@@ -35,6 +35,6 @@ XNL NSL BN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 ad=23.2 as=23.2 pd=160.6 ps
 XNLC VOUT BNC NSL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * overshoot sink, 200 times the release detector's excess current
-XNR VOUT REL VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+XNR VOUT REL VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.2 as=12.2 pd=84.6 ps=84.6
 
 .ends nagel_bias

@@ -89,6 +89,7 @@ foreach load 10u 1m 10m
     * magnitude and unwrapped phase
     let tdb = db(t)
     let tph = cph(t) * 180 / pi
+    wrdata loop_{$break}_{$load}.txt tdb tph
     let f = real(frequency)
     let last = length(tdb) - 1
     let crosses = (tdb[0] gt 0) * (tdb[last] lt 0) * $usable

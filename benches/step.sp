@@ -29,6 +29,7 @@ save v(out)
 * fine steps, so the 12 mV band and the peaks are resolved
 * A 5 ns limit read the falling-edge peak 1.5 mV low against 1 ns, and 2 ns came within 0.3 mV.
 tran 0.5n 80u 0 2n
+wrdata step_vout.txt v(out)
 
 * output before each edge and at the end of each window
 meas tran before_rise find v(out) at=40u

@@ -62,12 +62,13 @@ XRN REL REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XRS REL BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost on undershoot, REF side
-* XRP pulls OUT down at 40 times the excess, since the pair alone sinks only its tail
+* XRP pulls OUT down at 20 times the excess, since the pair alone sinks only its tail.
+* 40 times cut the undershoot no further and bounced VOUT 70 mV above its start.
 XRK2 RU BP VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRD2 RU RU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRM2 BD RU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN2 BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRS2 BD BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=4.87 as=4.87 pd=34.18 ps=34.18
+XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 .ends nagel_ea

@@ -1,0 +1,10 @@
+* Load-step waveform stand-in
+
+* VOUT is an ideal source that ignores the load and plays a known waveform
+.subckt nagel_ldo VIN VSS VREF IBIAS VOUT
+VWAVE VOUT VSS pwl(
++ 0 0 10u 1.2 40u 1.2
++ 40.5u 1.12 42u 1.195 43u 1.215 44u 1.195 60u 1.195
++ 60.3u 1.315 61.3u 1.2 62u 1.185 62.5u 1.2 80u 1.2)
+RIBIAS IBIAS VSS 300k
+.ends nagel_ldo

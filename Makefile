@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
 
-.PHONY: typical test pytest signoff pending tools clean
+.PHONY: typical test pytest signoff pending tools plots results clean
 
 # regulator at typical, main figures
 typical: tools
@@ -45,3 +45,10 @@ tools:
 
 clean:
 	rm -rf build/signoff build/typical
+
+# plots and results table from the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py
+
+results:
+	$(PYTHON) scripts/results_table.py

@@ -17,7 +17,16 @@ EV1 BV1 VSS PV1 VSS 1
 RV2 BV1 PV2 1k
 CV2 PV2 VSS {1/(6.283185307179586e3*pole2_vsense)}
 EV2 BV2 VSS PV2 VSS 1
-ROUTV BV2 VOUT {rout_vsense}
+
+* resonance, a band-pass of gain 1 at bump_freq added bump_gain times
+* A positive bump_gain lifts the loop gain back over 0 dB above the first
+* crossover, and a negative one near -1 cuts a notch below it.
+LBP BV2 BPL {bump_q*1e3/(6.283185307179586*bump_freq)}
+CBP BPL BPV {1/(bump_q*6.283185307179586e3*bump_freq)}
+RBP BPV VSS 1k
+ESUM SUMV SUMB BV2 VSS 1
+EBUMP SUMB VSS BPV VSS {bump_gain}
+ROUTV SUMV VOUT {rout_vsense}
 
 * gate loop, ADPT to GATE
 RINA ADPT VSS 100k

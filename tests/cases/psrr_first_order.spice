@@ -1,0 +1,13 @@
+* Supply rejection stand-in
+
+* VOUT = vout_level + H(s) VIN, where H = 1e-3 (1 + s/wz) / (1 + s/wp)
+* with the zero at 10 kHz and the pole at 10 MHz
+.subckt nagel_ldo VIN VSS VREF IBIAS VOUT
+EIN A VSS VIN VSS 1
+RTOP A B 999k
+CTOP A B {1/(6.283185307179586*999e3*10e3)}
+RBOTTOM B VSS 1k
+EOUT VOUT LEVEL B VSS 1
+VLEVEL LEVEL VSS {vout_level}
+RIBIAS IBIAS VSS 300k
+.ends nagel_ldo

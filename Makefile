@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
 
-.PHONY: typical test pytest signoff pending tools plots results clean
+.PHONY: typical test pytest signoff pending tools plots results crossings clean
 
 # regulator at typical, main figures
 typical: tools
@@ -52,3 +52,8 @@ plots:
 
 results:
 	$(PYTHON) scripts/results_table.py
+
+# crossings of the ranges, once and outside CI, recorded with their misses
+crossings: tools
+	-$(SIGNOFF) run crossings/nagel_crossings.toml
+	$(PYTHON) scripts/crossings_table.py

@@ -26,3 +26,6 @@ Undershoot at the limit
 
 VOUT below ground at power-up in a bench
    The regulation bench drew its 10 uA load from the first time point, so the initial solution put VOUT at -0.45 V. The load now ramps in with VIN, as in the other benches.
+
+Release detector short of headroom at sf and -40 C
+   At sf, 1.5 V and -40 C, run once outside CI, recovery_fall came to 2.075 us and the overshoot sink gave only 8 uA with VOUT held 100 mV high. The FB side of the detector loads its drain with a PMOS diode, whose gate-source voltage near 1.05 V leaves the drain within 20 mV of the pair's common source, so the pair works in triode. A folded detector with the drains held near VIN fixed the headroom but gave 113 to 173 mV of overshoot and 2.2 to 3.2 us of recovery at the locked corners, and unit-finger mirrors alone made the fall recovery worse, so neither was kept. The miss stays on the pending list.

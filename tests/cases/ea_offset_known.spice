@@ -5,11 +5,11 @@ RIBIAS IBIAS VSS 300k
 .ends nagel_bias
 
 * REF draws 1 uA, so the pin sits 10 mV under the 0.9 V source.
-* OUT is REF + 3 mV, with a ring of amplitude ripple at 1 MHz set by .param.
+* OUT is REF + 3 mV, with a ring of amplitude ring_amplitude at 1 MHz set by .param.
 .subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL
 IREF REF VSS 1u
 EOUT OUT RING REF VSS 1
-VRING RING OFFSET sin(0 {ripple} 1meg)
+VRING RING OFFSET sin(0 {ring_amplitude} 1meg)
 VOFFSET OFFSET VSS 3m
 .ends nagel_ea
 

@@ -6,11 +6,11 @@
 
 .subckt nagel_core VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT
 
-* regulation loop, VSENSE to VOUT
+* regulation loop, VSENSE to VOUT, settling at vout_target
 RINV VSENSE VSS {rin_vsense}
-EREF REF12 VSS VREF VSS {4/3}
-EERR ERRV BIASV REF12 VSENSE {gain_vsense}
-VBIAS BIASV VSS 1.2
+EREF TARGET VSS VREF VSS {vout_target/0.9}
+EERR ERRV BIASV TARGET VSENSE {gain_vsense}
+VBIAS BIASV VSS {vout_target}
 RV1 ERRV PV1 1k
 CV1 PV1 VSS {1/(6.283185307179586e3*pole1_vsense)}
 EV1 BV1 VSS PV1 VSS 1
@@ -20,7 +20,7 @@ EV2 BV2 VSS PV2 VSS 1
 
 * resonance, a band-pass of gain 1 at bump_freq added bump_gain times
 * A positive bump_gain lifts the loop gain back over 0 dB above the first
-* crossover, and a negative one near -1 cuts a notch below it.
+* crossover, and a negative one near -1 cuts a notch.
 LBP BV2 BPL {bump_q*1e3/(6.283185307179586*bump_freq)}
 CBP BPL BPV {1/(bump_q*6.283185307179586e3*bump_freq)}
 RBP BPV VSS 1k
@@ -46,6 +46,8 @@ RIBIAS IBIAS VSS 300k
 .ends nagel_core
 
 .subckt nagel_pass VIN GATE VOUT SENSE
+
+* gate loop, GATE to SENSE
 RING GATE 0 {rin_gate}
 ESENSE SENSE 0 GATE 0 1
 .ends nagel_pass

@@ -1,6 +1,6 @@
 * Load-step waveform stand-in
 
-* VOUT is an ideal source that ignores the load and plays a known waveform
+* VOUT is an ideal source that ignores the load and plays a known waveform.
 .subckt nagel_ldo VIN VSS VREF IBIAS VOUT
 VWAVE VOUT VSS pwl(
 + 0 0 10u 1.2 40u 1.2

@@ -1,0 +1,70 @@
+"""NAGEL crossings record"""
+
+import csv
+import pathlib
+import sys
+import tomllib
+
+VALUES = pathlib.Path("build/signoff/nagel_crossings/spec/values.csv")
+CONFIG = pathlib.Path("crossings/nagel_crossings.toml")
+ROWS = [pathlib.Path("signoff/nagel.limits.toml"), pathlib.Path("signoff/nagel.toml")]
+OUT = pathlib.Path("doc/crossings.rst")
+
+
+def main():
+    print(f"crossings_table: reading {VALUES}")
+    if not VALUES.exists():
+        sys.exit(f"crossings_table: {VALUES} is missing; run the crossings first")
+    corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
+    rows = []
+    for path in ROWS:
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    figures = {}
+    with VALUES.open() as stream:
+        for record in csv.DictReader(stream):
+            figures.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs",
+        "``signoff run crossings/nagel_crossings.toml`` once, outside CI, on the schematic. Each",
+        "crossing below is a corner of the specification's ranges that CI does not run. A figure",
+        "marked MISS is outside its row's limit. Rows that hold only at named corners (the mismatch",
+        "run, the quiescent current and the pass drive) are not run at the crossings.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+    ]
+    lines += [f"     - {name}" for name in corners]
+    misses = []
+    for row in rows:
+        name = row["name"]
+        values = figures.get(name, {})
+        if not any(corner in values for corner in corners):
+            continue
+        bound = " ".join(
+            text for text in (f"min {row['min']}" if "min" in row else "", f"max {row['max']}" if "max" in row else "") if text
+        )
+        lines += [f"   * - {name}", f"     - {bound} {row.get('unit', '')}".rstrip()]
+        for corner in corners:
+            if corner not in values:
+                lines.append("     -")
+                continue
+            value = values[corner]
+            bad = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+            if bad and not row.get("stretch"):
+                misses.append((name, corner, value))
+            lines.append(f"     - {value:.4g}{' MISS' if bad else ''}")
+    lines += ["", "Misses of binding and project rows:", ""]
+    lines += [f"- {name} at {corner}: {value:.4g}" for name, corner, value in misses] or ["- none"]
+    OUT.write_text("\n".join(lines) + "\n")
+    print(f"crossings_table: wrote {OUT}, {len(misses)} misses")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,542 @@
+# Bench measurement tests
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15 + 27
+CLOAD = 200e-12
+
+INCLUDE = re.compile(r"^\s*\.include\s+spice/", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+TROUBLE = re.compile(r"\berror\b|failed|fatal", re.IGNORECASE)
+
+
+class Run:
+    def __init__(self, bench, returncode, stdout, stderr):
+        self.bench = bench
+        self.returncode = returncode
+        self.text = stdout + "\n" + stderr
+
+        # collect every name = value line
+        self.values = {}
+        for line in stdout.splitlines():
+            match = ASSIGNMENT.match(line)
+            if match:
+                self.values.setdefault(match[1], []).append(match[2].strip())
+
+    def tail(self):
+        return "\n".join(self.text.strip().splitlines()[-40:])
+
+    def trouble(self):
+        return [line for line in self.text.splitlines() if TROUBLE.search(line)]
+
+    def check_clean(self):
+        assert self.returncode == 0, f"{self.bench}: ngspice exit {self.returncode}\n{self.tail()}"
+        assert not self.trouble(), f"{self.bench}: ngspice reports trouble\n{self.tail()}"
+
+    def printed(self, name):
+        return any(NUMBER.match(raw) for raw in self.values.get(name, []))
+
+    def figure(self, name):
+        raw = self.values.get(name)
+        assert raw is not None, f"{self.bench}: {name} is not printed\n{self.tail()}"
+        assert len(raw) == 1, f"{self.bench}: {name} is printed {len(raw)} times"
+        assert NUMBER.match(raw[0]), f"{self.bench}: {name} = {raw[0]!r} is not a number"
+        return float(raw[0])
+
+    def check(self, name, expected, tolerance):
+        value = self.figure(name)
+        assert abs(value - expected) <= tolerance, (
+            f"{self.bench}: {name} = {value:.6g}, expected {expected:.6g} within {tolerance:g}")
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH, so no bench can run")
+    return path
+
+
+def build_deck(bench, stand_ins, vdd, params):
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    header = [lines[0], f".param vdd={vdd}", ".temp 27"]
+    header += [f".param {name}={value}" for name, value in params.items()]
+    header += [f'.include "{CASES / name}"' for name in stand_ins]
+    body = [line for line in lines[1:] if not INCLUDE.match(line)]
+    return "\n".join(header + body) + "\n"
+
+
+def simulate(tmp_path, bench, stand_ins, vdd=1.8, params=None, clean=True):
+    deck = build_deck(bench, stand_ins, vdd, params or {})
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run([ngspice(), "-b", f"{bench}.sp"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    (tmp_path / f"{bench}.log").write_text(done.stdout + done.stderr)
+    run = Run(bench, done.returncode, done.stdout, done.stderr)
+    if clean:
+        run.check_clean()
+    return run
+
+
+def check_stopped(run, names):
+    # expect an error and none of the figures
+    assert run.returncode != 0 or run.trouble(), f"{run.bench}: no error reported\n{run.tail()}"
+    for name in names:
+        assert not run.printed(name), f"{run.bench}: {name} printed from a broken stand-in"
+
+
+def last_outside(times, values, final, band, start, stop):
+    # find the last sample outside the band
+    inside = (times >= start) & (times < stop)
+    outside = np.flatnonzero(inside & (np.abs(values - final) > band))
+    return times[outside[-1]] if outside.size else start
+
+
+# Step bench
+
+STEP_LOAD = [(0, 0), (10e-6, 10e-6), (40e-6, 10e-6), (41e-6, 10e-3),
+             (60e-6, 10e-3), (61e-6, 10e-6), (80e-6, 10e-6)]
+
+
+def first_order_vout(times, source, resistance, tau):
+    # solve the first-order lag exactly on each linear load segment
+    drop = np.zeros_like(times)
+    state = 0.0
+    for (t0, i0), (t1, i1) in zip(STEP_LOAD[:-1], STEP_LOAD[1:]):
+        slope = (i1 - i0) / (t1 - t0)
+        inside = (times >= t0) & (times <= t1)
+        span = times[inside] - t0
+        offset = state - resistance * (i0 - slope * tau)
+        drop[inside] = resistance * (i0 + slope * span - slope * tau) + offset * np.exp(-span / tau)
+        span_end = t1 - t0
+        state = resistance * (i0 + slope * span_end - slope * tau) + offset * np.exp(-span_end / tau)
+    return source - drop
+
+
+def test_step_first_order_recovery_and_peaks(tmp_path):
+    run = simulate(tmp_path, "step", ["step_first_order.spice"])
+
+    # compute the answer for 10 Ohm and 50 nF
+    times = np.linspace(0, 80e-6, 1600001)
+    vout = first_order_vout(times, 1.2, 10, 10 * 50e-9)
+
+    def at(t):
+        return np.interp(t, times, vout)
+
+    rise_window = (times >= 40e-6) & (times < 60e-6)
+    fall_window = (times >= 60e-6) & (times <= 80e-6)
+    recovery_rise = last_outside(times, vout, at(60e-6), 0.012, 40e-6, 60e-6) - 40e-6
+    recovery_fall = last_outside(times, vout, at(80e-6), 0.012, 60e-6, 80.001e-6) - 60e-6
+    undershoot = (at(40e-6) - vout[rise_window].min()) * 1e3
+    overshoot = (vout[fall_window].max() - at(60e-6)) * 1e3
+
+    # check recovery of 1.640 us and peaks of 99.9 mV
+    run.check("recovery_rise_us", recovery_rise * 1e6, 0.005)
+    run.check("recovery_fall_us", recovery_fall * 1e6, 0.005)
+    run.check("undershoot_mv", undershoot, 0.05)
+    run.check("overshoot_mv", overshoot, 0.05)
+    run.check("vout_end_rise_v", at(41e-6), 2e-5)
+    run.check("vout_end_fall_v", at(61e-6), 2e-5)
+    run.check("vout_before_rise_v", at(40e-6), 2e-5)
+    run.check("vout_final_fall_v", at(80e-6), 2e-5)
+
+
+def test_step_waveform_peaks_and_last_exit(tmp_path):
+    run = simulate(tmp_path, "step", ["step_waveform.spice"])
+
+    # The rising window dips to 1.12 V and rebounds to 1.215 V against a final
+    # 1.195 V, so VOUT last leaves the 12 mV band at 43.4 us. The falling
+    # window peaks at 1.315 V and dips to 1.185 V against a final 1.2 V, so it
+    # last leaves the band at 62.1 us.
+    run.check("recovery_rise_us", 3.4, 0.005)
+    run.check("recovery_fall_us", 2.1, 0.005)
+    run.check("undershoot_mv", 80, 0.01)
+    run.check("overshoot_mv", 120, 0.01)
+    run.check("rebound_rise_mv", 15, 0.01)
+    run.check("dip_fall_mv", 10, 0.01)
+    run.check("vout_end_rise_v", 1.145, 1e-5)
+    run.check("vout_end_fall_v", 1.2345, 1e-5)
+    run.check("vout_before_rise_v", 1.2, 1e-5)
+    run.check("vout_final_rise_v", 1.195, 1e-5)
+    run.check("vout_before_fall_v", 1.195, 1e-5)
+    run.check("vout_final_fall_v", 1.2, 1e-5)
+
+
+def test_step_without_regulator_fails(tmp_path):
+    run = simulate(tmp_path, "step", ["wires_only.spice"], clean=False)
+    check_stopped(run, ["recovery_rise_us", "recovery_fall_us", "undershoot_mv", "overshoot_mv"])
+
+
+# Loop bench
+
+LOOP_BASE = {
+    "vout_target": 1.2, "gain_vsense": 1e4, "pole1_vsense": 100, "pole2_vsense": 1.5e6,
+    "rout_vsense": 100, "rin_vsense": 100e3,
+    "bump_gain": 0, "bump_freq": 1e6, "bump_q": 1,
+    "gain_gate": 1e4, "pole1_gate": 100, "pole2_gate": 5e6,
+    "rout_gate": 1e3, "rin_gate": 100e3,
+}
+LOADS = {"10u": 10e-6, "1m": 1e-3, "10m": 10e-3}
+
+
+def loop_vout(load, p):
+    # compute the DC output at a load
+    gain, rout, rin = p["gain_vsense"], p["rout_vsense"], p["rin_vsense"]
+    return p["vout_target"] * (1 + gain) / (1 + gain + rout / rin) - rout * load / (1 + gain + rout / rin)
+
+
+def regulation_loop(f, p):
+    # compute the loop gain at the VSENSE break
+    # The bench's 200 pF loads the return side together with rout_vsense.
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * p["bump_freq"]
+    bandpass = (s / (p["bump_q"] * w0)) / (1 + s / (p["bump_q"] * w0) + (s / w0) ** 2)
+    poles = (1 + s / (2 * np.pi * p["pole1_vsense"])) * (1 + s / (2 * np.pi * p["pole2_vsense"]))
+    rout, rin = p["rout_vsense"], p["rin_vsense"]
+    loading = rin / (rin * (1 + s * rout * CLOAD) + rout)
+    return p["gain_vsense"] / poles * (1 + p["bump_gain"] * bandpass) * loading
+
+
+def gate_loop(f, p):
+    # compute the loop gain at the GATE break
+    s = 2j * np.pi * f
+    poles = (1 + s / (2 * np.pi * p["pole1_gate"])) * (1 + s / (2 * np.pi * p["pole2_gate"]))
+    return p["gain_gate"] / poles * p["rin_gate"] / (p["rin_gate"] + p["rout_gate"])
+
+
+def margins(loop):
+    # find crossovers and margins on a fine grid
+    f = np.logspace(1, 9, 160001)
+    gain = loop(f)
+    db = 20 * np.log10(np.abs(gain))
+    unwrapped = np.degrees(np.unwrap(np.angle(gain)))
+
+    def phase(x):
+        raw = np.degrees(np.angle(loop(x)))
+        near = np.interp(np.log(x), np.log(f), unwrapped)
+        return raw + 360 * np.round((near - raw) / 360)
+
+    def magnitude(x):
+        return 20 * np.log10(np.abs(loop(x)))
+
+    falls = np.flatnonzero((db[:-1] > 0) & (db[1:] <= 0))
+    first = brentq(magnitude, f[falls[0]], f[falls[0] + 1])
+    last = brentq(magnitude, f[falls[-1]], f[falls[-1] + 1])
+    pm = 180 + min(phase(first), phase(last))
+    beyond = np.flatnonzero((unwrapped[:-1] > -180) & (unwrapped[1:] <= -180) & (f[:-1] >= last))
+    if beyond.size:
+        f180 = brentq(lambda x: phase(x) + 180, f[beyond[0]], f[beyond[0] + 1])
+        gm = -magnitude(f180)
+    elif np.any(unwrapped[f > last] <= -180):
+        gm = None
+    else:
+        gm = -db[-1]
+    return {"first": first, "last": last, "count": falls.size, "pm": pm, "gm": gm,
+            "pm_first": 180 + phase(first), "pm_last": 180 + phase(last)}
+
+
+def check_margins(run, name, load, expected):
+    run.check(f"crossover_{name}_{load}_mhz", expected["last"] / 1e6, expected["last"] / 1e6 * 0.005)
+    run.check(f"pm_{name}_{load}_deg", expected["pm"], 0.3)
+    run.check(f"gm_{name}_{load}_db", expected["gm"], 0.2)
+
+
+@pytest.mark.parametrize("order, changes", [
+    ("vsense_lower", {"pole2_vsense": 1.5e6, "pole2_gate": 5e6}),
+    ("gate_lower", {"pole2_vsense": 5e6, "pole2_gate": 1.2e6}),
+], ids=["vsense_lower", "gate_lower"])
+def test_loop_takes_lower_break(tmp_path, order, changes):
+    params = dict(LOOP_BASE, **changes)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    vsense = margins(lambda f: regulation_loop(f, params))
+    gate = margins(lambda f: gate_loop(f, params))
+
+    # check the order of the two margins
+    lower = min(vsense["pm"], gate["pm"])
+    assert abs(vsense["pm"] - gate["pm"]) > 10
+    assert (vsense["pm"] < gate["pm"]) == (order == "vsense_lower")
+
+    for load in LOADS:
+        check_margins(run, "vsense", load, vsense)
+        check_margins(run, "gate", load, gate)
+        run.check(f"pm_{load}_deg", lower, 0.3)
+
+        # VOUT sits 0.1 mV lower at 10 mA than at 10 uA, which shows that each load was set.
+        run.check(f"vout_{load}_v", loop_vout(LOADS[load], params), 1.5e-5)
+
+
+@pytest.mark.parametrize("order, changes", [
+    ("first_lower", {"bump_gain": -0.9, "bump_freq": 200e3, "bump_q": 0.5, "pole2_vsense": 0.6e6}),
+    ("last_lower", {"bump_gain": 5, "bump_freq": 3e6, "bump_q": 6, "pole2_vsense": 20e6}),
+], ids=["first_lower", "last_lower"])
+def test_loop_takes_lower_crossover(tmp_path, order, changes):
+    params = dict(LOOP_BASE, **changes)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    vsense = margins(lambda f: regulation_loop(f, params))
+
+    # check two crossovers with unequal margins
+    assert vsense["count"] == 2
+    assert abs(vsense["pm_first"] - vsense["pm_last"]) > 10
+    assert (vsense["pm_first"] < vsense["pm_last"]) == (order == "first_lower")
+
+    for load in LOADS:
+        check_margins(run, "vsense", load, vsense)
+
+
+def test_loop_gain_margin_at_first_phase_crossover(tmp_path):
+    # A notch above the crossover takes the phase through -180 degrees three times
+    params = dict(LOOP_BASE, bump_gain=-0.8, bump_freq=2.5e6, bump_q=2, pole2_vsense=1.5e6)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    vsense = margins(lambda f: regulation_loop(f, params))
+
+    # check three phase crossings above the crossover
+    f = np.logspace(np.log10(vsense["last"]), 9, 20001)
+    phase = np.degrees(np.unwrap(np.angle(regulation_loop(f, params))))
+    assert np.count_nonzero(np.diff(np.sign(phase + 180))) == 3
+    assert vsense["gm"] < 15
+
+    for load in LOADS:
+        check_margins(run, "vsense", load, vsense)
+
+
+def test_loop_unstable_prints_negative_margin(tmp_path):
+    # Poles at 1 kHz, 0.5 MHz and 0.8 MHz put the phase under -180 degrees before the crossover
+    params = dict(LOOP_BASE, pole1_vsense=1e3, pole2_vsense=0.5e6, rout_vsense=1e3)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params,
+                   clean=False)
+    vsense = margins(lambda f: regulation_loop(f, params))
+    assert vsense["pm"] < -10 and vsense["gm"] is None
+
+    # The bench's search for a -180 degree crossing above the crossover fails, and nothing else.
+    assert run.returncode == 0
+    assert all("f180" in line for line in run.trouble()), run.tail()
+    assert "phase crossover for vsense break at 10u load not measured" in run.text
+
+    # check the negative margin and the missing gain margin
+    for load in LOADS:
+        run.check(f"pm_vsense_{load}_deg", vsense["pm"], 0.3)
+        run.check(f"pm_{load}_deg", vsense["pm"], 0.3)
+        assert not run.printed(f"gm_vsense_{load}_db")
+
+
+def test_loop_unregulated_prints_no_margin(tmp_path):
+    params = dict(LOOP_BASE, vout_target=1.1)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    assert "VOUT is not regulated" in run.text
+    for load in LOADS:
+        run.check(f"vout_{load}_v", loop_vout(LOADS[load], params), 1.5e-5)
+        for name in [f"pm_{load}_deg", f"pm_vsense_{load}_deg", f"pm_gate_{load}_deg"]:
+            assert not run.printed(name), f"{name} printed with VOUT unregulated"
+
+
+def test_loop_without_crossover_prints_no_margin(tmp_path):
+    # The regulation loop still has about 20 dB at 1 GHz, so it never crosses 0 dB.
+    params = dict(LOOP_BASE, pole1_vsense=1e6, pole2_vsense=1e10, rout_vsense=0.1)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    assert 20 * np.log10(abs(regulation_loop(1e9, params))) > 10
+    assert "no unity-gain crossover for vsense break" in run.text
+    for load in LOADS:
+        assert not run.printed(f"pm_{load}_deg"), f"pm_{load}_deg printed without a crossover"
+        assert not run.printed(f"pm_vsense_{load}_deg")
+        assert run.printed(f"pm_gate_{load}_deg")
+
+
+# Regulation bench
+
+def regulation_levels(worst):
+    # set errors of 1.5, 1.0 and 0.5 %, the worst at the named load
+    # The no-load window sits 50 mV high and must not count.
+    errors = {"10u": [0.018, -0.012, 0.006], "1m": [0.006, -0.018, 0.012],
+              "10m": [-0.012, 0.006, -0.018]}[worst]
+    levels = dict(zip(["level_10u", "level_1m", "level_10m"], (1.2 + e for e in errors)))
+    levels["level_none"] = 1.25
+    return levels
+
+
+@pytest.mark.parametrize("worst", ["10u", "1m", "10m"])
+def test_regulation_worst_load_and_startup(tmp_path, worst):
+    levels = regulation_levels(worst)
+    run = simulate(tmp_path, "regulation", ["regulation_levels.spice"], params=levels)
+
+    # check each output and the worst error
+    for load in ["10u", "1m", "10m"]:
+        run.check(f"vout_{load}_v", levels[f"level_{load}"], 1e-5)
+    run.check("vout_error_pct", 1.5, 1e-4)
+
+    # The glitch out of the 3% band ends at 14.7 us. The no-load window after 40 us
+    # lies outside the band too and must not count.
+    run.check("startup_us", 14.7, 0.03)
+
+    # check the headroom set by the stand-in
+    run.check("vin_gate_10u_v", 0.31, 1e-5)
+    run.check("vin_gate_0_v", 0.29, 1e-5)
+    run.check("vin_gate_1m_v", 0.45, 1e-5)
+    run.check("vin_gate_10m_v", 1.1, 1e-5)
+    run.check("fold_vsd_10u_v", 0.21, 1e-5)
+    run.check("fold_vsd_0_v", 0.19, 1e-5)
+
+
+def test_regulation_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "regulation", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["vout_error_pct", "startup_us"])
+
+
+# Quiescent current bench
+
+def test_iq_known_current(tmp_path):
+    vdd = 1.8
+    run = simulate(tmp_path, "iq", ["iq_known_current.spice"], vdd=vdd, params={"ring_amplitude": 0})
+
+    # solve the VIN and IBIAS nodes
+    # The bias source, its 100 MOhm, 57.3 uA and 180 kOhm all load VIN behind 1 Ohm.
+    matrix = np.array([[1 + 1 / 1e8 + 1 / 180e3, -1 / 1e8],
+                       [-1 / 1e8, 1 / 1e8 + 1 / 300e3]])
+    vin, bias = np.linalg.solve(matrix, [vdd - 2e-6 - 57.3e-6, 2e-6])
+    supply = vdd - vin
+
+    # check about 69.31 uA
+    run.check("iq_ua", supply * 1e6, 0.002)
+    run.check("vout_idle_v", 1.2, 1e-5)
+
+
+def test_iq_ringing_output_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "iq", ["iq_known_current.spice"], params={"ring_amplitude": 5e-3})
+    assert "so iq_ua is left out" in run.text
+    assert not run.printed("iq_ua")
+
+
+# Supply rejection bench
+
+def psrr_expected(f):
+    zero, pole = 10e3, 10e6
+    gain = 1e-3 * abs(1 + 1j * f / zero) / abs(1 + 1j * f / pole)
+    return -20 * np.log10(gain)
+
+
+def test_psrr_first_order(tmp_path):
+    run = simulate(tmp_path, "psrr", ["psrr_first_order.spice"], params={"vout_level": 1.2})
+
+    # check 59.96 dB at 1 kHz and 20.04 dB at 1 MHz
+    run.check("psrr_1k_db", psrr_expected(1e3), 0.01)
+    run.check("psrr_1m_db", psrr_expected(1e6), 0.01)
+    run.check("vout_1m_v", 1.2 + 1e-3 * 1.8 - 1e-3, 2e-5)
+
+
+def test_psrr_unregulated_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "psrr", ["psrr_first_order.spice"], params={"vout_level": 1.1})
+    assert "rejection not measured" in run.text
+    assert not run.printed("psrr_1k_db")
+    assert not run.printed("psrr_1m_db")
+
+
+# Noise bench
+
+def test_noise_resistor(tmp_path):
+    run = simulate(tmp_path, "noise", ["noise_resistor.spice"], params={"vout_level": 1.2})
+
+    # add the bench's 10 kOhm reference resistor at a gain of 4/3
+    gain = 1.2 / 0.9
+    band = 100e3 - 10
+    density = 4 * BOLTZMANN * KELVIN * (1e6 + gain ** 2 * 10e3)
+    expected = np.sqrt(density * band) * 1e6
+
+    # check about 41.07 uVrms, and 3/4 of it at the reference
+    run.check("noise_uvrms", expected, expected * 0.003)
+    run.check("noise_vref_referred_uvrms", expected / gain, expected / gain * 0.003)
+    run.check("vout_1m_v", 1.2 - 1e-3, 1e-5)
+
+
+def test_noise_unregulated_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "noise", ["noise_resistor.spice"], params={"vout_level": 1.1})
+    assert "no noise printed" in run.text
+    assert not run.printed("noise_uvrms")
+
+
+# Accuracy bench
+
+def test_accuracy_thevenin(tmp_path):
+    run = simulate(tmp_path, "accuracy", ["accuracy_thevenin.spice"], vdd=1.5, params={"ring_amplitude": 0})
+
+    # check 15 mV low from 1.5 Ohm at 10 mA
+    run.check("vout_10m_v", 1.185, 1e-5)
+    run.check("error_pct", 1.25, 1e-3)
+
+
+def test_accuracy_ringing_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "accuracy", ["accuracy_thevenin.spice"], vdd=1.5, params={"ring_amplitude": 2e-3})
+    assert "so error_pct is left out" in run.text
+    assert not run.printed("error_pct")
+
+
+# Release bench
+
+RELEASE_SINK = ([1.0, 1.19, 1.2, 1.23, 1.3, 1.6], [0, 0, 1.5e-6, 0.3e-3, 1.2e-3, 5e-3])
+RELEASE_PULLUP = ([1.0, 1.2, 1.23, 1.3, 1.6], [0, 0.2e-6, 25e-6, 60e-6, 100e-6])
+
+
+def test_release_known_currents(tmp_path):
+    run = simulate(tmp_path, "release", ["release_known_currents.spice"])
+
+    # set VSENSE behind 1 Ohm into 240 kOhm
+    sense = {level: level * 240e3 / (240e3 + 1) for level in (1.17, 1.2, 1.23, 1.3)}
+    sink = {level: np.interp(v, *RELEASE_SINK) for level, v in sense.items()}
+    pullup = {level: np.interp(v, *RELEASE_PULLUP) for level, v in sense.items()}
+
+    # check 1.5 uA at rest, 0.3 and 1.2 mA of sink, 25 and 60 uA of pull-up
+    run.check("rest_ua", (sink[1.2] - sink[1.17]) * 1e6, 0.002)
+    run.check("sink_30mv_ma", (sink[1.23] - sink[1.17]) * 1e3, 1e-4)
+    run.check("sink_ma", (sink[1.3] - sink[1.17]) * 1e3, 1e-4)
+    run.check("pullup_30mv_ua", pullup[1.23] * 1e6, 0.01)
+    run.check("pullup_ua", pullup[1.3] * 1e6, 0.01)
+
+
+def test_release_without_core_fails(tmp_path):
+    run = simulate(tmp_path, "release", ["wires_only.spice"], clean=False)
+    check_stopped(run, ["rest_ua", "sink_ma", "pullup_ua"])
+
+
+# Amplifier offset bench
+
+def test_ea_offset_known(tmp_path):
+    run = simulate(tmp_path, "ea_offset", ["ea_offset_known.spice"], vdd=1.5, params={"ring_amplitude": 0})
+
+    # check 3 mV above a REF pin pulled 10 mV down
+    run.check("ea_offset_mv", 3.0, 1e-3)
+    run.check("fb_v", 0.893, 1e-5)
+
+
+def test_ea_offset_ringing_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "ea_offset", ["ea_offset_known.spice"], vdd=1.5, params={"ring_amplitude": 1e-3})
+    assert "so ea_offset_mv is left out" in run.text
+    assert not run.printed("ea_offset_mv")
+
+
+# Pass drive bench
+
+def test_pass_drive_known_transconductance(tmp_path):
+    vdd = 1.5
+    run = simulate(tmp_path, "pass_drive", ["pass_transconductance.spice"], vdd=vdd)
+
+    # solve 8.008 mS in all from the VIN pin, behind 1 Ohm
+    total = 8.008e-3 * (vdd - 0.35) / (1 + 8.008e-3)
+    pin = vdd - total
+    run.check("drive_ma", 8e-3 * (pin - 0.35) * 1e3, 1e-4)
+    run.check("vin_pin_v", pin, 1e-5)
+
+
+def test_pass_drive_without_pass_fails(tmp_path):
+    run = simulate(tmp_path, "pass_drive", ["wires_only.spice"], vdd=1.5, clean=False)
+    check_stopped(run, ["drive_ma"])

@@ -106,11 +106,11 @@ make test
 
 `make test` runs the pytest tests of the bench measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything which failed is on the pending list, so the design is not signed off yet.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make plots` and `make results` redraw the plots and the results table from the last `make signoff`.
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. `make crossings` runs every row once at thirteen crossings of the ranges that CI does not run, and writes doc/crossings.rst with its misses.
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model and its three rows, the drawn core, the drawn pass array, the drawn regulator top, the planted faults, the datasheet and the off-CI crossings, and it flags the rows that are judged on the schematic only. The PSRR at 1 MHz stretch row is missed at every corner (1.1 dB to 2.5 dB against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model and its three rows, the drawn core, the drawn pass array, the drawn regulator top, the planted faults, the datasheet and one miss at a crossing of the ranges, and it flags the rows that are judged on the schematic only. The PSRR at 1 MHz stretch row is missed at every corner (1.1 dB to 2.5 dB against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 ## Documents
 
@@ -118,3 +118,4 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 |---|---|
 | doc/design_review.rst | each finding of the plan reviews, with its fix and the run that covers it |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
+| doc/crossings.rst | every row at thirteen crossings of the ranges that CI does not run, written by `make crossings` |

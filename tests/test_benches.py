@@ -167,12 +167,10 @@ def test_step_waveform_peaks_and_last_exit(tmp_path):
     run.check("overshoot_mv", 120, 0.01)
     run.check("rebound_rise_mv", 15, 0.01)
     run.check("dip_fall_mv", 10, 0.01)
-    run.check("vout_end_rise_v", 1.145, 1e-5)
-    run.check("vout_end_fall_v", 1.2345, 1e-5)
-    run.check("vout_before_rise_v", 1.2, 1e-5)
-    run.check("vout_final_rise_v", 1.195, 1e-5)
-    run.check("vout_before_fall_v", 1.195, 1e-5)
-    run.check("vout_final_fall_v", 1.2, 1e-5)
+    levels = {"end_rise": 1.145, "end_fall": 1.2345, "before_rise": 1.2,
+              "final_rise": 1.195, "before_fall": 1.195, "final_fall": 1.2}
+    for name, value in levels.items():
+        run.check(f"vout_{name}_v", value, 1e-5)
 
 
 def test_step_without_regulator_fails(tmp_path):
@@ -381,12 +379,10 @@ def test_regulation_worst_load_and_startup(tmp_path, worst):
     run.check("startup_us", 14.7, 0.03)
 
     # check the headroom set by the stand-in
-    run.check("vin_gate_10u_v", 0.31, 1e-5)
-    run.check("vin_gate_0_v", 0.29, 1e-5)
-    run.check("vin_gate_1m_v", 0.45, 1e-5)
-    run.check("vin_gate_10m_v", 1.1, 1e-5)
-    run.check("fold_vsd_10u_v", 0.21, 1e-5)
-    run.check("fold_vsd_0_v", 0.19, 1e-5)
+    headroom = {"vin_gate_10u_v": 0.31, "vin_gate_0_v": 0.29, "vin_gate_1m_v": 0.45,
+                "vin_gate_10m_v": 1.1, "fold_vsd_10u_v": 0.21, "fold_vsd_0_v": 0.19}
+    for name, value in headroom.items():
+        run.check(name, value, 1e-5)
 
 
 def test_regulation_wrong_ports_fails(tmp_path):
@@ -465,20 +461,32 @@ def test_noise_unregulated_prints_no_figure(tmp_path):
     assert not run.printed("noise_uvrms")
 
 
-# Accuracy bench
+# Accuracy and amplifier offset benches
 
-def test_accuracy_thevenin(tmp_path):
-    run = simulate(tmp_path, "accuracy", ["accuracy_thevenin.spice"], vdd=1.5, params={"ring_amplitude": 0})
+# bench, stand-in, figure, ringing message, and the figures of the settled case
+SETTLED_LEVELS = [
+    # 15 mV low from 1.5 Ohm at 10 mA
+    ("accuracy", "accuracy_thevenin.spice", "error_pct", {"vout_10m_v": (1.185, 1e-5), "error_pct": (1.25, 1e-3)}),
+    # 3 mV above a REF pin pulled 10 mV down
+    ("ea_offset", "ea_offset_known.spice", "ea_offset_mv", {"ea_offset_mv": (3.0, 1e-3), "fb_v": (0.893, 1e-5)}),
+]
 
-    # check 15 mV low from 1.5 Ohm at 10 mA
-    run.check("vout_10m_v", 1.185, 1e-5)
-    run.check("error_pct", 1.25, 1e-3)
+
+@pytest.mark.parametrize("bench, case, figure, expected", SETTLED_LEVELS, ids=["accuracy", "ea_offset"])
+def test_settled_level(tmp_path, bench, case, figure, expected):
+    run = simulate(tmp_path, bench, [case], vdd=1.5, params={"ring_amplitude": 0})
+    for name, (value, tolerance) in expected.items():
+        run.check(name, value, tolerance)
 
 
-def test_accuracy_ringing_prints_no_figure(tmp_path):
-    run = simulate(tmp_path, "accuracy", ["accuracy_thevenin.spice"], vdd=1.5, params={"ring_amplitude": 2e-3})
-    assert "so error_pct is left out" in run.text
-    assert not run.printed("error_pct")
+@pytest.mark.parametrize("bench, case, figure, amplitude", [
+    ("accuracy", "accuracy_thevenin.spice", "error_pct", 2e-3),
+    ("ea_offset", "ea_offset_known.spice", "ea_offset_mv", 1e-3),
+], ids=["accuracy", "ea_offset"])
+def test_ringing_level_prints_no_figure(tmp_path, bench, case, figure, amplitude):
+    run = simulate(tmp_path, bench, [case], vdd=1.5, params={"ring_amplitude": amplitude})
+    assert f"so {figure} is left out" in run.text
+    assert not run.printed(figure)
 
 
 # Release bench
@@ -506,22 +514,6 @@ def test_release_known_currents(tmp_path):
 def test_release_without_core_fails(tmp_path):
     run = simulate(tmp_path, "release", ["wires_only.spice"], clean=False)
     check_stopped(run, ["rest_ua", "sink_ma", "pullup_ua"])
-
-
-# Amplifier offset bench
-
-def test_ea_offset_known(tmp_path):
-    run = simulate(tmp_path, "ea_offset", ["ea_offset_known.spice"], vdd=1.5, params={"ring_amplitude": 0})
-
-    # check 3 mV above a REF pin pulled 10 mV down
-    run.check("ea_offset_mv", 3.0, 1e-3)
-    run.check("fb_v", 0.893, 1e-5)
-
-
-def test_ea_offset_ringing_prints_no_figure(tmp_path):
-    run = simulate(tmp_path, "ea_offset", ["ea_offset_known.spice"], vdd=1.5, params={"ring_amplitude": 1e-3})
-    assert "so ea_offset_mv is left out" in run.text
-    assert not run.printed("ea_offset_mv")
 
 
 # Pass drive bench

@@ -106,6 +106,8 @@ make test
 
 `make test` runs the pytest tests of the bench measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything which failed is on the pending list, so the design is not signed off yet.
 
+The pytest tests in `tests/test_benches.py` check the measurement code of every bench. Each test runs the committed deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. They do not test the checks that `signoff` makes.
+
 While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. `make crossings` runs every row once at thirteen crossings of the ranges that CI does not run, and writes doc/crossings.rst with its misses.
 
 ## Open items

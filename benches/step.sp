@@ -16,9 +16,10 @@ ribias vin ibias 100meg
 vref refsrc 0 pwl(0 0 10u 0.9)
 rref refsrc ref 10k
 
-* load, 10 uA to 10 mA at 40 us and back at 60 us, 1 us edges
+* load, 10 uA to step_high at 40 us and back at 60 us, 1 us edges
 * The 10 uA ramps in with VIN, so VOUT is not pulled below ground at power-up.
-iload out 0 pwl(0 0 10u 10u 40u 10u 41u 10m 60u 10m 61u 10u 80u 10u)
+.param step_high = 10m
+iload out 0 pwl(0 0 10u 10u 40u 10u 41u {step_high} 60u {step_high} 61u 10u 80u 10u)
 cload out 0 200p
 
 xdut vin 0 ref ibias out nagel_ldo

@@ -35,14 +35,12 @@ XP4 PS4 BP VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 p
 XP4C BNC BPC PS4 VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB BNC BNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bleed, 50 uA from VOUT at 25 times the unit
-* 50 uA rather than 40 uA, because the light-load gate then needs less swing
-* to reach 10 mA and the rising-step undershoot fell by 13 mV
-XNL NSL BN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
-XNLC VOUT BNC NSL VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+* bleed, 40 uA from VOUT at 20 times the unit
+* keeps 55 uA in the pass device, so its output pole stays near 1 MHz at 125 C
+XNL NSL BN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XNLC VOUT BNC NSL VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* overshoot sink, 100 times the release current in the amplifier's REL diode
-* minimum length keeps REL's gate load small, so the sink lets go within 0.1 us
-XNR VOUT REL VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* overshoot sink, 70 unit fingers that copy the amplifier's REL diode
+XNR VOUT REL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=70 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends nagel_bias

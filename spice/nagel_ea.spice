@@ -40,35 +40,38 @@ XMAP PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMA3 F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA4 F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* large-error detector, a second pair on a 4 uA tail
-* Each side works against a 2.5 uA source, so its drain falls only once that side
-* takes more than 62.5% of the tail, about 17 mV of error at FB at 27 C. The excess
-* then flows in a diode and is mirrored, so both paths are proportional to the error.
-* A comparator here chattered against the sink and let go 80 mV high.
-XR1 RD FB RT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR2 RU REF RT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRT RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* large-error detector, a second pair on a 12 uA tail
+* Each side works against an 8.4 uA source, so its drain falls only once that side
+* takes more than 70% of the tail, about 22 mV of error at FB at -40 C and 39 mV at
+* 125 C. The excess then flows in a diode and is mirrored, so the release and the
+* boost are proportional to the error. A comparator here chattered against the
+* sink. 70% rather than 62.5%, because bias-mirror mismatch tripped the boost at
+* rest in 2 of 40 samples at slow_cold.
+XR1 RD FB RT VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XR2 RU REF RT VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRT RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * release on overshoot, FB side
-* XRU lifts OUT at 40 times the excess, XRM hands the excess to REL
-XRK RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRD RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRU OUT RD VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XRM REL RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every mirror uses whole unit fingers with m, so each ratio stays in one model bin.
+* The 0.06 um2 diodes of the first cut spread the sink 21 times over 40 samples.
+* XRU lifts OUT at 6 times the excess, XRM hands the excess to REL.
+XRK RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=67.2 l=2.5 ad=19.49 as=19.49 pd=134.98 ps=134.98
+XRD RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRU OUT RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM REL RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * release output, the diode that the overshoot sink mirrors
-* XRS holds REL at VSS at rest with 0.25 uA
-XRN REL REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRS REL BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XRS holds REL at VSS at rest with 0.5 uA
+XRN REL REL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS REL BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost on undershoot, REF side
-* XRP pulls OUT down at 20 times the excess, since the pair alone sinks only its tail.
-* 40 times cut the undershoot no further and bounced VOUT 70 mV above its start.
-XRK2 RU BP VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRD2 RU RU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRM2 BD RU VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN2 BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRS2 BD BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
+* XRP pulls OUT down at 10 times the excess, since the amplifier alone sinks only its tail
+XRK2 RU BP VIN VIN sky130_fd_pr__pfet_01v8 w=67.2 l=2.5 ad=19.49 as=19.49 pd=134.98 ps=134.98
+XRD2 RU RU VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM2 BD RU VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN2 BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS2 BD BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends nagel_ea

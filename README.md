@@ -1,6 +1,6 @@
 # NAGEL
 
-NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 50 uA bleed keeps the light-load output pole high, a 1:1000 sense finger feeds adaptive bias into the amplifier, and a large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot.
+NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 40 uA bleed keeps the light-load output pole high, a 1:1000 sense finger feeds adaptive bias into the amplifier, and a large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot.
 
 The circuits are hand-written SPICE subcircuits in `spice/`, one block a file, and every row is judged by the project's sign-off command, `signoff`, on ngspice. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
 
@@ -23,20 +23,6 @@ IBIAS ────►│ nagel_bias ├─────────────�
 
 VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block.
 
-## Ports
-
-| Block | Ports, in order | Contents |
-|---|---|---|
-| nagel_ldo | VIN VSS VREF IBIAS VOUT | nagel_core, nagel_pass and nagel_wires |
-| nagel_core | VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT | nagel_bias, nagel_ea and nagel_divider, the block to be drawn |
-| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL | cascoded mirrors from IBIAS, the 50 uA bleed and the overshoot sink on VOUT |
-| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths |
-| nagel_divider | VSENSE FB VOUT GATE VSS | eight 30 kOhm res_high_po units (two for R1, six for R2), Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
-| nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and a 2.5 um sense finger |
-| nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | estimated wire loads, until the regulator is drawn |
-
-The regulator pins are those of nagel_ldo. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
-
 ## Results
 
 Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.5 V, -40 C), slow_hot (ss, 1.5 V, 125 C) and fast (ff, 1.98 V, 125 C), unless the row names fewer. The Python model is not built yet, so its three rows are not measured. The rows that the specification wants on extracted transistors (phase margin, recovery, undershoot, overshoot and PSRR) are judged on the schematic only, and they stay on the pending list until the layout is in.
@@ -45,41 +31,58 @@ Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V
 | Row | Limit | Typical | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 3 % | 0.01967 | 0.01967 | typical | schematic | met |
-| function | at most 3 % | 0.01967 | 0.09733 | fast | schematic | met |
-| startup | at most 20 us | 9.626 | 9.844 | slow_cold | schematic | met |
-| phase_margin_10u | at least 45 deg | 54.71 | 54.71 | typical | schematic | met |
-| phase_margin_1m | at least 45 deg | 88.11 | 88.1 | fast | schematic | met |
-| phase_margin_10m | at least 45 deg | 87.23 | 87.19 | slow_cold | schematic | met |
-| recovery_rise | at most 2 us | 1.023 | 1.111 | slow_hot | schematic | met |
-| recovery_fall | at most 2 us | 1.381 | 1.531 | slow_hot | schematic | met |
-| undershoot | at most 250 mV | 114.3 | 136.8 | slow_hot | schematic | met |
-| overshoot | at most 250 mV | 69.99 | 80.72 | fast | schematic | met |
-| output_error_mc | at most 3 % |  | 0.5125 | slow_cold sample 25 | schematic | met |
-| psrr_1k | at least 40 dB | 57.64 | 54.29 | slow_hot | schematic | met |
-| psrr_1m | at least 20 dB | 2.547 | 1.128 | slow_hot | schematic | missed (stretch) |
-| quiescent_current | at most 100 uA | 86.08 | 86.08 | typical | schematic | met |
-| output_noise | at most 60 uVrms | 28.22 | 34.96 | slow_hot | schematic | met (stretch) |
+| function | at most 3 % | 0.01967 | 0.09783 | fast | schematic | met |
+| startup | at most 20 us | 9.625 | 9.857 | slow_cold | schematic | met |
+| phase_margin_10u | at least 45 deg | 51.75 | 51.75 | typical | schematic | met |
+| phase_margin_1m | at least 45 deg | 87.74 | 87.69 | fast | schematic | met |
+| phase_margin_10m | at least 45 deg | 86.84 | 86.81 | slow_cold | schematic | met |
+| recovery_rise | at most 2 us | 1.027 | 1.135 | slow_hot | schematic | met |
+| recovery_fall | at most 2 us | 1.511 | 1.795 | slow_hot | schematic | met |
+| undershoot | at most 250 mV | 144.3 | 176.6 | slow_hot | schematic | met |
+| overshoot | at most 250 mV | 87.64 | 108.4 | fast | schematic | met |
+| output_error_mc | at most 3 % |  | 0.5126 | slow_cold sample 25 | schematic | met |
+| psrr_1k | at least 40 dB | 57.63 | 54.28 | slow_hot | schematic | met |
+| psrr_1m | at least 20 dB | 2.446 | 1.058 | slow_hot | schematic | missed (stretch) |
+| quiescent_current | at most 100 uA | 83.86 | 83.86 | typical | schematic | met |
+| output_noise | at most 60 uVrms | 28.24 | 34.99 | slow_hot | schematic | met (stretch) |
 | model_dc_10u | at most 2 mV | | | | | not measured |
 | model_dc_1m | at most 2 mV | | | | | not measured |
 | model_dc_10m | at most 2 mV | | | | | not measured |
 | pass_drive | at least 10.04 mA |  | 10.9 | slow_cold | schematic | met |
-| ea_offset | at most 10 mV |  | 4.76 | slow_cold sample 3 | schematic | met |
-| rebound_rise | at most 250 mV | 0.5249 | 12.92 | slow_cold | schematic | met |
-| dip_fall | at most 250 mV | 2.714 | 11.57 | fast | schematic | met |
-| release_sink | at least 0.05 mA | 0.3306 | 0.1942 | fast | schematic | met |
-| release_pullup | at least 10 uA | 28.39 | 22.23 | slow_cold | schematic | met |
-| release_rest | at most 3 uA | 0.0019 | 0.0023 | slow_cold | schematic | met |
+| ea_offset | at most 10 mV |  | 4.775 | slow_cold sample 3 | schematic | met |
+| rebound_rise | at most 250 mV | 0.06439 | 0.2111 | fast | schematic | met |
+| dip_fall | at most 250 mV | 3.19 | 5.937 | fast | schematic | met |
+| release_sink | at least 0.05 mA | 0.1982 | 0.1277 | fast | schematic | met |
+| release_pullup | at least 10 uA | 20.52 | 14.99 | fast | schematic | met |
+| release_rest | at most 3 uA | 0.0015 | 0.0018 | slow_cold | schematic | met |
+| recovery_fall_mc | at most 2 us |  | 1.993 | fast sample 29 | schematic | met |
+| startup_mc | at most 20 us |  | 9.905 | slow_cold sample 36 | schematic | met |
+| recovery_fall_partial | at most 2 us |  | 2.119 | fast step_high=1m | schematic | missed |
 
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
 
-The last seven rows are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest.
+The last ten rows are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.3, 1 and 3 mA.
 
 ![Load step at four corners](doc/step.png)
 
 ![Loop gain at typical](doc/loop.png)
 
 Both plots are made by `make plots` from the run folders of `signoff run signoff/nagel.toml` on the schematic.
+
+## Ports
+
+| Block | Ports, in order | Contents |
+|---|---|---|
+| nagel_ldo | VIN VSS VREF IBIAS VOUT | nagel_core, nagel_pass and nagel_wires |
+| nagel_core | VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT | nagel_bias, nagel_ea and nagel_divider, the block to be drawn |
+| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL | cascoded mirrors from IBIAS, the 40 uA bleed and the overshoot sink on VOUT |
+| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths |
+| nagel_divider | VSENSE FB VOUT GATE VSS | eight 30 kOhm res_high_po units (two for R1, six for R2), Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
+| nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and a 2.5 um sense finger |
+| nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | estimated wire loads, until the regulator is drawn |
+
+The regulator pins are those of nagel_ldo. IBIAS must be present no later than VIN. The bias block has no start-up of its own, so while IBIAS is absent nothing holds GATE and VOUT can rise toward VIN. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
 
 ## Running it
 
@@ -112,7 +115,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model and its three rows, the drawn core, the drawn pass array, the drawn regulator top, the planted faults, the datasheet and one miss at a crossing of the ranges, and it flags the rows that are judged on the schematic only. The PSRR at 1 MHz stretch row is missed at every corner (1.1 dB to 2.5 dB against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model and its three rows, the drawn core, the drawn pass array, the drawn regulator top, the planted faults and the datasheet. It also holds three misses of the design: the recovery after partial load steps at fast (recovery_fall_partial, 2.12 us against 2 us), the release at sf, 1.5 V and -40 C, a crossing that CI does not run, and the rule that IBIAS must come no later than VIN, which no bench covers yet. It flags the rows that are judged on the schematic only. The PSRR at 1 MHz stretch row is missed at every corner (1.1 dB to 2.4 dB against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 ## Documents
 

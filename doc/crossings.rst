@@ -4,8 +4,9 @@ Crossings
 This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs
 ``signoff run crossings/nagel_crossings.toml`` once, outside CI, on the schematic. Each
 crossing below is a corner of the specification's ranges that CI does not run. A figure
-marked MISS is outside its row's limit. Rows that hold only at named corners (the mismatch
-run, the quiescent current and the pass drive) are not run at the crossings.
+marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst
+value. Rows that hold only at named corners (the mismatch runs, the quiescent current and
+the pass drive) are not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -28,260 +29,280 @@ run, the quiescent current and the pass drive) are not run at the crossings.
    * - function
      - max 3 %
      - 0.01667
-     - 0.06517
-     - 0.03158
+     - 0.06542
+     - 0.03967
      - 0.02733
      - 0.03558
      - 0.03308
-     - 0.0785
+     - 0.07883
      - 0.03583
      - 0.02933
-     - 0.08508
+     - 0.08542
      - 0.03708
-     - 0.01658
-     - 0.09625
+     - 0.01833
+     - 0.09667
    * - startup
      - max 20 us
-     - 9.626
-     - 9.566
+     - 9.606
+     - 9.526
+     - 9.666
+     - 9.705
+     - 9.604
+     - 9.782
+     - 9.526
+     - 9.864
+     - 9.734
+     - 9.526
+     - 9.737
      - 9.686
-     - 9.722
-     - 9.601
-     - 9.781
-     - 9.546
-     - 9.926
-     - 9.727
-     - 9.566
-     - 9.718
-     - 9.686
-     - 9.566
+     - 9.506
    * - phase_margin_10u
      - min 45 deg
-     - 56.43
-     - 59.11
-     - 56.88
-     - 55.08
-     - 54.08
-     - 55.94
-     - 57.39
-     - 55.85
-     - 56.1
-     - 57.57
-     - 54.29
-     - 56.66
-     - 59.37
+     - 53.08
+     - 56.44
+     - 54.27
+     - 52.04
+     - 51.02
+     - 52.79
+     - 54.79
+     - 52.79
+     - 52.84
+     - 55.06
+     - 51.17
+     - 54
+     - 56.81
    * - phase_margin_1m
      - min 45 deg
-     - 87.94
-     - 88.74
-     - 88.4
-     - 87.27
-     - 86.8
+     - 87.62
+     - 88.8
      - 87.98
-     - 88.81
-     - 88.46
-     - 87.5
+     - 86.81
+     - 86.35
+     - 87.6
+     - 88.62
+     - 88.08
+     - 87.11
+     - 88.35
+     - 87.28
      - 88.65
-     - 87.76
-     - 88.59
-     - 88.92
+     - 88.65
    * - phase_margin_10m
      - min 45 deg
-     - 87.2
-     - 88.41
-     - 87.68
-     - 86.23
-     - 86.25
-     - 86.72
-     - 87.91
-     - 86.92
-     - 86.47
-     - 87.72
-     - 86.59
-     - 88.36
-     - 87.87
+     - 86.81
+     - 88.13
+     - 87.28
+     - 85.73
+     - 85.75
+     - 86.29
+     - 87.59
+     - 86.51
+     - 86.01
+     - 87.39
+     - 86.09
+     - 87.96
+     - 87.59
    * - recovery_rise
      - max 2 us
-     - 1.003
-     - 1.095
-     - 1.047
+     - 1.011
+     - 1.123
+     - 1.053
      - 0.841
-     - 0.787
-     - 1.001
+     - 0.807
+     - 1.003
+     - 1.081
+     - 1.011
+     - 0.967
+     - 1.073
+     - 0.935
      - 1.069
-     - 1.015
-     - 0.853
-     - 1.051
-     - 0.895
-     - 1.061
-     - 1.085
+     - 1.101
    * - recovery_fall
      - max 2 us
-     - 1.403
-     - 1.507
-     - 1.911
-     - 1.651
-     - 1.203
-     - 1.309
-     - 1.461
-     - 2.075 MISS
-     - 1.959
-     - 1.713
-     - 1.455
-     - 1.563
-     - 1.455
+     - 1.375
+     - 1.787
+     - 1.625
+     - 1.901
+     - 1.241
+     - 1.769
+     - 1.715
+     - 2.257 MISS
+     - 1.223
+     - 1.701
+     - 1.793
+     - 1.575
+     - 1.827
    * - undershoot
      - max 250 mV
-     - 92.92
-     - 129.6
-     - 144.7
-     - 104
-     - 94.33
-     - 103.2
-     - 132.3
-     - 126
-     - 91.99
-     - 119
-     - 100
-     - 134.4
-     - 136.9
+     - 115.9
+     - 170.5
+     - 181
+     - 124.2
+     - 116.8
+     - 124.3
+     - 173.5
+     - 137.7
+     - 114.8
+     - 166.2
+     - 123.1
+     - 174
+     - 178.2
    * - overshoot
      - max 250 mV
-     - 61.7
-     - 73.57
-     - 84.65
-     - 85.85
-     - 74.85
-     - 70.99
-     - 81.05
-     - 103.3
-     - 63.6
-     - 69.98
-     - 67.28
-     - 87.22
-     - 83.58
+     - 71.78
+     - 98.42
+     - 113.2
+     - 87.52
+     - 74.18
+     - 84.45
+     - 105
+     - 117.6
+     - 73.02
+     - 97.65
+     - 79.64
+     - 106.1
+     - 108.4
    * - psrr_1k
      - min 40 dB
-     - 57.77
-     - 54.53
-     - 56.92
-     - 59.69
-     - 60.26
-     - 58.45
-     - 55.87
-     - 58.03
-     - 58.83
-     - 56.08
-     - 59.21
-     - 56.23
-     - 55.3
+     - 57.75
+     - 54.52
+     - 56.9
+     - 59.68
+     - 60.25
+     - 58.44
+     - 55.85
+     - 58.02
+     - 58.81
+     - 56.05
+     - 59.2
+     - 56.21
+     - 55.29
    * - psrr_1m
      - min 20 dB
-     - 2.804 MISS
-     - 1.223 MISS
-     - 2.111 MISS
-     - 3.846 MISS
-     - 4.109 MISS
-     - 3.117 MISS
-     - 1.656 MISS
-     - 2.92 MISS
-     - 3.309 MISS
-     - 1.733 MISS
-     - 3.446 MISS
-     - 1.754 MISS
-     - 1.483 MISS
+     - 2.702 MISS
+     - 1.151 MISS
+     - 2.013 MISS
+     - 3.728 MISS
+     - 3.99 MISS
+     - 3.007 MISS
+     - 1.571 MISS
+     - 2.817 MISS
+     - 3.191 MISS
+     - 1.644 MISS
+     - 3.328 MISS
+     - 1.662 MISS
+     - 1.407 MISS
    * - output_noise
      - max 60 uVrms
-     - 24.75
-     - 35.08
-     - 33.64
-     - 23.91
-     - 24.11
-     - 24.42
-     - 34.65
-     - 24.71
-     - 24.16
-     - 34.42
-     - 24.22
-     - 34.44
-     - 34.49
+     - 24.76
+     - 35.11
+     - 33.67
+     - 23.93
+     - 24.12
+     - 24.43
+     - 34.68
+     - 24.73
+     - 24.18
+     - 34.45
+     - 24.23
+     - 34.46
+     - 34.52
    * - rebound_rise
      - max 250 mV
-     - 36.22
-     - 22.08
-     - 6.058e-05
-     - 0.0001147
-     - 0.2478
-     - 0.0001182
-     - 7.09
-     - 0.0001969
-     - 52.42
-     - 84.09
-     - 24.6
-     - 15.89
-     - 0.3806
+     - 0.04847
+     - 0.4615
+     - 0.000457
+     - 0.0003052
+     - 0.2457
+     - 0.0003277
+     - 0.5471
+     - 0
+     - 0
+     - 0.04533
+     - 0
+     - 0
+     - 0.1842
    * - dip_fall
      - max 250 mV
-     - 11.52
-     - 9.873
-     - 13.04
-     - 14.67
-     - 7.3
-     - 0.5648
-     - 4.322
-     - 60.15
-     - 24.55
-     - 2.745
-     - 0.133
-     - 1.58
-     - 6.223
+     - 0.7494
+     - 1.484
+     - 6.335
+     - 25.23
+     - 10.68
+     - 13.79
+     - 3.647
+     - 52.98
+     - 5.679
+     - 2.282
+     - 19.55
+     - 4.602
+     - 2.034
    * - release_sink
      - min 0.05 mA
-     - 0.7362
-     - 0.3543
-     - 0.1764
-     - 0.1969
-     - 0.3152
-     - 0.2838
-     - 0.2561
-     - 0.00805 MISS
-     - 1.103
-     - 0.636
-     - 0.5357
-     - 0.3282
-     - 0.1942
+     - 0.2663
+     - 0.1544
+     - 0.1144
+     - 0.1203
+     - 0.2349
+     - 0.132
+     - 0.1409
+     - 0.01822 MISS
+     - 0.2372
+     - 0.1649
+     - 0.1439
+     - 0.1395
+     - 0.1277
    * - release_pullup
      - min 10 uA
-     - 31.39
-     - 26.19
-     - 22.1
-     - 19.51
-     - 27.24
-     - 20.82
-     - 24.63
-     - 10.32
-     - 25.47
-     - 24.22
-     - 22.23
-     - 24.96
-     - 23.16
+     - 25.42
+     - 16.78
+     - 14.32
+     - 14.96
+     - 23.03
+     - 15.76
+     - 15.87
+     - 7.215 MISS
+     - 24
+     - 17.57
+     - 16.59
+     - 16.02
+     - 14.99
    * - release_rest
      - max 3 uA
-     - 0.0024
-     - 0.0014
-     - 0.0016
-     - 0.0025
-     - 0.0026
-     - 0.0024
-     - 0.0016
-     - 0.0023
-     - 0.0025
-     - 0.0016
-     - 0.0023
-     - 0.0015
-     - 0.0017
+     - 0.0018
+     - 0.0012
+     - 0.0013
+     - 0.002
+     - 0.002
+     - 0.0019
+     - 0.0013
+     - 0.0018
+     - 0.002
+     - 0.0013
+     - 0.0018
+     - 0.0012
+     - 0.0013
+   * - recovery_fall_partial
+     - max 2 us
+     - 1.721
+     - 1.691
+     - 2.197 MISS
+     - 1.945
+     - 1.853
+     - 1.895
+     - 2.007 MISS
+     - 2.197 MISS
+     - 1.751
+     - 1.969
+     - 1.851
+     - 2.125 MISS
+     - 1.739
 
 Misses of binding and project rows:
 
-- recovery_fall at sf_cold_low_supply: 2.075
-- release_sink at sf_cold_low_supply: 0.00805
+- recovery_fall at sf_cold_low_supply: 2.257
+- release_sink at sf_cold_low_supply: 0.01822
+- release_pullup at sf_cold_low_supply: 7.215
+- recovery_fall_partial at ff_hot_low_supply: 2.197
+- recovery_fall_partial at tt_hot_high_supply: 2.007
+- recovery_fall_partial at sf_cold_low_supply: 2.197
+- recovery_fall_partial at ss_hot_low_passives: 2.125

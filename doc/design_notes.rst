@@ -34,4 +34,4 @@ Boost tripped at rest under mismatch
    With a trip at 62.5% of the detector tail, the sources stood only 25% above the standing current, and bias-mirror mismatch used that up. The boost fired at rest in 2 of 40 samples at slow_cold and FB rippled by 10 mV in the offset bench. The trip is now 70%.
 
 Release detector short of headroom at sf and -40 C
-   At sf, 1.5 V and -40 C, run once outside CI, recovery_fall came to 2.1 to 2.3 us. The FB side of the detector loads its drain with a PMOS diode, whose gate-source voltage near 1.05 V leaves the drain within 20 mV of the pair's common source, so the pair works in triode. A folded detector with the drains held near VIN fixed the headroom but gave 113 to 173 mV of overshoot and 2.2 to 3.2 us of recovery at the locked corners, so it was not kept. The miss stays on the pending list.
+   At sf, 1.5 V and -40 C, run once outside CI, recovery_fall came to 2.1 to 2.3 us and the sink and the pull-up fell below their rows. The FB side of the detector loads its drain with a PMOS diode, whose gate-source voltage near 1.05 V leaves the drain within 20 mV of the pair's common source, so the pair works in triode. A folded detector with the drains held near VIN fixed the headroom but gave 113 to 173 mV of overshoot and 2.2 to 3.2 us of recovery at the locked corners, so it was not kept. The miss stays on the pending list.

@@ -19,10 +19,18 @@ def main():
     rows = []
     for path in ROWS:
         rows += tomllib.loads(path.read_text()).get("spec", [])
+    # every value by row and corner, the worst kept where a row sweeps a parameter
+    limits = {row["name"]: row for row in rows}
     figures = {}
     with VALUES.open() as stream:
         for record in csv.DictReader(stream):
-            figures.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            corner = record["where"].split(" ")[0]
+            value = float(record["value"])
+            entry = figures.setdefault(record["row"], {})
+            if corner in entry:
+                worse = min if "min" in limits.get(record["row"], {}) else max
+                value = worse(entry[corner], value)
+            entry[corner] = value
 
     lines = [
         "Crossings",
@@ -31,8 +39,9 @@ def main():
         "This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs",
         "``signoff run crossings/nagel_crossings.toml`` once, outside CI, on the schematic. Each",
         "crossing below is a corner of the specification's ranges that CI does not run. A figure",
-        "marked MISS is outside its row's limit. Rows that hold only at named corners (the mismatch",
-        "run, the quiescent current and the pass drive) are not run at the crossings.",
+        "marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst",
+        "value. Rows that hold only at named corners (the mismatch runs, the quiescent current and",
+        "the pass drive) are not run at the crossings.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

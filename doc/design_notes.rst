@@ -4,7 +4,7 @@ Design notes
 Each note is a design failure met while building the first circuit, with its cause and its fix. Figures are from ``signoff sim`` on the schematic.
 
 Pass device short at the cold slow corner
-   The first array of 220 fingers gave 9.7 mA at ss, -40 C and VIN 1.49 V, not the 11 mA that plain ngspice gave. signoff runs ngspice with HSPICE compatibility, and there the kit's pfet_01v8 carries 44 uA a finger instead of 50 uA. The array is now 250 fingers and gives 10.9 mA.
+   The first array of 220 fingers was sized from a plain ngspice run and gave 9.7 mA at ss, -40 C and VIN 1.49 V under signoff, not 11 mA. signoff runs ngspice with HSPICE compatibility, as the kit's own ngspice start-up file does, and there the kit's pfet_01v8 carries 44 uA a finger instead of 50 uA. Every size since comes from signoff runs. The array is now 250 fingers and gives 10.9 mA.
 
 PMOS cascode gate far too low at slow_cold
    A long diode for BPC sat in deep strong inversion and put BPC at 0.05 V with VIN at 1.5 V. The folding sources then had 0.3 V to 0.4 V and the cascodes were crushed at fast. BPC now comes from a self-biased stack whose top device runs in triode, and the sources have 0.17 V to 0.24 V.

@@ -6,7 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
 
-.PHONY: typical test pytest signoff pending tools plots results crossings clean
+.PHONY: typical test pytest signoff pending tools plots results crossings clean layout layout-png wire-margin
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := nagel_core nagel_pass
 
 # regulator at typical, main figures
 typical: tools
@@ -16,7 +19,7 @@ typical: tools
 	done
 
 # everything CI runs, the open items printed even when a run fails
-test: tools pytest
+test: tools layout pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -39,12 +42,26 @@ pending:
 
 # tools that CI needs on PATH
 tools:
-	@for tool in $(SIGNOFF) ngspice; do \
+	@for tool in $(SIGNOFF) ngspice magic; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
 clean:
-	rm -rf build/signoff build/typical
+	rm -rf build/signoff build/typical build/gds
+
+# drawn cells, GDS from the Magic scripts
+# Each script runs in build/gds and writes CELL.gds there.
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@echo "== layout $*"
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $@ || { echo "layout $* wrote no GDS"; exit 1; }
+
+# small pictures of the drawn cells, from the built GDS
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
 # plots and results table from the last sign-off run
 plots:
@@ -57,3 +74,10 @@ results:
 crossings: tools
 	-$(SIGNOFF) run crossings/nagel_crossings.toml
 	$(PYTHON) scripts/crossings_table.py
+
+# step with 50 fF more on REL, FB and X, once and outside CI
+wire-margin: tools
+	rm -rf build/wire_margin && mkdir -p build/wire_margin
+	cp spice/*.spice build/wire_margin/
+	sed -i 's/^\.ends nagel_ea/CWIREREL REL VSS 50f\nCWIREFB FB VSS 50f\nCWIREX X VSS 50f\n.ends nagel_ea/' build/wire_margin/nagel_ea.spice
+	$(SIGNOFF) sim crossings/nagel_wire_margin.toml step --out build/wire_margin/run | tee build/wire_margin/summary.txt

@@ -35,3 +35,18 @@ Boost tripped at rest under mismatch
 
 Release detector short of headroom at sf and -40 C
    At sf, 1.5 V and -40 C, run once outside CI, recovery_fall came to 2.1 to 2.3 us and the sink and the pull-up fell below their rows. The FB side of the detector loads its drain with a PMOS diode, whose gate-source voltage near 1.05 V leaves the drain within 20 mV of the pair's common source, so the pair works in triode. A folded detector with the drains held near VIN fixed the headroom but gave 113 to 173 mV of overshoot and 2.2 to 3.2 us of recovery at the locked corners, so it was not kept. The miss stays on the pending list.
+
+Release weakened when the mirrors were rebuilt from unit fingers
+   The first cut's detector tail (w=24) and load (w=67.2) sat in other model bins than their w=4 and w=16 references. The tail ran at 7.3 units against 6, so the detector really tripped near 57% of its tail, not the 70% that its comment gave. Rebuilt from whole unit fingers at 10 of 14 uA (71%), the pull-up held off until 47 mV of error at FB at slow_hot, and recovery_fall came to 2.4 to 2.6 us with dips of 20 to 41 mV. The trip is now 8 of 14 uA (57%), the pull-up copies the detector diode 8 times and REL 4 times, and recovery_fall is 1.39 to 1.58 us.
+
+Offset doubled when fingers were written with m
+   With the folding sources, the tails and the injectors written as one instance with m=5, ea_offset rose from 4.8 mV to 8.1 mV over 40 samples. The kit's mismatch draw divides by the area of one finger, and copies made with m share that one draw, so each device saw the mismatch of a single finger. The fingers whose mismatch matters are now repeated instances, and ea_offset is 3.7 mV.
+
+Pass gate lagged a fast supply ramp
+   On a 1 us ramp at fast, VOUT reached 1.82 V. The NMOS bias gate BN carries about 2.5 pF of gates and was charged by the 2 uA of the bias leg while IBIAS itself ramped, so the amplifier tail stayed off for 1.5 us. GATE followed VIN only through the pass gate capacitance against Cc, and the pass conducted. A start-up hold in nagel_ea now keeps GATE at VIN until a 1.5 pF MIM node has charged from one PMOS unit, and the start-up peak is at most 1.25 V.
+
+Low-threshold release mirror leaked at rest
+   To give the detector headroom at sf, 1.5 V and -40 C, the PMOS diode of the release and its copies were first tried as pfet_01v8_lvt. At fast the diode conducted with 85 mV across it at rest, REL sat at 0.62 V and the sink drew 60 uA with no overshoot. The detector pair is now nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage, and the mirror stays on pfet_01v8.
+
+Stronger REL pull-down cut the sink short
+   The REL pull-down was raised from a quarter unit to one NMOS unit (2 uA), so the sink lets go at once. With REL fed at twice the excess, the sink then stopped while VOUT was still 30 mV high at slow_hot, and only the bleed brought it down. REL is now fed at four times the excess, so it conducts from 0.5 uA of excess. The bleed went from 40 uA to 50 uA, which gave 0.05 to 0.3 us more margin on the falling edge and 2.8 degrees of phase margin at 10 uA, for 10 uA more quiescent current.

@@ -10,8 +10,9 @@
 XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250
 + ad=1.45 as=1.45 pd=10.29 ps=10.29
 
-* sense finger, 1:1000 of the array width
-XMS SENSE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=2.5 l=0.18
-+ ad=0.73 as=0.73 pd=6.58 ps=6.58
+* sense finger, one finger of the array's own size, 1:250
+* A narrower finger sits in another model bin and tracked the array from 1:256 to 1:692.
+XMS SENSE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends nagel_pass

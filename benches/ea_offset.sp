@@ -1,5 +1,10 @@
 * NAGEL amplifier offset
 
+* The amplifier and bias blocks run as schematic, since the drawn core holds
+* them together with the divider.
+.include spice/nagel_bias.spice
+.include spice/nagel_ea.spice
+
 * supply ramp, 10 us, through 1 Ohm
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vin 1

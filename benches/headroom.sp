@@ -43,25 +43,39 @@ foreach load 10u 1m 10m
   echo "vout_{$load}_v = $&vout_op"
 
   * drain-source voltage above saturation, PMOS stack then NMOS mirror
+  * A device that cannot be read leaves its margin at the marker, and no figure is printed.
   set least = 10
   set least_device = none
+  set complete = 1
   foreach device $stack
+    let margin = 1e6
     let margin = abs(@m.xea.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin > 1e5
+      set complete = 0
+    end
     if margin < $least
       set least = $&margin
       set least_device = $device
     end
   end
   foreach device $mirror
+    let margin = 1e6
     let margin = abs(@m.xea.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xea.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin > 1e5
+      set complete = 0
+    end
     if margin < $least
       set least = $&margin
       set least_device = $device
     end
   end
   let least_mv = $least * 1000
-  echo "margin_{$load}_mv = $&least_mv"
-  echo "headroom: least margin at $load load is $&least_mv mV, in $least_device"
+  if $complete = 1
+    echo "margin_{$load}_mv = $&least_mv"
+    echo "headroom: least margin at $load load is $&least_mv mV, in $least_device"
+  else
+    echo "headroom: a listed device could not be read at $load load, so no margin is printed"
+  end
   let gate_headroom = v(vin_core) - v(gate)
   echo "vin_gate_{$load}_v = $&gate_headroom"
 end

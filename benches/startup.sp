@@ -7,8 +7,8 @@
 * ramp time, and the reference either present from the start or ramping with VIN
 .param ramp = 1u
 .param ref_ramp = 0
-.param ref_held = {ref_ramp}
-.param ref_start = {0.9 * (1 - ref_held)}
+.param ref_ramping = {ref_ramp}
+.param ref_start = {0.9 * (1 - ref_ramping)}
 
 * supply ramp through 1 Ohm
 vsup sup 0 pwl(0 0 {ramp} {vdd})
@@ -43,9 +43,15 @@ let last = length(time) - 1
 let vout_last = v(out)[last]
 let peak_us = vecmax((v(out) ge peak) * time) * 1e6
 let settle_us = vecmax((abs(v(out) - 1.2) gt 0.036) * time) * 1e6
-echo "startup_peak_v = $&peak"
-echo "startup_peak_at_us = $&peak_us"
 echo "vout_last_v = $&vout_last"
-echo "startup_settle_us = $&settle_us"
+
+* leave the figures out unless VOUT ends inside the 3% band
+if abs(vout_last - 1.2) le 0.036
+  echo "startup_peak_v = $&peak"
+  echo "startup_peak_at_us = $&peak_us"
+  echo "startup_settle_us = $&settle_us"
+else
+  echo "startup: VOUT ends at $&vout_last V, outside the 3% band, so no figure is printed"
+end
 .endc
 .end

@@ -18,6 +18,7 @@ KELVIN = 273.15 + 27
 CLOAD = 200e-12
 
 INCLUDE = re.compile(r"^\s*\.include\s+spice/", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 TROUBLE = re.compile(r"\berror\b|failed|fatal", re.IGNORECASE)
@@ -74,7 +75,9 @@ def build_deck(bench, stand_ins, vdd, params):
     header = [lines[0], f".param vdd={vdd}", ".temp 27"]
     header += [f".param {name}={value}" for name, value in params.items()]
     header += [f'.include "{CASES / name}"' for name in stand_ins]
-    body = [line for line in lines[1:] if not INCLUDE.match(line)]
+    # ngspice keeps the last definition, so the deck's own default must go
+    body = [line for line in lines[1:] if not INCLUDE.match(line)
+            and not (PARAM.match(line) and PARAM.match(line)[1] in params)]
     return "\n".join(header + body) + "\n"
 
 
@@ -532,3 +535,89 @@ def test_pass_drive_known_transconductance(tmp_path):
 def test_pass_drive_without_pass_fails(tmp_path):
     run = simulate(tmp_path, "pass_drive", ["wires_only.spice"], vdd=1.5, clean=False)
     check_stopped(run, ["drive_ma"])
+
+
+# Start-up bench
+
+RAMPS_US = {"1u": 1, "100u": 100}
+
+
+@pytest.mark.parametrize("ramp", ["1u", "100u"])
+@pytest.mark.parametrize("ref_ramp", [0, 1])
+def test_startup_known_waveform(tmp_path, ramp, ref_ramp):
+    params = {"ramp": ramp, "ref_ramp": ref_ramp, "vout_final": 1.2}
+    run = simulate(tmp_path, "startup", ["startup_waveform.spice"], params=params)
+    ramp_us = RAMPS_US[ramp]
+
+    # The kick halfway up the ramp tops the later peak only with the reference held.
+    if ref_ramp:
+        run.check("startup_peak_v", 1.29, 1e-4)
+        run.check("startup_peak_at_us", ramp_us + 2, 0.005)
+    else:
+        run.check("startup_peak_v", 1.35, 1e-4)
+        run.check("startup_peak_at_us", ramp_us / 2, 0.005)
+
+    # The dip to 1.14 V last leaves the band 10.2 us after the ramp. The last
+    # sample outside it may come one 20 ns step before that.
+    run.check("startup_settle_us", ramp_us + 10.2, 0.03)
+    run.check("vout_last_v", 1.2, 1e-5)
+
+
+def test_startup_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "startup", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["startup_peak_v", "startup_peak_at_us", "startup_settle_us", "vout_last_v"])
+
+
+def test_startup_never_settling_prints_no_figure(tmp_path):
+    # VOUT peaks at 1.29 V and then rests at 1.1 V, 64 mV under the band
+    params = {"ramp": "1u", "ref_ramp": 1, "vout_final": 1.1}
+    run = simulate(tmp_path, "startup", ["startup_waveform.spice"], params=params)
+    run.check("vout_last_v", 1.1, 1e-5)
+    assert not run.printed("startup_settle_us"), "startup_settle_us printed with VOUT never settled"
+    assert not run.printed("startup_peak_v"), "startup_peak_v printed with VOUT never settled"
+
+
+# Headroom bench
+
+# margins of headroom_known_margins.spice in mV at 10 uA, 1 mA and 10 mA
+# The least moves from XMA3A to XM5 to XM9 and the three swap order, so taking
+# the first, last or largest device, or one list alone, reads high.
+HEADROOM_MARGINS = {
+    "xm3a": (300, 300, 300), "xm4a": (250, 250, 250), "xma3a": (70, 120, 200),
+    "xma4a": (320, 320, 320), "xm5": (180, 90, 160), "xm6": (260, 260, 260),
+    "xm7": (240, 240, 240), "xm8": (150, 150, 150), "xm9": (200, 140, 40),
+    "xm10": (400, 400, 400),
+}
+HEADROOM_CASES = ["headroom_known_margins.spice", "wires_ideal.spice"]
+
+
+def test_headroom_least_margin(tmp_path):
+    run = simulate(tmp_path, "headroom", HEADROOM_CASES)
+
+    for index, (load, current) in enumerate(LOADS.items()):
+        margin, device = min((margins[index], name) for name, margins in HEADROOM_MARGINS.items())
+        run.check(f"margin_{load}_mv", margin, 0.01)
+        found = re.search(rf"least margin at {load} load is \S+ mV, in (\w+)", run.text)
+        assert found and found[1] == device, f"least margin at {load} not in {device}\n{run.tail()}"
+
+        # The stand-in pass has 10 Ohm from 1.2 V, and the gate sits 0.3, 0.5 and 0.9 V under VIN.
+        run.check(f"vout_{load}_v", 1.2 - 10 * current, 1e-6)
+        run.check(f"vin_gate_{load}_v", [0.3, 0.5, 0.9][index], 1e-6)
+
+
+def without_device(tmp_path, device):
+    # copy the stand-in with one listed device left out
+    lines = (CASES / HEADROOM_CASES[0]).read_text().splitlines()
+    case = tmp_path / f"headroom_without_{device}.spice"
+    case.write_text("\n".join(line for line in lines if not line.startswith(f"{device} ")) + "\n")
+    return case
+
+
+def test_headroom_missing_device_fails(tmp_path):
+    run = simulate(tmp_path, "headroom", [without_device(tmp_path, "XM9"), HEADROOM_CASES[1]], clean=False)
+    assert any("m.xea.xm9." in line for line in run.trouble()), f"no error for the missing XM9\n{run.tail()}"
+
+
+def test_headroom_missing_device_prints_no_margin(tmp_path):
+    run = simulate(tmp_path, "headroom", [without_device(tmp_path, "XM9"), HEADROOM_CASES[1]], clean=False)
+    check_stopped(run, [f"margin_{load}_mv" for load in LOADS])

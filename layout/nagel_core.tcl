@@ -1,0 +1,640 @@
+# NAGEL core layout
+
+# Rows, top to bottom, and the side their gates face
+# Rows named p* hold the PMOS and share one n-well, so they must be adjacent.
+set rows {
+    pbias up
+    pamp  up
+    namp  down
+    ndet  down
+    nbias down
+}
+
+# Devices
+# row, name, model, finger width and length, source and drain strips from left
+# to right, and the gate net of each finger or one for all. A/B*n stands for n
+# nets alternating from A, and A*n for n of A. Fingers = strips - 1. A gate whose
+# net equals a strip beside it is tied to that strip, which makes diodes and
+# shorted dummies.
+# XM12 and XR12 are the two input pairs, each a quad A A B B B B A A between
+# dummies. XM34, XMA34 and XM910 interdigitate their two devices.
+set devices {
+    pbias XP2C  pfet_01v8     13  0.5 {BPC PS2}                    BPC
+    pbias XP2   pfet_01v8     4   2.5 {PS2 VIN}                    BPC
+    pbias XP1   pfet_01v8     8   2.5 {VIN BP VIN}                 BP
+    pbias XP3   pfet_01v8     8   2.5 {VIN PS3 VIN}                BP
+    pbias XP4   pfet_01v8     8   2.5 {VIN PS4 VIN}                BP
+    pbias XP3C  pfet_01v8     8   0.5 {BN PS3}                     BPC
+    pbias XP4C  pfet_01v8     8   0.5 {BNC PS4}                    BPC
+    pbias XRK   pfet_01v8     8   2.5 {VIN/RD*9}                   BP
+    pbias XRD   pfet_01v8     8   0.5 {RD VIN/GATE*9 REL/VIN*4}    RD
+    pbias XRD2  pfet_01v8     8   0.5 {RU VIN/BD*5}                RU
+
+    pamp  XRK2  pfet_01v8     8   2.5 {VIN/RU*9}                   BP
+    pamp  XM34  pfet_01v8     8   2.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1 VIN F2} BP
+    pamp  XM5   pfet_01v8     10  0.5 {F1/GATE*5}                  BPC
+    pamp  XM6   pfet_01v8     10  0.5 {F2/X*5}                     BPC
+    pamp  XMA34 pfet_01v8     8   0.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1} PA
+    pamp  XMAP  pfet_01v8     8   0.5 {VIN/PA*5}                   PA
+    pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
+    pamp  XCL   pfet_01v8     8   0.5 {GATE VIN}                   CT
+
+    namp  XM12  nfet_01v8_lvt 10  1   {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL} {TAIL VREF*2 FB*4 VREF*2 TAIL}
+    namp  XM7   nfet_01v8     8   0.5 {GATE Y1}                    BNC
+    namp  XM8   nfet_01v8     8   0.5 {X Y2}                       BNC
+    namp  XM910 nfet_01v8     8   4   {Y1 VSS Y2 VSS Y1}           X
+    namp  XMA   nfet_01v8     4   1   {TAIL VSS/ADPT*5 PA}         ADPT
+    namp  XMT   nfet_01v8     4   2   {TAIL VSS TAIL}              BN
+    namp  XNLC  nfet_01v8     4   0.5 {NSL/VOUT*26}                BNC
+
+    ndet  XR12  nfet_01v8     8   1   {RT RT RD RT RU RT RU RT RD RT RT} {RT FB*2 VREF*4 FB*2 RT}
+    ndet  XRT   nfet_01v8     4   2   {RT/VSS*8}                   BN
+    ndet  XRS   nfet_01v8     4   2   {REL VSS}                    BN
+    ndet  XRS2  nfet_01v8     4   2   {BD VSS}                     BN
+    ndet  XRN2  nfet_01v8     2   0.5 {BD VSS/GATE*4}              BD
+    ndet  XRN   nfet_01v8     2   0.5 {REL VSS/VOUT*36}            REL
+    ndet  XNB   nfet_01v8     1   8   {BNC VSS}                    BNC
+
+    nbias XNI   nfet_01v8     4   2   {IBIAS VSS}                  IBIAS
+    nbias XN1   nfet_01v8     4   2   {BP VSS}                     IBIAS
+    nbias XN2   nfet_01v8     4   2   {BPC VSS}                    IBIAS
+    nbias XN3   nfet_01v8     4   2   {NS3 VSS}                    BN
+    nbias XN3C  nfet_01v8     4   0.5 {BN NS3}                     BNC
+    nbias XNL   nfet_01v8     4   2   {VSS/NSL*26}                 BN
+}
+
+# Divider units, left to right, as top and bottom nets
+# B B B A A B B B between two dummies, R1 = A (VSENSE to FB), R2 = B (FB to VSS)
+set divider {
+    VSS    VSS
+    R2M2   R2M3
+    R2M2   R2M1
+    FB     R2M1
+    VSENSE R1M
+    FB     R1M
+    R2M4   R2M3
+    R2M4   R2M5
+    VSS    R2M5
+    VSS    VSS
+}
+set divider_length 62
+
+# Capacitor arrays of 27 um units, top to bottom
+# name, columns, rows, top plate, bottom plate
+set capacitors {
+    CC  4 2 GATE VOUT
+    CF  4 1 FB   VSENSE
+    CTC 1 1 CT   VSS
+}
+
+# Ports, and the spines on the east side
+# FB and CT meet their capacitors there, out from under the arrays.
+set west_ports {VREF IBIAS}
+set east_ports {GATE VOUT ADPT VSENSE VIN VSS}
+set east_spines {FB CT GATE VOUT ADPT VSENSE VIN VSS}
+
+# Pitches in um
+set track_pitch 0.6
+set spine_pitch 0.8
+set margin 0.8
+
+# Each device keeps its own tap ring, since the contacts of abutted rings of
+# unequal height do not line up.
+set device_gap 0.5
+
+# Geometry of the generated devices, in um, measured from their cells
+# Strip k sits at (k - nf/2)(l + 0.29) and spans w, shifted by the gate contact
+# row, and the gate pads sit just beyond the strips.
+array set strip_shift {n -0.155 p -0.18}
+array set pad_low {n 0.005 p 0.025}
+array set pad_high {n 0.235 p 0.255}
+set unit_pitch 1.17
+set capacitor_pitch 30.06
+set capacitor_centre 13.7
+
+# Helpers, in um from the top west corner until the height is known
+set y0 0
+
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc box_at {x1 y1 x2 y2} {
+    global y0
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2) + $y0}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2) + $y0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack from a metal1 spine up to metal3 or metal4
+proc stack {x y top} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.8}]
+    via via2 $x [expr {$y + 0.6}] 0.4
+    if {$top eq "metal4"} {
+        rect metal3 [expr {$x - 0.3}] [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$y + 1.5}]
+        via via3 $x [expr {$y + 1.2}] 0.4
+    }
+}
+
+proc place {cell name x y {flip 0}} {
+    global y0
+    box position [um $x] [um [expr {$y + $y0}]]
+    if {$flip} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
+    identify $name
+    select clear
+}
+
+proc fixed_box {cell} {
+    return [lmap v [cellname list property $cell FIXED_BBOX] {expr {$v * 0.005}}]
+}
+
+proc expand {nets} {
+    set out {}
+    foreach token $nets {
+        if {[regexp {^(\w+)/(\w+)\*(\d+)$} $token - a b n]} {
+            for {set i 0} {$i < $n} {incr i} {
+                lappend out [expr {$i % 2 ? $b : $a}]
+            }
+        } elseif {[regexp {^(\w+)\*(\d+)$} $token - a n]} {
+            lappend out {*}[lrepeat $n $a]
+        } else {
+            lappend out $token
+        }
+    }
+    return $out
+}
+
+# Generate the cells
+set cells [dict create]
+foreach {row name model w l strips gates} $devices {
+    set nf [expr {[llength [expand $strips]] - 1}]
+    set key "$model $w $l $nf"
+    if {![dict exists $cells $key]} {
+        set p [sky130::sky130_fd_pr__${model}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf $nf
+        dict set p botc 0
+        dict set p viagl 100
+        dict set p viagr 100
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$p]
+    }
+}
+puts "nagel_core: [expr {[llength $devices] / 7}] devices in [dict size $cells] generated cells"
+
+set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
+dict set p l $divider_length
+dict set p nx [expr {[llength $divider] / 2}]
+dict set p viagl 100
+dict set p viagr 100
+set divider_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 {*}$p]
+
+foreach {name nx ny top bottom} $capacitors {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w 27
+    dict set p l 27
+    dict set p nx $nx
+    dict set p ny $ny
+    set capacitor_cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$p]
+}
+
+cellname create nagel_core
+load nagel_core
+box values 0 0 0 0
+
+# Measure the arrays by a trial placement
+foreach {name nx ny top bottom} $capacitors {
+    place $capacitor_cell($name) $name 0 0
+    select cell $name
+    set capacitor_box($name) [lmap v [box values] {expr {$v * 0.005}}]
+    delete
+    select clear
+}
+
+# Rows
+set row_names {}
+foreach {row side} $rows {
+    lappend row_names $row
+    set row_side($row) $side
+    set row_devices($row) {}
+    set row_width($row) 0
+    set row_height($row) 0
+}
+foreach {row name model w l strips gates} $devices {
+    set strips [expand $strips]
+    set nf [expr {[llength $strips] - 1}]
+    set cell [dict get $cells "$model $w $l $nf"]
+    lassign [fixed_box $cell] bx1 by1 bx2 by2
+    set gates [expand $gates]
+    if {[llength $gates] == 1} {
+        set gates [lrepeat $nf $gates]
+    }
+    set dev($name) [dict create w $w nf $nf strips $strips gates $gates cell $cell \
+        type [string index $model 0] pitch [expr {$l + 0.29}] \
+        x1 $bx1 y1 $by1 x2 $bx2 x [expr {$row_width($row) - $bx1}]]
+    lappend row_devices($row) $name
+    set row_width($row) [expr {$row_width($row) + $bx2 - $bx1 + $device_gap}]
+    set row_height($row) [expr {max($row_height($row), $by2 - $by1)}]
+}
+set row_count [llength $row_names]
+set rows_width [tcl::mathfunc::max {*}[lmap row $row_names {set row_width($row)}]]
+
+# Terminals
+# A terminal is a net at an x that leaves its row for a channel. Channel c lies
+# above row c. Zone A of a channel takes the terminals of the row above and zone
+# B those of the row below, so wires from the two rows never meet.
+proc terminal {channel zone net x owner start} {
+    global terminals
+    lappend terminals($channel) [list $zone $net $x $owner $start]
+}
+
+proc strip_x {name k} {
+    global dev
+    set d $dev($name)
+    return [expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+
+set index 0
+foreach row $row_names {
+    if {$row_side($row) eq "up"} {
+        set gate_end [list $index B]
+        set strip_end [list [expr {$index + 1}] A]
+    } else {
+        set gate_end [list [expr {$index + 1}] A]
+        set strip_end [list $index B]
+    }
+    set bulk [expr {[string match p* $row] ? "VIN" : "VSS"}]
+    foreach name $row_devices($row) {
+        set d $dev($name)
+        set w [dict get $d w]
+        set type [dict get $d type]
+        set nf [dict get $d nf]
+        set strips [dict get $d strips]
+        set gates [dict get $d gates]
+
+        # strips, and bulk ties on both ring sides
+        for {set k 0} {$k <= $nf} {incr k} {
+            terminal {*}$strip_end [lindex $strips $k] [strip_x $name $k] $name \
+                [expr {-$w / 2.0 + $strip_shift($type)}]
+        }
+        foreach edge {x1 x2} {
+            terminal {*}$strip_end $bulk [expr {[dict get $d x] + [dict get $d $edge]}] $name \
+                [expr {[dict get $d y1] + 0.05}]
+        }
+
+        # gate segments, each tied to a strip or sent to its channel
+        set segments {}
+        set first 0
+        for {set f 1} {$f <= $nf} {incr f} {
+            if {$f < $nf && [lindex $gates $f] eq [lindex $gates $first]} {
+                continue
+            }
+            set net [lindex $gates $first]
+            set last [expr {$f - 1}]
+            set tie -1
+            for {set k $first} {$k <= $f} {incr k} {
+                set beside [expr {$k == 0 || $k == $nf || ($k > $first && $k < $f)}]
+                if {$beside && [lindex $strips $k] eq $net} {
+                    set tie $k
+                    break
+                }
+            }
+            lappend segments [list $first $last $tie]
+            if {$tie < 0} {
+                set x [expr {([strip_x $name $first] + [strip_x $name $f]) / 2.0}]
+                terminal {*}$gate_end $net $x $name [expr {$w / 2.0 + $pad_low($type)}]
+            }
+            set first $f
+        }
+        dict set dev($name) segments $segments
+    }
+    incr index
+}
+
+# Divider terminals, top into the first channel and bottom into the last
+lassign [fixed_box $divider_cell] dx1 dy1 dx2 dy2
+set unit_count [expr {[llength $divider] / 2}]
+set k 0
+foreach {top bottom} $divider {
+    set x [expr {($k - ($unit_count - 1) / 2.0) * $unit_pitch}]
+    terminal 0 B $top $x divider [expr {$divider_length / 2.0 + 2.0}]
+    terminal $row_count A $bottom $x divider [expr {-$divider_length / 2.0 - 2.0}]
+    incr k
+}
+foreach x [list $dx1 $dx2] {
+    terminal 0 B VSS $x divider [expr {$dy2 - 0.05}]
+}
+
+# Tracks, one for each net in each zone of each channel
+set track_count [dict create]
+for {set c 0} {$c <= $row_count} {incr c} {
+    set tracks($c) {}
+    foreach zone {A B} {
+        set nets {}
+        foreach t $terminals($c) {
+            if {[lindex $t 0] eq $zone} {
+                lappend nets [lindex $t 1]
+            }
+        }
+        foreach net [lsort -unique $nets] {
+            lappend tracks($c) "$zone,$net"
+            dict incr track_count $net
+        }
+    }
+}
+
+# Spines, for the ports and for every net with more than one track
+# An inner spine stands on the side of the rows nearer to its terminals, which
+# keeps the tracks short.
+set west_inner {}
+set east_inner {}
+dict for {net count} $track_count {
+    if {$count < 2 || $net in $west_ports || $net in $east_spines} {
+        continue
+    }
+    set xs {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        foreach t $terminals($c) {
+            lassign $t zone name x owner
+            if {$name eq $net} {
+                lappend xs [expr {$owner eq "divider" ? 0 : $x}]
+            }
+        }
+    }
+    if {[tcl::mathop::+ {*}$xs] / [llength $xs] > $rows_width / 2.0} {
+        lappend east_inner $net
+    } else {
+        lappend west_inner $net
+    }
+}
+
+# Floorplan across
+# west ports, divider, west inner spines, rows, east inner spines, then the
+# east spines clear of the arrays, which cover all the rest
+set x $margin
+foreach net $west_ports {
+    set spine_x($net) $x
+    set x [expr {$x + $spine_pitch}]
+}
+set divider_x [expr {$x + $margin - $dx1}]
+set x [expr {$divider_x + $dx2 + $margin}]
+foreach net [lsort $west_inner] {
+    set spine_x($net) $x
+    set x [expr {$x + $spine_pitch}]
+}
+set rows_x [expr {$x + $margin}]
+set x [expr {$rows_x + $rows_width + $margin}]
+foreach net [lsort $east_inner] {
+    set spine_x($net) $x
+    set x [expr {$x + $spine_pitch}]
+}
+set capacitors_width [tcl::mathfunc::max {*}[lmap {name nx ny top bottom} $capacitors {
+    expr {[lindex $capacitor_box($name) 2] - [lindex $capacitor_box($name) 0]}}]]
+set x [expr {max($x - $spine_pitch, $capacitors_width) + $margin}]
+foreach net $east_spines {
+    set spine_x($net) $x
+    set x [expr {$x + $spine_pitch}]
+}
+set cell_width [expr {$x - $spine_pitch + $margin}]
+
+# Floorplan down, from the top at 0
+# Rows align on their strip side, so that their strips end on one channel edge.
+# The divider hangs from the first channel, and the last channel clears it.
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    if {$c == $row_count} {
+        set y [expr {min($y, $divider_y + $dy1)}]
+    }
+    set n 0
+    foreach track $tracks($c) {
+        set track_y($c,$track) [expr {$y - $margin - $n * $track_pitch}]
+        incr n
+    }
+    set y [expr {$y - 2 * $margin - ($n - 1) * $track_pitch}]
+    if {$c == 0} {
+        set divider_y [expr {$y - $dy2}]
+    }
+    if {$c < $row_count} {
+        set row [lindex $row_names $c]
+        set row_top($row) $y
+        set y [expr {$y - $row_height($row)}]
+        set row_bottom($row) $y
+    }
+}
+set channels_bottom $y
+
+# Arrays, stacked from the top west corner, with room for the plate bars,
+# which alternate above and below the arrays
+set y -1.5
+set side 1
+foreach {name nx ny top bottom} $capacitors {
+    lassign $capacitor_box($name) bx1 by1 bx2 by2
+    set capacitor_at($name) [list [expr {-$bx1}] [expr {$y - $by2}] $side]
+    set arrays_bottom [expr {$y - ($by2 - $by1) - ($side < 0 ? 1.5 : 0.0)}]
+    set y [expr {$y - ($by2 - $by1) - 4.0}]
+    set side [expr {-$side}]
+}
+set cell_bottom [expr {min($channels_bottom, $arrays_bottom)}]
+set y0 [expr {-$cell_bottom}]
+puts "nagel_core: [llength $west_inner] west and [llength $east_inner] east inner spines, cell [format %.2f $cell_width] um by [format %.2f $y0] um"
+
+# Device centres, flipped where the gates face down
+foreach row $row_names {
+    set flip [expr {$row_side($row) eq "down"}]
+    foreach name $row_devices($row) {
+        set y1 [dict get $dev($name) y1]
+        dict set dev($name) flip $flip
+        dict set dev($name) yc [expr {$flip ? $row_top($row) + $y1 : $row_bottom($row) - $y1}]
+    }
+}
+
+# Position of a point given in a device's own frame
+proc at {owner x y} {
+    global dev rows_x divider_x divider_y
+    if {$owner eq "divider"} {
+        return [list [expr {$divider_x + $x}] [expr {$divider_y + $y}]]
+    }
+    set d $dev($owner)
+    set sign [expr {[dict get $d flip] ? -1 : 1}]
+    return [list [expr {$rows_x + $x}] [expr {[dict get $d yc] + $sign * $y}]]
+}
+
+# Place the devices and the divider
+foreach row $row_names {
+    foreach name $row_devices($row) {
+        set d $dev($name)
+        place [dict get $d cell] $name {*}[at $name [dict get $d x] 0] [dict get $d flip]
+    }
+}
+place $divider_cell XDIV $divider_x $divider_y
+
+# N-well over both PMOS rows and the channel between them
+set p_rows [lsearch -all -inline -glob $row_names p*]
+set p_width [tcl::mathfunc::max {*}[lmap row $p_rows {set row_width($row)}]]
+rect nwell [expr {$rows_x - 0.265}] [expr {$row_bottom([lindex $p_rows end]) - 0.265}] \
+    [expr {$rows_x + $p_width + 0.265}] [expr {$row_top([lindex $p_rows 0]) + 0.265}]
+
+# Gate bars across the pads of each segment, and ties to strips
+foreach row $row_names {
+    foreach name $row_devices($row) {
+        set d $dev($name)
+        set w [dict get $d w]
+        set type [dict get $d type]
+        set low [expr {$w / 2.0 + $pad_low($type)}]
+        set high [expr {$w / 2.0 + $pad_high($type)}]
+        set strip_top [expr {$w / 2.0 + $strip_shift($type)}]
+        foreach segment [dict get $d segments] {
+            lassign $segment first last tie
+            set left [expr {[strip_x $name $first] + 0.165}]
+            set right [expr {[strip_x $name [expr {$last + 1}]] - 0.165}]
+            if {$tie >= 0} {
+                set xt [strip_x $name $tie]
+                set left [expr {min($left, $xt - 0.115)}]
+                set right [expr {max($right, $xt + 0.115)}]
+                rect metal1 {*}[at $name [expr {$xt - 0.115}] $strip_top] \
+                    {*}[at $name [expr {$xt + 0.115}] $low]
+            }
+            rect metal1 {*}[at $name $left $low] {*}[at $name $right $high]
+        }
+    }
+}
+
+# Terminal wires, each down or up to a via on its track
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach t $terminals($c) {
+        lassign $t zone net x owner start
+        lassign [at $owner $x $start] x y
+        set track "$c,$zone,$net"
+        set end [expr {$track_y($track) + ($track_y($track) < $y ? -0.2 : 0.2)}]
+        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
+        via via1 $x $track_y($track)
+        lappend track_xs($track) $x
+    }
+}
+
+# Tracks, out to their spines
+foreach track [array names track_xs] {
+    set net [lindex [split $track ,] 2]
+    set xs $track_xs($track)
+    set y $track_y($track)
+    if {[info exists spine_x($net)]} {
+        lappend xs $spine_x($net)
+        lappend spine_ys($net) $y
+        via via1 $spine_x($net) $y
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+}
+
+# Port stubs out to the cell edges, in the second row band where no track runs
+set stub_row [lindex $row_names 1]
+set y [expr {$row_top($stub_row) - 1.0}]
+foreach net [concat $west_ports $east_ports] {
+    set edge [expr {$net in $west_ports ? 0 : $cell_width}]
+    set reach [expr {$spine_x($net) + ($edge > 0 ? -0.2 : 0.2)}]
+    rect metal2 $edge [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
+    via via1 $spine_x($net) $y
+    lappend spine_ys($net) $y
+    set port_at($net) [list $edge $y]
+    set y [expr {$y - 1.0}]
+}
+if {$y < $row_bottom($stub_row)} {
+    error "the port stubs do not fit in row $stub_row"
+}
+
+# Free heights for via stacks, in the other row bands and below the channels
+set free_heights {}
+foreach row $row_names {
+    if {$row ne $stub_row} {
+        for {set y [expr {$row_bottom($row) + 0.5}]} {$y < $row_top($row) - 2.0} {set y [expr {$y + 3.0}]} {
+            lappend free_heights $y
+        }
+    }
+}
+for {set y [expr {$channels_bottom - 2.0}]} {$y > $cell_bottom} {set y [expr {$y - 3.0}]} {
+    lappend free_heights $y
+}
+
+proc free_height {y1 y2} {
+    global free_heights
+    foreach y $free_heights {
+        if {$y > $y1 + 1.0 && $y < $y2 - 2.0} {
+            set free_heights [lsearch -all -inline -not -exact $free_heights $y]
+            return $y
+        }
+    }
+    error "no free height between $y1 and $y2"
+}
+
+# Capacitor arrays
+# The generator joins the plates of a column only, so a metal3 sheet joins the
+# bottom plates and a metal4 bar beside the array joins the top plates. Each
+# plate leaves eastwards at a free height inside its array, the bottom plate in
+# metal3 and the top plate along its spine in metal4, down to a via stack. As
+# the bars alternate above and below the arrays, no bar crosses a spine run.
+foreach {name nx ny top bottom} $capacitors {
+    lassign $capacitor_at($name) xc yc side
+    lassign $capacitor_box($name) bx1 by1 bx2 by2
+    place $capacitor_cell($name) $name $xc $yc
+    set x1 [expr {$xc + $bx1}]
+    set x2 [expr {$xc + $bx2}]
+    set y1 [expr {$yc + $by1}]
+    set y2 [expr {$yc + $by2}]
+
+    # bottom plate
+    rect metal3 $x1 [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]
+    set y [free_height $y1 $y2]
+    rect metal3 [expr {$x2 - 1.0}] [expr {$y + 0.2}] [expr {$spine_x($bottom) + 0.3}] [expr {$y + 1.0}]
+    stack $spine_x($bottom) $y metal3
+    lappend spine_ys($bottom) $y
+
+    # top plate
+    set bar [expr {$side > 0 ? $y2 + 1.0 : $y1 - 1.0}]
+    set edge [expr {$side > 0 ? $y2 - 0.5 : $y1 + 0.5}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set xs [expr {$x1 + $capacitor_centre + $i * $capacitor_pitch}]
+        rect metal4 [expr {$xs - 0.26}] $edge [expr {$xs + 0.26}] $bar
+    }
+    set y [free_height $y1 $y2]
+    set xs $spine_x($top)
+    rect metal4 [expr {$x1 + $capacitor_centre - 0.5}] [expr {$bar - 0.5}] [expr {$xs + 0.5}] [expr {$bar + 0.5}]
+    rect metal4 [expr {$xs - 0.5}] $bar [expr {$xs + 0.5}] [expr {$y + 1.2}]
+    stack $xs $y metal4
+    lappend spine_ys($top) $y
+}
+
+# Spines
+foreach net [array names spine_ys] {
+    set x $spine_x($net)
+    rect metal1 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$spine_ys($net)] - 0.2}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$spine_ys($net)] + 0.2}]
+}
+
+# Port labels on the stub ends
+set index 1
+foreach net [concat $west_ports $east_ports] {
+    lassign $port_at($net) x y
+    set inward [expr {$x > 0 ? -0.3 : 0.3}]
+    box_at $x [expr {$y - 0.15}] [expr {$x + $inward}] [expr {$y + 0.15}]
+    label $net c metal2
+    port make $index
+    incr index
+}
+
+puts "nagel_core: writing nagel_core.gds"
+gds write nagel_core.gds
+quit -noprompt

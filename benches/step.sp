@@ -28,8 +28,10 @@ xdut vin 0 ref ibias out nagel_ldo
 save v(out)
 
 * fine steps, so the 12 mV band and the peaks are resolved
-* A 5 ns limit read the falling-edge peak 1.5 mV low against 1 ns, and 2 ns came within 0.3 mV.
-tran 0.5n 80u 0 2n
+* On the drawn cells a 5 ns limit reads the peaks within 0.5 mV and the recovery
+* within 5 ns of a 2 ns limit, in 40% of the time. The schematic's first cut read
+* the falling-edge peak 1.5 mV low at 5 ns against 1 ns.
+tran 0.5n 80u 0 5n
 wrdata step_vout.txt v(out)
 
 * output before each edge and at the end of each window

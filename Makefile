@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
 
-.PHONY: typical test pytest signoff pending tools plots results crossings clean layout layout-png wire-margin
+.PHONY: typical test pytest signoff pending tools plots results crossings clean layout layout-png wire-margin startup-slow
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := nagel_core nagel_pass
@@ -81,3 +81,8 @@ wire-margin: tools
 	cp spice/*.spice build/wire_margin/
 	sed -i 's/^\.ends nagel_ea/CWIREREL REL VSS 50f\nCWIREFB FB VSS 50f\nCWIREX X VSS 50f\n.ends nagel_ea/' build/wire_margin/nagel_ea.spice
 	$(SIGNOFF) sim crossings/nagel_wire_margin.toml step --out build/wire_margin/run | tee build/wire_margin/summary.txt
+
+# start-up on a 1 ms supply ramp, once and outside CI
+startup-slow: tools layout
+	mkdir -p build/startup_slow
+	$(SIGNOFF) sim signoff/nagel.toml startup --samples 0 --at ramp=1m --out build/startup_slow/run | tee build/startup_slow/summary.txt

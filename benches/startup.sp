@@ -7,37 +7,42 @@
 * ramp time, and the reference either present from the start or ramping with VIN
 .param ramp = 1u
 .param ref_ramp = 0
-.param ref_ramping = {ref_ramp}
-.param ref_start = {0.9 * (1 - ref_ramping)}
+
+* power cycle, VIN off for 2 us from 30 us after the ramp, with 1 us edges
+* With restart 0 the supply stays up and the run ends 40 us after the ramp.
+* signoff sets ramp, ref_ramp and restart after this deck's own lines, so they
+* are used in the element lines themselves and never through another .param.
+.param restart = 0
 
 * supply ramp through 1 Ohm
-vsup sup 0 pwl(0 0 {ramp} {vdd})
+vsup sup 0 pwl(0 0 {ramp} {vdd} {ramp + 30u} {vdd} {ramp + 31u} {vdd * (1 - restart)}
++ {ramp + 33u} {vdd * (1 - restart)} {ramp + 34u} {vdd})
 rsup sup vin 1
 
-* bias current from VIN, ramping with it
-ibias vin ibias pwl(0 0 {ramp} 2u)
+* bias current from VIN, following it
+ibias vin ibias pwl(0 0 {ramp} 2u {ramp + 30u} 2u {ramp + 31u} {2u * (1 - restart)}
++ {ramp + 33u} {2u * (1 - restart)} {ramp + 34u} 2u)
 ribias vin ibias 100meg
 
 * reference, 0.9 V through 10 kOhm
-vref refsrc 0 pwl(0 {ref_start} {ramp} 0.9)
+vref refsrc 0 pwl(0 {0.9 * (1 - ref_ramp)} {ramp} 0.9)
 rref refsrc ref 10k
 
-* load, 10 uA ramping in with VIN, and the domain's 200 pF
-iload out 0 pwl(0 0 {ramp} 10u)
+* load, 10 uA following VIN, and the domain's 200 pF
+iload out 0 pwl(0 0 {ramp} 10u {ramp + 30u} 10u {ramp + 31u} {10u * (1 - restart)}
++ {ramp + 33u} {10u * (1 - restart)} {ramp + 34u} 10u)
 cload out 0 200p
 
 xdut vin 0 ref ibias out nagel_ldo
 
 * time step, fine enough for the 1 us ramp
-.param step_time = {min(ramp / 200, 20n)}
-
-.tran {step_time} {ramp + 40u} 0 {step_time}
+.tran {min(ramp / 200, 20n)} {ramp + 34u * restart + 40u} 0 {min(ramp / 200, 20n)}
 
 .control
 save v(out)
 run
 
-* peak over the ramp and the 40 us after it, and the output at the end
+* peak over the whole run, and the output at the end
 let peak = vecmax(v(out))
 let last = length(time) - 1
 let vout_last = v(out)[last]

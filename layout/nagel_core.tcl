@@ -5,6 +5,7 @@
 set rows {
     pbias up
     pamp  up
+    phold up
     namp  down
     ndet  down
     nbias down
@@ -18,6 +19,9 @@ set rows {
 # shorted dummies.
 # XM12 and XR12 are the two input pairs, each a quad A A B B B B A A between
 # dummies. XM34, XMA34 and XM910 interdigitate their two devices.
+# XUP, 21 um long, has a row of its own below the amplifier, since neither PMOS
+# row has room for it within the width of the arrays, and a row above the
+# amplifier would move the ports.
 set devices {
     pbias XP2C  pfet_01v8     13  0.5 {BPC PS2}                    BPC
     pbias XP2   pfet_01v8     4   2.5 {PS2 VIN}                    BPC
@@ -37,7 +41,9 @@ set devices {
     pamp  XMA34 pfet_01v8     8   0.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1} PA
     pamp  XMAP  pfet_01v8     8   0.5 {VIN/PA*5}                   PA
     pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
-    pamp  XCL   pfet_01v8     8   0.5 {GATE VIN}                   CT
+    pamp  XCL   pfet_01v8_lvt 2   1   {GATE VIN}                   CT
+
+    phold XUP   pfet_01v8     0.42 20 {VIN CR}                     VSS
 
     namp  XM12  nfet_01v8_lvt 10  1   {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL} {TAIL VREF*2 FB*4 VREF*2 TAIL}
     namp  XM7   nfet_01v8     8   0.5 {GATE Y1}                    BNC
@@ -46,6 +52,8 @@ set devices {
     namp  XMA   nfet_01v8     4   1   {TAIL VSS/ADPT*5 PA}         ADPT
     namp  XMT   nfet_01v8     4   2   {TAIL VSS TAIL}              BN
     namp  XNLC  nfet_01v8     4   0.5 {NSL/VOUT*26}                BNC
+    namp  XDN   nfet_01v8     4   2   {CR VSS}                     BN
+    namp  XCR   nfet_01v8     1   0.5 {CT VSS}                     CR
 
     ndet  XR12  nfet_01v8     8   1   {RT RT RD RT RU RT RU RT RD RT RT} {RT FB*2 VREF*4 FB*2 RT}
     ndet  XRT   nfet_01v8     4   2   {RT/VSS*8}                   BN

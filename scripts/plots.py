@@ -11,7 +11,7 @@ import numpy as np
 
 RUN = pathlib.Path("build/signoff/nagel/spec")
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast"]
-SOURCE = "schematic, from signoff run signoff/nagel.toml"
+SOURCE = "extracted core and pass array, from signoff run signoff/nagel.toml"
 
 
 def read(path):

@@ -130,6 +130,14 @@ XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58
 * XCL is off.
 XCT CT BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCTC CT VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up hold reset
+* CT keeps a PMOS threshold after VIN goes away, and a 2 us power cycle then
+* gave 1.54 V. XCR empties CT while the NMOS bias is down. XUP, W/L 1/48,
+* lifts CR from VIN against one NMOS unit on BN, so CR falls once BN is up.
+XUP CR VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDN CR BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCR CT CR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends nagel_ea

@@ -1,8 +1,8 @@
 # NAGEL
 
-NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 40 uA bleed keeps the light-load output pole high, a 1:1000 sense finger feeds adaptive bias into the amplifier, and a large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot.
+NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot. A start-up hold keeps the pass gate at VIN until the bias has settled, so a fast supply ramp cannot carry VOUT up with it.
 
-The circuits are hand-written SPICE subcircuits in `spice/`, one block a file, and every row is judged by the project's sign-off command, `signoff`, on ngspice. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+The circuits are hand-written SPICE subcircuits in `spice/`, one block a file. The core (amplifier, bias, divider, Cc and Cf) and the pass array are drawn by two Magic scripts in `layout/`, and every locked row is judged on their extracted netlists by the project's sign-off command, `signoff`, on ngspice. The wiring between the two cells is still an estimate until the regulator top is drawn.
 
 ## Block diagram
 
@@ -21,11 +21,11 @@ IBIAS ────►│ nagel_bias ├─────────────�
               └──────────────────────────────────────────────────────────────────┘
 ```
 
-VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block.
+VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_bias, nagel_ea and nagel_divider together are the drawn cell nagel_core.
 
 ## Results
 
-Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.5 V, -40 C), slow_hot (ss, 1.5 V, 125 C) and fast (ff, 1.98 V, 125 C), unless the row names fewer. The Python model is not built yet, so its three rows are not measured. The rows that the specification wants on extracted transistors (phase margin, recovery, undershoot, overshoot and PSRR) are judged on the schematic only, and they stay on the pending list until the layout is in.
+Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.5 V, -40 C), slow_hot (ss, 1.5 V, 125 C) and fast (ff, 1.98 V, 125 C), unless the row names fewer. "extracted" in the From column means the extraction of the drawn core and pass array, with the wiring between them estimated. The Python model is not built yet, so its three rows are not measured. headroom_1m and headroom_10m read device saturation voltages, which an extraction renumbers, so their bench runs the schematic of the amplifier and bias.
 
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | Typical | Worst | Worst at | From | Status |
@@ -62,27 +62,36 @@ Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
 
-The last ten rows are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.3, 1 and 3 mA.
+The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.3, 1 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation.
+
+The drawn cells have configurations of their own, which run DRC, LVS and extraction on each cell.
+
+| Configuration | Row | Limit | Figures, extracted |
+|---|---|---|---|
+| signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | CORE_FIGURES |
+| signoff/nagel_pass.toml | pass_drive, the drain current at VIN 1.49 V, GATE 0.35 V, VOUT 1.2 V | at least 10.04 mA | PASS_FIGURES |
 
 ![Load step at four corners](doc/step.png)
 
 ![Loop gain at typical](doc/loop.png)
 
-Both plots are made by `make plots` from the run folders of `signoff run signoff/nagel.toml` on the schematic.
+Both plots are made by `make plots` from the run folders of `signoff run signoff/nagel.toml` on the extracted core and pass array.
 
 ## Ports
 
 | Block | Ports, in order | Contents |
 |---|---|---|
 | nagel_ldo | VIN VSS VREF IBIAS VOUT | nagel_core, nagel_pass and nagel_wires |
-| nagel_core | VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT | nagel_bias, nagel_ea and nagel_divider, the block to be drawn |
-| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL | cascoded mirrors from IBIAS, the 40 uA bleed and the overshoot sink on VOUT |
-| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths |
+| nagel_core | VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT | nagel_bias, nagel_ea and nagel_divider, drawn as one cell |
+| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL | cascoded mirrors from IBIAS, the 50 uA bleed and the overshoot sink on VOUT |
+| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the start-up hold on OUT |
 | nagel_divider | VSENSE FB VOUT GATE VSS | eight 30 kOhm res_high_po units (two for R1, six for R2), Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
-| nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and a 2.5 um sense finger |
-| nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | estimated wire loads, until the regulator is drawn |
+| nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
+| nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | estimated wiring between the drawn cells, with the strap and gate-bus resistance that extraction leaves out |
 
-The regulator pins are those of nagel_ldo. IBIAS must be present no later than VIN. The bias block has no start-up of its own, so while IBIAS is absent nothing holds GATE and VOUT can rise toward VIN. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+The regulator pins are those of nagel_ldo. IBIAS must be present no later than VIN. The bias block has no start-up of its own, so while IBIAS is absent nothing holds the bias, and VOUT is not regulated. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+
+Every current ratio is a count of whole unit fingers of one width and length, so each mirror stays in one model bin. The NMOS unit is w=4 l=2 at 2 uA and the PMOS unit w=8 l=2.5 at 1 uA. doc/layout.rst gives the floorplan of both cells, their pins and the hand estimate of the strap resistance.
 
 ## Running it
 
@@ -90,10 +99,12 @@ You need the tools below on PATH. The chip machine kind of this project ships al
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command, which runs every bench at every corner and judges each row |
+| `signoff` | the project's sign-off command, which builds nothing and judges every row, DRC, LVS and extraction |
 | ngspice 45 | every bench |
-| SKY130 kit under `$PDK_ROOT` | device models, read by `signoff` from `libs.tech/combined` |
+| Magic 8.3 | the layout scripts, with the kit's device generators |
+| SKY130 kit under `$PDK_ROOT` | device models and Magic's technology |
 | Python 3 with numpy, scipy, pytest and matplotlib | tests and plots, installed into `build/venv` by `.ci/run` |
+| `$PYTHON_EXE` with the klayout module | the layout pictures |
 
 To run the regulator at typical and print its main figures, use:
 
@@ -107,15 +118,17 @@ To pass the tests, use:
 make test
 ```
 
-`make test` runs the pytest tests of the bench measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything which failed is on the pending list, so the design is not signed off yet.
+`make test` builds both cells' GDS from the scripts in `layout/`, runs the pytest tests of the bench measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the Python packages and calls `make test`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything which failed is on the pending list, so the design is not signed off yet.
 
 The pytest tests in `tests/test_benches.py` check the measurement code of every bench. Each test runs the committed deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. They do not test the checks that `signoff` makes.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. `make crossings` runs every row once at thirteen crossings of the ranges that CI does not run, and writes doc/crossings.rst with its misses.
+Two planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. cf_flipped draws the Cf array turned over, and must fail the core's LVS.
+
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS, `make layout-png` redraws the layout pictures, and `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs every row at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model and its three rows, the drawn core, the drawn pass array, the drawn regulator top, the planted faults and the datasheet. It also holds three misses of the design: the recovery after partial load steps at fast (recovery_fall_partial, 2.12 us against 2 us), the release at sf, 1.5 V and -40 C, a crossing that CI does not run, and the rule that IBIAS must come no later than VIN, which no bench covers yet. It flags the rows that are judged on the schematic only. The PSRR at 1 MHz stretch row is missed at every corner (1.1 dB to 2.4 dB against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+OPEN_ITEMS
 
 ## Documents
 
@@ -123,4 +136,5 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 |---|---|
 | doc/design_review.rst | each finding of the plan reviews, with its fix and the run that covers it |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
+| doc/layout.rst | floorplan, matching, pins and strap resistance of the drawn cells |
 | doc/crossings.rst | every row at thirteen crossings of the ranges that CI does not run, written by `make crossings` |

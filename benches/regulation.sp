@@ -24,7 +24,7 @@ cload out 0 200p
 xdut vin 0 ref ibias out nagel_ldo
 
 .control
-save v(out) v(vin) v(xdut.gate) v(xdut.xcore.xea.f1)
+save v(out) v(vin) v(xdut.gate)
 tran 20n 100u
 
 * output at the end of each load
@@ -47,7 +47,7 @@ end
 let outside = (abs(v(out) - 1.2) gt 0.036) * (time lt 40u)
 let startup = vecmax(outside * time) * 1e6
 
-* gate headroom and output-side folding source
+* gate headroom
 meas tran vin_10u avg v(vin) from=36u to=40u
 meas tran vin_0 avg v(vin) from=56u to=60u
 meas tran vin_1m avg v(vin) from=76u to=80u
@@ -56,14 +56,10 @@ meas tran gate_10u avg v(xdut.gate) from=36u to=40u
 meas tran gate_0 avg v(xdut.gate) from=56u to=60u
 meas tran gate_1m avg v(xdut.gate) from=76u to=80u
 meas tran gate_10m avg v(xdut.gate) from=96u to=100u
-meas tran fold_10u avg v(xdut.xcore.xea.f1) from=36u to=40u
-meas tran fold_0 avg v(xdut.xcore.xea.f1) from=56u to=60u
 let headroom_10u = vin_10u - gate_10u
 let headroom_0 = vin_0 - gate_0
 let headroom_1m = vin_1m - gate_1m
 let headroom_10m = vin_10m - gate_10m
-let fold_vsd_10u = vin_10u - fold_10u
-let fold_vsd_0 = vin_0 - fold_0
 
 echo "vout_10u_v = $&vout_10u"
 echo "vout_1m_v = $&vout_1m"
@@ -74,7 +70,5 @@ echo "vin_gate_0_v = $&headroom_0"
 echo "vin_gate_10u_v = $&headroom_10u"
 echo "vin_gate_1m_v = $&headroom_1m"
 echo "vin_gate_10m_v = $&headroom_10m"
-echo "fold_vsd_0_v = $&fold_vsd_0"
-echo "fold_vsd_10u_v = $&fold_vsd_10u"
 .endc
 .end

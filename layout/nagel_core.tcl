@@ -41,7 +41,7 @@ set devices {
     pamp  XMA34 pfet_01v8     8   0.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1} PA
     pamp  XMAP  pfet_01v8     8   0.5 {VIN/PA*5}                   PA
     pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
-    pamp  XCL   pfet_01v8_lvt 2   1   {GATE VIN}                   CT
+    pamp  XCL   pfet_01v8_lvt 8   1   {GATE VIN}                   CT
 
     phold XUP   pfet_01v8     0.42 20 {VIN CR}                     VSS
 

@@ -130,7 +130,7 @@ XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58
 * XCL is off.
 XCT CT BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCTC CT VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up hold reset
 * CT keeps a PMOS threshold after VIN goes away, and a 2 us power cycle then

@@ -383,7 +383,7 @@ def test_regulation_worst_load_and_startup(tmp_path, worst):
 
     # check the headroom set by the stand-in
     headroom = {"vin_gate_10u_v": 0.31, "vin_gate_0_v": 0.29, "vin_gate_1m_v": 0.45,
-                "vin_gate_10m_v": 1.1, "fold_vsd_10u_v": 0.21, "fold_vsd_0_v": 0.19}
+                "vin_gate_10m_v": 1.1}
     for name, value in headroom.items():
         run.check(name, value, 1e-5)
 

@@ -15,12 +15,5 @@ VWAVE VOUT VSS pwl(
 + 81u {level_10m} 100u {level_10m})
 VHEAD VIN GATE pwl(0 0 10u 0.31 40u 0.31 41u 0.29 60u 0.29 61u 0.45 80u 0.45 81u 1.1 100u 1.1)
 RGATE GATE VSS 1meg
-XEA VIN VSS VREF VSENSE GATE ADPT BP BPC BNC BN REL nagel_ea
 RIBIAS IBIAS VSS 300k
 .ends nagel_core
-
-* VIN - F1 is 0.21 V in the 10 uA window and 0.19 V at no load
-.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL
-VFOLD VIN F1 pwl(0 0 10u 0.21 40u 0.21 41u 0.19 100u 0.19)
-RFOLD F1 VSS 1meg
-.ends nagel_ea

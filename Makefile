@@ -71,8 +71,13 @@ results:
 	$(PYTHON) scripts/results_table.py
 
 # crossings of the ranges, once and outside CI, recorded with their misses
-crossings: tools
-	-$(SIGNOFF) run crossings/nagel_crossings.toml
+# Each bench runs without mismatch, so the 40-sample rows do not rerun at the locked corners.
+CROSSING_BENCHES := regulation loop step release startup headroom psrr
+crossings: tools layout
+	rm -rf build/crossings
+	-for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/nagel_crossings.toml $$bench --samples 0 --out build/crossings/$$bench; \
+	done
 	$(PYTHON) scripts/crossings_table.py
 
 # step with 50 fF more on REL, FB and X, once and outside CI

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation, and the first circuit's changes to the plan were reviewed once more with short simulations. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the schematic with estimated wire loads, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extracted core and pass array, with the wiring between them estimated, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -14,23 +14,23 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Load release overshoots and recovers too slowly. At the 10 mA to 10 uA edge the gate must rise about 0.4 V late in the edge, and the amplifier gives only a few uA.
      - high
      - A large-error detector in nagel_ea lifts GATE in proportion to its excess current and drives the overshoot sink on VOUT through REL. A comparator chattered, so the release is proportional.
-     - Row recovery_fall, 1.30 to 1.80 us. Row overshoot, 84 to 108 mV. Row dip_fall, at most 6 mV. Rows release_sink, release_pullup and release_rest.
+     - Row recovery_fall, 1.41 to 1.60 us. Row overshoot, 54 to 75 mV. Row dip_fall, at most 7.9 mV. Rows release_sink, release_pullup and release_rest.
    * - Rising step settles too slowly at slow_cold, where the pass is in triode at 10 mA.
      - high
-     - The 1:1000 sense finger feeds 15 to 18 uA at 10 mA into the tail and both folding nodes. The pass is sized at the cold slow corner.
-     - Row recovery_rise, 1.02 to 1.14 us. Rows phase_margin_1m and phase_margin_10m, 87 to 90 degrees.
+     - A 1:250 sense finger feeds a quarter of its current, 12 to 14 uA at 10 mA, into the tail and into each folding node. The pass is sized at the cold slow corner.
+     - Row recovery_rise, 1.02 to 1.13 us. Rows phase_margin_1m and phase_margin_10m, 86 to 90 degrees.
    * - Pass device sized at the wrong temperature. The short pfet's threshold rises about 0.16 V at -40 C.
      - high
      - The pass is 250 fingers of 10 um at L 0.18 um, sized at ss, -40 C and VIN 1.49 V. The plan's 1000 to 1400 um would give about 5 mA there.
-     - Row pass_drive at slow_cold and slow_hot, 10.9 mA and 42.3 mA against 10.04 mA.
+     - Row pass_drive at slow_cold and slow_hot, 10.9 mA and 42.3 mA against 10.04 mA, on the drawn array in signoff/nagel_pass.toml and in signoff/nagel.toml.
    * - Degeneration multiplies the current-source mismatch and noise.
      - high
-     - No degeneration. The pair runs in weak inversion on a 4 uA tail, with 40 um2 inputs, 100 um2 folding sources and 50 um2 mirror devices.
-     - Row ea_offset, worst of 40 samples 4.8 mV against 10 mV. Row output_error_mc, worst 0.51 %. Row output_noise, 25 to 35 uVrms. The model's referral factors are not built yet.
+     - No degeneration. The pair runs in weak inversion on a 4 uA tail, with 40 um2 inputs, 100 um2 folding sources and 64 um2 mirror devices.
+     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.71 % on the extracted cells. Row output_noise, 29 to 39 uVrms. The model's referral factors are not built yet.
    * - No room at the top of the gate swing when fast and hot, so the amplifier gain collapses at light load.
      - medium
-     - L of 0.18 um and a 40 uA bleed. The light-load gate still sits only 0.26 V below VIN at fast, where the folding source takes 0.22 V and the cascode is squeezed. This stays open. The regulation error at fast is 0.10 %.
-     - Bench regulation prints vin_gate_0_v (0.26 V at fast, 0.40 to 0.84 V elsewhere) and fold_vsd_0_v (0.17 to 0.24 V).
+     - L of 0.18 um and a 50 uA bleed. The light-load gate still sits only 0.27 V below VIN at fast, and the output cascode leaves saturation there. This stays open, and the loss is recorded in the injector row below. The regulation error at fast is 0.055 %.
+     - Bench regulation prints vin_gate_0_v (0.27 V at fast, 0.41 to 0.84 V elsewhere). Bench headroom prints margin_10u_mv, negative at fast only.
    * - The corners miss slow and hot, where RC is highest and light-load gm lowest.
      - medium
      - The locked limits carry slow_hot.
@@ -38,32 +38,56 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Breaking the loop at GATE measures the Miller loop and hides an amplifier pole.
      - medium
      - nagel_core has a VSENSE port, and the loop bench breaks in series with VSENSE and again on GATE, taking the lower margin.
-     - Bench loop prints both breaks. At 10 uA the GATE break sets the row (51.8 degrees at typical against 55.9 at the VSENSE break), elsewhere the VSENSE break does. Run once outside CI on an earlier cut, 5 pF added on the mirror gate moved pm_1m from 88 to 77 degrees at the VSENSE break and failed no row, so the planted fault still has to be chosen.
+     - Bench loop prints both breaks and the row takes the lower. Row phase_margin_10u, 55.9 to 60.9 degrees. The planted fault cc_to_ground, Cc tied to VSS in the schematic and the layout, gave 8 to 12 degrees at 10 uA and is caught by phase_margin_10u.
    * - Locked rows of kind models run no DRC or LVS, so extracted rows could be judged on the schematic.
      - high
-     - Each drawn block will get its own configuration of kind analog and its layout key in signoff/nagel.toml.
-     - Until then, signoff/pending flags every row that wants extracted transistors as judged on the schematic.
+     - The core and the pass array each have a configuration of kind analog, and signoff/nagel.toml lists them with their layout and parasitics = "c", so every locked row runs on their extraction.
+     - signoff/nagel_core.toml and signoff/nagel_pass.toml pass DRC, LVS and extraction, with core_function and pass_drive met. The planted layout fault cf_flipped, the Cf array drawn turned over, is caught by the core's LVS. The wiring between the cells is still estimated and listed as wiring_estimate.
    * - PSRR at 1 MHz cannot reach 20 dB, since Cc ties the gate to VOUT.
      - low
      - No fix in this architecture. It is a stretch row.
-     - Row psrr_1m, 1.1 to 2.4 dB, printed and gating nothing.
+     - Row psrr_1m, 0.6 to 1.6 dB on the extracted cells, printed and gating nothing.
    * - The whole regulator is never laid out, only two separate cells, so no check sees a wrong connection, a spacing fault between the cells or coupling from the VOUT route to GATE.
      - high
      - nagel_ldo will be drawn from the two cells with its own DRC, LVS and extraction, and that netlist simulated. The two-cell netlist stays for the loop breaks, with wire loads taken from the top extraction. Pin positions and the 10 mA straps are to be planned with the top, before either cell is finished.
-     - Not built yet. Listed as layout_top in signoff/pending.
+     - Not built yet. The pins and straps are planned in doc/layout.rst. Listed as layout_top in signoff/pending.
    * - The overshoot sink sits in a block that cannot tell when VOUT is too high. Its bias voltages follow thresholds, and a slope detector would also fire on the way back from an undershoot.
      - high
      - The detector is in nagel_ea and compares FB with REF. It drives the GATE pull-up and, through a new port REL from nagel_ea to nagel_bias, the sink. It acts on level, not slope, and it is off at rest.
-     - Bench release holds VOUT at 1.17, 1.20, 1.23 and 1.30 V. The sink is 2 nA at rest and 0.13 to 0.20 mA at 1.30 V. It is still small at 1.23 V, so the plan's 0.3 mA at 30 mV is not met statically. The step rows are met because Cf passes the whole VOUT edge to FB.
+     - Bench release holds VOUT at 1.17, 1.20, 1.23 and 1.30 V. The sink is at most 2 nA at rest and 0.32 to 0.42 mA at 1.30 V, and the pull-up 23 to 29 uA. The sink is still small at 1.23 V, so the plan's 0.3 mA at 30 mV is not met statically. The step rows are met because Cf passes the whole VOUT edge to FB.
    * - The release and boost mirrors copied 0.06 um2 diodes at 20 to 100 times. Over 40 samples at typical the sink spread 21 times, 13 samples recovered in more than 2 us and two never settled. One sample oscillated at 1.7 MHz after power-up with no load step.
      - high
-     - The detector tail is 12 uA, every release and boost mirror copies unit fingers inside one model bin, the diodes are 1 um2 or more, and the trip is at 70% of the tail.
-     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner. Worst recovery 1.99 us, worst start-up 9.9 us.
-   * - Partial load steps recover more slowly than the full step, because their overshoot lands near the release threshold.
+     - The detector tail is 14 uA, every release and boost mirror copies unit fingers inside one model bin, and the diodes are 1 um2 or more.
+     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner on the extracted cells. Worst recovery 1.72 us, worst start-up 11.1 us. Review runs at the four corners with 40 samples found no sink or boost current at rest above 1.7 nA.
+   * - The release over-corrects. At fast, mismatch sample 29, VOUT peaked at 1.319 V after the falling edge and dipped 12.3 mV under its final value at 1.93 us, so recovery_fall was 1.993 us. REL let go slowly, with a 0.35 uA pull-down at slow_cold, and 50 fF more on REL, FB and X gave 2.057 us.
+     - high
+     - The mirrors were rebuilt from unit fingers, which showed that the detector had really tripped near 57% of its tail. The trip is now 8 of 14 uA (57%) by design. REL has a 2 uA pull-down and is fed at 4 times the excess, so the sink starts at 0.5 uA of excess and stops at once below it. The pull-up copies the detector diode 8 times, and the bleed is 50 uA.
+     - Row recovery_fall, 1.41 to 1.60 us. Row recovery_fall_mc, worst 1.72 us of 160 samples. ``make wire-margin``, run once outside CI on the schematic with 50 fF more on REL, FB and X: worst 1.71 us over 160 samples.
+   * - Mirrors cross model bins. The w=4 unit set a w=8 tail, a w=24 detector tail and a w=80 bleed in another bin (2.37, 7.3 and 24 times against 2, 6 and 20 at slow_cold), and the w=2.5 sense finger tracked the w=10 array from 1:256 to 1:692.
      - medium
-     - Not fixed yet. The step bench takes the step height as a parameter.
-     - Row recovery_fall_partial, steps to 0.3, 1 and 3 mA at every corner. It misses at fast with 2.12 us for 1 mA and 2.04 us for 0.3 mA, and stays on the pending list.
-   * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up and nothing holds GATE. VOUT reached 1.7 V at fast.
+     - Every ratio is a count of whole unit fingers of one width and length, NMOS w=4 l=2 at 2 uA and PMOS w=8 l=2.5 at 1 uA. The sense finger is one full finger of the array, 1:250, into a diode of four w=4 l=1 fingers with one-finger copies. Fingers whose mismatch sets an offset or a threshold are repeated instances, because copies made with m share one mismatch draw.
+     - Row quiescent_current, 89.3 uA at typical. Row ea_offset, worst 3.7 mV of 40 samples. The layout draws every finger at its schematic width, so the extraction keeps the bins (LVS of signoff/nagel_core.toml). Review runs found the sense ratio at 1:179 to 1:205 at 10 mA, since the sense drain sits at ADPT, about 0.6 V, rather than at VOUT. No row moves, and the ratio stays the same across the bins.
+   * - The adaptive-bias injectors were in triode at 10 mA at every corner, and the folding sources sat 49 mV above saturation at slow_cold.
+     - medium
+     - The injectors now carry a quarter of the sense current at W/L 64. The cascodes are w=40 l=0.5 and the NMOS mirror w=16 l=4. At 10 uA and fast the gate sits 0.27 V below VIN and the output cascode is out of saturation by 55 mV. There the loop gain at 10 Hz is 57 dB against 87 to 92 dB elsewhere, the regulation error stays under 0.1 %, and PSRR at 1 kHz is judged at 1 mA, where the stack is saturated.
+     - Rows headroom_1m and headroom_10m, 94 and 940 mV at the least, on the schematic of the amplifier and bias. The bench prints margin_10u_mv, which is negative at fast only.
+   * - A fast supply ramp carried VOUT to 1.8 V at fast. On a 1 us ramp the NMOS bias needed 1.5 us to charge its gates and GATE lagged VIN through Cc.
+     - high
+     - A start-up hold in nagel_ea keeps GATE at VIN until one PMOS unit has charged a 1.5 pF MIM node, CT, to within a threshold of VIN. The hold device is a pfet_01v8_lvt, w=8 l=1.
+     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.242 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI, worst SLOWPEAK V.
+   * - The start-up hold does not act again after VIN is switched off and on, since CT keeps a PMOS threshold. With 2 us off, VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C.
+     - high
+     - CT is emptied while the NMOS bias is down, by an NMOS whose gate a long PMOS lifts from VIN against one NMOS unit on BN. The low-threshold hold device engages at the start of the return, while CT still holds about 0.55 V.
+     - Row restart_peak, VIN off for 2 us with 1 us edges, worst 1.274 V against 1.32 V.
+   * - A brown-out below the specification's range that returns within 1 us overshoots. A dip to 0.8 V or 1.0 V for 10 us gave 1.24 to 1.52 V at typical and fast.
+     - medium
+     - Not fixed. CT follows VIN down and BN stays up, so the hold does not act. VIN below 1.5 V is outside the specification's range, and no row covers it.
+     - Run once outside CI on the schematic from copies of the start-up bench. Listed as brownout_return in signoff/pending.
+   * - Recovery after partial load steps and the release at sf, 1.5 V, -40 C. A 1 mA step recovered in 2.12 us at fast, and at sf and -40 C the detector's FB side had no headroom, so the sink and the pull-up fell below their rows.
+     - medium
+     - The detector pair is nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage. A low-threshold PMOS diode was tried for the same headroom and leaked 60 uA into the sink at rest at fast.
+     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf_cold_low_supply: CROSS_SF.
+   * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up. VOUT reached 1.7 V at fast on the first cut.
      - low
-     - The README states that IBIAS must come no later than VIN. A hold-off on GATE is not built.
-     - Run once outside CI at typical and fast on an earlier cut. Listed as ibias_sequence in signoff/pending.
+     - The start-up hold keeps GATE at VIN while the NMOS bias is down. The README asks for IBIAS no later than VIN.
+     - Review runs outside CI on the hold before its reset was added: IBIAS 5 to 100 us late peaked at 1.21 V, and with IBIAS open VOUT stayed under 0.60 V.

@@ -5,16 +5,19 @@ import pathlib
 import sys
 import tomllib
 
-VALUES = pathlib.Path("build/signoff/nagel_crossings/spec/values.csv")
+RUNS = pathlib.Path("build/crossings")
+BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr"]
 CONFIG = pathlib.Path("crossings/nagel_crossings.toml")
 ROWS = [pathlib.Path("signoff/nagel.limits.toml"), pathlib.Path("signoff/nagel.toml")]
 OUT = pathlib.Path("doc/crossings.rst")
 
 
 def main():
-    print(f"crossings_table: reading {VALUES}")
-    if not VALUES.exists():
-        sys.exit(f"crossings_table: {VALUES} is missing; run the crossings first")
+    tables = [RUNS / bench / "spec" / "values.csv" for bench in BENCHES]
+    for table in tables:
+        print(f"crossings_table: reading {table}")
+        if not table.exists():
+            sys.exit(f"crossings_table: {table} is missing; run make crossings first")
     corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
     rows = []
     for path in ROWS:
@@ -22,26 +25,28 @@ def main():
     # every value by row and corner, the worst kept where a row sweeps a parameter
     limits = {row["name"]: row for row in rows}
     figures = {}
-    with VALUES.open() as stream:
-        for record in csv.DictReader(stream):
-            corner = record["where"].split(" ")[0]
-            value = float(record["value"])
-            entry = figures.setdefault(record["row"], {})
-            if corner in entry:
-                worse = min if "min" in limits.get(record["row"], {}) else max
-                value = worse(entry[corner], value)
-            entry[corner] = value
+    for table in tables:
+        with table.open() as stream:
+            for record in csv.DictReader(stream):
+                corner = record["where"].split(" ")[0]
+                value = float(record["value"])
+                entry = figures.setdefault(record["row"], {})
+                if corner in entry:
+                    worse = min if "min" in limits.get(record["row"], {}) else max
+                    value = worse(entry[corner], value)
+                entry[corner] = value
 
     lines = [
         "Crossings",
         "=========",
         "",
         "This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs",
-        "``signoff run crossings/nagel_crossings.toml`` once, outside CI, on the schematic. Each",
+        "``signoff sim crossings/nagel_crossings.toml BENCH --samples 0`` once, outside CI, for the",
+        f"benches {', '.join(BENCHES)}, on the extracted core and pass array. Each",
         "crossing below is a corner of the specification's ranges that CI does not run. A figure",
         "marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst",
-        "value. Rows that hold only at named corners (the mismatch runs, the quiescent current and",
-        "the pass drive) are not run at the crossings.",
+        "value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive",
+        "benches are not run at the crossings.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

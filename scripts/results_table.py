@@ -11,6 +11,11 @@ README = pathlib.Path("README.md")
 BEGIN = "<!-- results table, written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 RUN = "signoff run signoff/nagel.toml"
+SOURCES = {"layout": "extracted", "configured": "extracted", "schematic": "schematic"}
+
+# These benches place the amplifier and bias blocks themselves, from the schematic,
+# with the extracted pass array.
+SCHEMATIC_BLOCKS = {"ea_offset", "headroom_1m", "headroom_10m"}
 
 
 def rows():
@@ -73,7 +78,10 @@ def table():
         where, value, netlist = worst(row, entries)
         status = ("met" if all(met(row, v) for _, v, _ in entries) else "missed") + kind
         typical_text = f"{typical[0]:.4g}" if typical else ""
-        lines.append(f"| {name} | {limit(row)} | {typical_text} | {value:.4g} | {where} | {netlist} | {status} |")
+        source = SOURCES.get(netlist, netlist)
+        if name in SCHEMATIC_BLOCKS and source == "extracted":
+            source = "schematic amplifier and bias, extracted pass"
+        lines.append(f"| {name} | {limit(row)} | {typical_text} | {value:.4g} | {where} | {source} | {status} |")
     return "\n".join(lines)
 
 

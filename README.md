@@ -25,39 +25,43 @@ VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, 
 
 ## Results
 
-Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.5 V, -40 C), slow_hot (ss, 1.5 V, 125 C) and fast (ff, 1.98 V, 125 C), unless the row names fewer. "extracted" in the From column means the extraction of the drawn core and pass array, with the wiring between them estimated. The Python model is not built yet, so its three rows are not measured. headroom_1m and headroom_10m read device saturation voltages, which an extraction renumbers, so their bench runs the schematic of the amplifier and bias.
+Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.5 V, -40 C), slow_hot (ss, 1.5 V, 125 C) and fast (ff, 1.98 V, 125 C), unless the row names fewer. "extracted" in the From column means the extraction of the drawn core and pass array, with the wiring between them estimated. The Python model is not built yet, so its three rows are not measured. headroom_1m and headroom_10m read device saturation voltages, which an extraction renumbers, so their bench runs the schematic of the amplifier and bias with the extracted pass array. ea_offset also runs the amplifier and bias as schematic, because the drawn core holds them together with the divider.
 
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | Typical | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 3 % | 0.01967 | 0.01967 | typical | schematic | met |
-| function | at most 3 % | 0.01967 | 0.09783 | fast | schematic | met |
-| startup | at most 20 us | 9.625 | 9.857 | slow_cold | schematic | met |
-| phase_margin_10u | at least 45 deg | 51.75 | 51.75 | typical | schematic | met |
-| phase_margin_1m | at least 45 deg | 87.74 | 87.69 | fast | schematic | met |
-| phase_margin_10m | at least 45 deg | 86.84 | 86.81 | slow_cold | schematic | met |
-| recovery_rise | at most 2 us | 1.027 | 1.135 | slow_hot | schematic | met |
-| recovery_fall | at most 2 us | 1.511 | 1.795 | slow_hot | schematic | met |
-| undershoot | at most 250 mV | 144.3 | 176.6 | slow_hot | schematic | met |
-| overshoot | at most 250 mV | 87.64 | 108.4 | fast | schematic | met |
-| output_error_mc | at most 3 % |  | 0.5126 | slow_cold sample 25 | schematic | met |
-| psrr_1k | at least 40 dB | 57.63 | 54.28 | slow_hot | schematic | met |
-| psrr_1m | at least 20 dB | 2.446 | 1.058 | slow_hot | schematic | missed (stretch) |
-| quiescent_current | at most 100 uA | 83.86 | 83.86 | typical | schematic | met |
-| output_noise | at most 60 uVrms | 28.24 | 34.99 | slow_hot | schematic | met (stretch) |
+| function_typical | at most 3 % | 0.03608 | 0.03608 | typical | extracted | met |
+| function | at most 3 % | 0.03608 | 0.05483 | fast | extracted | met |
+| startup | at most 20 us | 9.72 | 10.77 | slow_cold | extracted | met |
+| phase_margin_10u | at least 45 deg | 55.91 | 55.91 | typical | extracted | met |
+| phase_margin_1m | at least 45 deg | 89.37 | 89.21 | fast | extracted | met |
+| phase_margin_10m | at least 45 deg | 86.35 | 86.26 | slow_cold | extracted | met |
+| recovery_rise | at most 2 us | 1.028 | 1.133 | slow_hot | extracted | met |
+| recovery_fall | at most 2 us | 1.442 | 1.597 | slow_hot | extracted | met |
+| undershoot | at most 250 mV | 155.2 | 181.3 | slow_hot | extracted | met |
+| overshoot | at most 250 mV | 56.4 | 75.09 | slow_hot | extracted | met |
+| output_error_mc | at most 3 % |  | 0.7119 | slow_cold sample 35 | extracted | met |
+| psrr_1k | at least 40 dB | 55.78 | 52.58 | slow_hot | extracted | met |
+| psrr_1m | at least 20 dB | 1.579 | 0.597 | slow_hot | extracted | missed (stretch) |
+| quiescent_current | at most 100 uA | 89.32 | 89.32 | typical | extracted | met |
+| output_noise | at most 60 uVrms | 32.09 | 39.39 | slow_hot | extracted | met (stretch) |
 | model_dc_10u | at most 2 mV | | | | | not measured |
 | model_dc_1m | at most 2 mV | | | | | not measured |
 | model_dc_10m | at most 2 mV | | | | | not measured |
-| pass_drive | at least 10.04 mA |  | 10.9 | slow_cold | schematic | met |
-| ea_offset | at most 10 mV |  | 4.775 | slow_cold sample 3 | schematic | met |
-| rebound_rise | at most 250 mV | 0.06439 | 0.2111 | fast | schematic | met |
-| dip_fall | at most 250 mV | 3.19 | 5.937 | fast | schematic | met |
-| release_sink | at least 0.05 mA | 0.1982 | 0.1277 | fast | schematic | met |
-| release_pullup | at least 10 uA | 20.52 | 14.99 | fast | schematic | met |
-| release_rest | at most 3 uA | 0.0015 | 0.0018 | slow_cold | schematic | met |
-| recovery_fall_mc | at most 2 us |  | 1.993 | fast sample 29 | schematic | met |
-| startup_mc | at most 20 us |  | 9.905 | slow_cold sample 36 | schematic | met |
-| recovery_fall_partial | at most 2 us |  | 2.119 | fast step_high=1m | schematic | missed |
+| pass_drive | at least 10.04 mA |  | 10.89 | slow_cold | extracted | met |
+| ea_offset | at most 10 mV |  | 3.746 | slow_cold sample 10 | schematic amplifier and bias, extracted pass | met |
+| rebound_rise | at most 250 mV | 0 | 0.0003628 | fast | extracted | met |
+| dip_fall | at most 250 mV | 7.455 | 7.904 | fast | extracted | met |
+| release_sink | at least 0.05 mA | 0.4217 | 0.3163 | slow_hot | extracted | met |
+| release_pullup | at least 10 uA | 28.47 | 23.14 | slow_hot | extracted | met |
+| release_rest | at most 3 uA | 0.0014 | 0.0016 | slow_cold | extracted | met |
+| recovery_fall_mc | at most 2 us |  | 1.722 | slow_hot sample 32 | extracted | met |
+| startup_mc | at most 20 us |  | 11.1 | slow_cold sample 16 | extracted | met |
+| recovery_fall_partial | at most 2 us |  | 1.913 | typical step_high=1m | extracted | met |
+| startup_peak | at most 1.32 V |  | 1.242 | fast ramp=100u ref_ramp=0 | extracted | met |
+| restart_peak | at most 1.32 V |  | 1.274 | slow_cold restart=1 | extracted | met |
+| headroom_1m | at least 50 mV | 121.4 | 94.29 | slow_cold | schematic amplifier and bias, extracted pass | met |
+| headroom_10m | at least 50 mV | 85.4 | 66.15 | slow_cold | schematic amplifier and bias, extracted pass | met |
 
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
@@ -68,8 +72,8 @@ The drawn cells have configurations of their own, which run DRC, LVS and extract
 
 | Configuration | Row | Limit | Figures, extracted |
 |---|---|---|---|
-| signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | CORE_FIGURES |
-| signoff/nagel_pass.toml | pass_drive, the drain current at VIN 1.49 V, GATE 0.35 V, VOUT 1.2 V | at least 10.04 mA | PASS_FIGURES |
+| signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | 0.036 % typical, 0.023 to 0.055 % over the corners, `signoff run signoff/nagel_core.toml` |
+| signoff/nagel_pass.toml | pass_drive, the drain current at VIN 1.49 V, GATE 0.35 V, VOUT 1.2 V | at least 10.04 mA | 10.89 mA at slow_cold, 42.26 mA at slow_hot, `signoff run signoff/nagel_pass.toml` |
 
 ![Load step at four corners](doc/step.png)
 
@@ -89,7 +93,7 @@ Both plots are made by `make plots` from the run folders of `signoff run signoff
 | nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
 | nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | estimated wiring between the drawn cells, with the strap and gate-bus resistance that extraction leaves out |
 
-The regulator pins are those of nagel_ldo. IBIAS must be present no later than VIN. The bias block has no start-up of its own, so while IBIAS is absent nothing holds the bias, and VOUT is not regulated. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+The regulator pins are those of nagel_ldo. IBIAS should be present no later than VIN. The start-up hold keeps GATE at VIN while the bias is down, so VOUT stays low while IBIAS is absent. Review runs outside CI, on the hold before its reset was added, peaked at 1.21 V with IBIAS up to 100 us late. The hold is released about 2 us after the bias comes up, and it is reset when the NMOS bias falls. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
 
 Every current ratio is a count of whole unit fingers of one width and length, so each mirror stays in one model bin. The NMOS unit is w=4 l=2 at 2 uA and the PMOS unit w=8 l=2.5 at 1 uA. doc/layout.rst gives the floorplan of both cells, their pins and the hand estimate of the strap resistance.
 
@@ -124,11 +128,13 @@ The pytest tests in `tests/test_benches.py` check the measurement code of every 
 
 Two planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. cf_flipped draws the Cf array turned over, and must fail the core's LVS.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS, `make layout-png` redraws the layout pictures, and `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs every row at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS, `make layout-png` redraws the layout pictures, and `make plots` and `make results` redraw the plots and the results table from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom and PSRR benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
 
 ## Open items
 
-OPEN_ITEMS
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model with its three rows and the circuit fault that must move a model figure, the drawn regulator top, and the datasheet. Every locked row runs on the extracted core and pass array, but the wiring between them is still an estimate until the top is drawn, and the list says so. It also holds one design miss outside the specification's range: a VIN dip below 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V, because the start-up hold does not act again in a brown-out. The PSRR at 1 MHz stretch row is missed at every corner (0.6 dB to 1.6 dB on the extracted cells, against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+
+CI runs `signoff run` on three configurations in about 32 minutes on 8 cores, most of it in the 40-sample step and start-up runs on the extracted cells.
 
 ## Documents
 

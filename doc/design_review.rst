@@ -74,7 +74,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - A fast supply ramp carried VOUT to 1.8 V at fast. On a 1 us ramp the NMOS bias needed 1.5 us to charge its gates and GATE lagged VIN through Cc.
      - high
      - A start-up hold in nagel_ea keeps GATE at VIN until one PMOS unit has charged a 1.5 pF MIM node, CT, to within a threshold of VIN. The hold device is a pfet_01v8_lvt, w=8 l=1.
-     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.242 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI, worst SLOWPEAK V.
+     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.242 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI on the extracted cells, worst 1.217 V, and 1.273 V for the power cycle after a 1 ms ramp.
    * - The start-up hold does not act again after VIN is switched off and on, since CT keeps a PMOS threshold. With 2 us off, VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C.
      - high
      - CT is emptied while the NMOS bias is down, by an NMOS whose gate a long PMOS lifts from VIN against one NMOS unit on BN. The low-threshold hold device engages at the start of the return, while CT still holds about 0.55 V.
@@ -86,8 +86,12 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Recovery after partial load steps and the release at sf, 1.5 V, -40 C. A 1 mA step recovered in 2.12 us at fast, and at sf and -40 C the detector's FB side had no headroom, so the sink and the pull-up fell below their rows.
      - medium
      - The detector pair is nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage. A low-threshold PMOS diode was tried for the same headroom and leaked 60 uA into the sink at rest at fast.
-     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf_cold_low_supply: CROSS_SF.
+     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted cells: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.84 us.
    * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up. VOUT reached 1.7 V at fast on the first cut.
      - low
      - The start-up hold keeps GATE at VIN while the NMOS bias is down. The README asks for IBIAS no later than VIN.
      - Review runs outside CI on the hold before its reset was added: IBIAS 5 to 100 us late peaked at 1.21 V, and with IBIAS open VOUT stayed under 0.60 V.
+   * - The power cycle at ss, 1.98 V and -40 C, a crossing that CI does not run, peaks at 1.343 V against 1.32 V.
+     - medium
+     - Not fixed yet. At cold and high supply the NMOS bias holds its charge longest through the 2 us off time, so the hold reset acts latest.
+     - ``make crossings``, restart_peak at ss_cold_high_supply. Listed as crossing_restart_cold in signoff/pending.

@@ -132,7 +132,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model with its three rows and the circuit fault that must move a model figure, the drawn regulator top, and the datasheet. Every locked row runs on the extracted core and pass array, but the wiring between them is still an estimate until the top is drawn, and the list says so. It also holds one design miss outside the specification's range: a VIN dip below 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V, because the start-up hold does not act again in a brown-out. The PSRR at 1 MHz stretch row is missed at every corner (0.6 dB to 1.6 dB on the extracted cells, against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Today it holds the Python model with its three rows and the circuit fault that must move a model figure, the drawn regulator top, and the datasheet. Every locked row runs on the extracted core and pass array, but the wiring between them is still an estimate until the top is drawn, and the list says so. It also holds two design misses that CI does not run. A power cycle at ss, 1.98 V and -40 C lifts VOUT to 1.343 V against 1.32 V, and a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V, because the start-up hold does not act again in a brown-out. The PSRR at 1 MHz stretch row is missed at every corner (0.6 dB to 1.6 dB on the extracted cells, against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 CI runs `signoff run` on three configurations in about 32 minutes on 8 cores, most of it in the 40-sample step and start-up runs on the extracted cells.
 

@@ -52,7 +52,7 @@ Stronger REL pull-down cut the sink short
    The REL pull-down was raised from a quarter unit to one NMOS unit (2 uA), so the sink lets go at once. With REL fed at twice the excess, the sink then stopped while VOUT was still 30 mV high at slow_hot, and only the bleed brought it down. REL is now fed at four times the excess, so it conducts from 0.5 uA of excess. The bleed went from 40 uA to 50 uA, which gave 0.05 to 0.3 us more margin on the falling edge and 2.8 degrees of phase margin at 10 uA, for 10 uA more quiescent current.
 
 Start-up hold did not act again after a short power cycle
-   With VIN off for 2 us, CT kept about 0.55 V, a PMOS threshold, because its only path down was into VIN. On the return the hold turned on only once VIN passed about 1.1 V, the amplifier had already pulled GATE low, and VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C. A reset that empties CT while BN is low gave 1.33 V, since BN keeps its charge through 2 us. A reset from IBIAS gave 1.49 V, since the bench's IBIAS returns with VIN. The hold device XCL is now a pfet_01v8_lvt, so it conducts from about 0.35 V below VIN, and the BN reset stays. The peak is at most 1.25 V, and row restart_peak holds it. The low-threshold hold is w=2 l=1, because w=8 l=0.5 leaked enough at fast to move VOUT by 4.6 mV at 10 uA.
+   With VIN off for 2 us, CT kept about 0.55 V, a PMOS threshold, because its only path down was into VIN. On the return the hold turned on only once VIN passed about 1.1 V, the amplifier had already pulled GATE low, and VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C. A reset that empties CT while BN is low gave 1.33 V, since BN keeps its charge through 2 us. A reset from IBIAS gave 1.49 V, since the bench's IBIAS returns with VIN. The hold device XCL is now a pfet_01v8_lvt, so it conducts from about 0.35 V below VIN, and the BN reset stays. The peak is at most 1.25 V, and row restart_peak holds it. The low-threshold hold is w=8 l=1. At w=8 l=0.5 it leaked enough at fast to move VOUT by 4.6 mV at 10 uA, and at w=2 l=1 it lost to the amplifier on the return, 1.324 V at typical on the extracted core.
 
 Start-up bench ignored its own parameters
    signoff sets a swept parameter after the deck's own lines, and ngspice evaluates a .param that uses another one where it stands. The first start-up bench derived the reference start from ref_ramp through a second .param, so every run had the reference present. The bench now uses ramp, ref_ramp and restart only inside element and analysis lines.

@@ -44,9 +44,10 @@ XM9 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32
 XM10 Y2 X VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * adaptive bias, sense current into a four-finger diode
-* The 1:250 sense finger gives about 40 uA at 10 mA load. A quarter goes into the
-* tail and a quarter into each folding node, so each folded branch gains half of
-* what the tail gains and none starves.
+* The 1:250 sense finger gives 49 to 56 uA at 10 mA load, more than 1:250 since its
+* drain sits at ADPT, near 0.6 V, rather than at VOUT. A quarter goes into the tail
+* and a quarter into each folding node, so each folded branch gains half of what
+* the tail gains and none starves.
 XMAA ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAB ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAC ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,7 +128,10 @@ XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58
 * within a threshold of VIN, about 2 us after the bias comes up. The NMOS bias
 * needs 1.5 us to charge its gates, and on a 1 us supply ramp the pass gate lagged
 * VIN by 0.45 V through Cc, so VOUT rose to 1.8 V at fast. CT rests at VIN, where
-* XCL is off.
+* XCL is off. XCL is a low-threshold device, so it also holds OUT on a return from
+* a power cycle while CT still sits near 0.55 V. At w=2 it lost to the amplifier
+* there (1.32 V on the extracted core), and at l=0.5 it leaked enough at fast to
+* move VOUT by 4.6 mV at 10 uA.
 XCT CT BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCTC CT VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -6,10 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
 
-.PHONY: typical test pytest signoff pending tools plots results crossings clean layout layout-png wire-margin startup-slow
+.PHONY: typical test pytest signoff pending tools plots results crossings clean layout extracted datasheet layout-png wire-margin startup-slow
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := nagel_core nagel_pass
+LAYOUT_CELLS := nagel_core nagel_pass nagel_ldo
 
 # regulator at typical, main figures
 typical: tools
@@ -19,7 +19,7 @@ typical: tools
 	done
 
 # everything CI runs, the open items printed even when a run fails
-test: tools layout pytest
+test: tools extracted pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -47,17 +47,41 @@ tools:
 	done
 
 clean:
-	rm -rf build/signoff build/typical build/gds
+	rm -rf build/signoff build/typical build/gds build/lef build/extracted
 
 # drawn cells, GDS from the Magic scripts
 # Each script runs in build/gds and writes CELL.gds there.
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/lef/nagel_ldo.lef
 
 build/gds/%.gds: layout/%.tcl
 	@echo "== layout $*"
 	@mkdir -p build/gds
 	cd build/gds && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout $* wrote no GDS"; exit 1; }
+
+# the regulator reads the GDS of its two cells
+build/gds/nagel_ldo.gds: build/gds/nagel_core.gds build/gds/nagel_pass.gds
+
+# LEF abstract of the regulator, written by its script after the GDS
+# Remove the GDS as well to write the LEF again.
+build/lef/nagel_ldo.lef: build/gds/nagel_ldo.gds
+	@test -s $@ || { echo "layout nagel_ldo wrote no LEF"; exit 1; }
+
+# netlists that nagel.toml simulates, from the drawn cells
+# signoff extract matches each layout to its schematic and writes Magic's
+# capacitance extraction. Parallel fingers are then merged, and the wiring
+# between the core and the pass array is taken from the regulator's extraction.
+EXTRACTED := build/extracted
+extracted: layout
+	@echo "== extracted netlists"
+	$(SIGNOFF) extract signoff/nagel_core.toml nagel_core
+	$(SIGNOFF) extract signoff/nagel_pass.toml nagel_pass
+	$(SIGNOFF) extract signoff/nagel_ldo.toml nagel_ldo
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) scripts/merge_parallel.py $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$$cell.merged.spice || exit 1; \
+	done
+	$(PYTHON) scripts/wires_from_top.py $(EXTRACTED)/nagel_ldo.spice $(EXTRACTED)/nagel_core.spice \
+	  $(EXTRACTED)/nagel_pass.spice $(EXTRACTED)/nagel_wires.spice
 
 # small pictures of the drawn cells, from the built GDS
 layout-png: layout
@@ -69,6 +93,10 @@ plots:
 
 results:
 	$(PYTHON) scripts/results_table.py
+
+# datasheet tables from the last sign-off runs
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # crossings of the ranges, once and outside CI, recorded with their misses
 # Each bench runs without mismatch, so the 40-sample rows do not rerun at the locked corners.

@@ -1,7 +1,5 @@
 * NAGEL output accuracy
 
-.include spice/nagel_core.spice
-.include spice/nagel_wires.spice
 .include spice/nagel_ldo.spice
 
 * supply ramp, 10 us, through 1 Ohm

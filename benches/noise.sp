@@ -1,7 +1,5 @@
 * NAGEL output noise
 
-.include spice/nagel_core.spice
-.include spice/nagel_wires.spice
 .include spice/nagel_ldo.spice
 
 * KLU cannot run .noise, so the sparse solver is chosen here.
@@ -51,5 +49,8 @@ echo "noise_vref_referred_uvrms = $&input_uv"
 if $usable = 1
   echo "noise_uvrms = $&noise_uv"
 end
+
+* output density for the datasheet
+wrdata noise_density.txt noise1.onoise_spectrum
 .endc
 .end

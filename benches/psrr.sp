@@ -1,7 +1,5 @@
 * NAGEL supply rejection
 
-.include spice/nagel_core.spice
-.include spice/nagel_wires.spice
 .include spice/nagel_ldo.spice
 
 * supply through 1 Ohm, the AC drive on the source
@@ -41,6 +39,7 @@ end
 * rejection from VIN pin to VOUT
 ac dec 20 10 10meg
 let gain_db = db(v(out) / v(vin))
+wrdata psrr_gain.txt gain_db
 let gain_1k = 1000
 let gain_1m = 1000
 meas ac gain_1k find gain_db at=1k

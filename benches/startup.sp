@@ -1,7 +1,5 @@
 * NAGEL start-up on a supply ramp
 
-.include spice/nagel_core.spice
-.include spice/nagel_wires.spice
 .include spice/nagel_ldo.spice
 
 * ramp time, and the reference either present from the start or ramping with VIN
@@ -41,6 +39,7 @@ xdut vin 0 ref ibias out nagel_ldo
 .control
 save v(out)
 run
+wrdata startup_vout.txt v(out)
 
 * peak over the whole run, and the output at the end
 let peak = vecmax(v(out))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extracted core and pass array, with the wiring between them estimated, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Degeneration multiplies the current-source mismatch and noise.
      - high
      - No degeneration. The pair runs in weak inversion on a 4 uA tail, with 40 um2 inputs, 100 um2 folding sources and 64 um2 mirror devices.
-     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.71 % on the extracted cells. Row output_noise, 29 to 39 uVrms. The model's referral factors are not built yet.
+     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.71 % on the extracted cells. Row output_noise, 29 to 39 uVrms. The model refers the amplifier's noise, the divider's and the reference's to VOUT and agrees with the regulator's .noise within 1 % at every corner (bench model).
    * - No room at the top of the gate swing when fast and hot, so the amplifier gain collapses at light load.
      - medium
      - L of 0.18 um and a 50 uA bleed. The light-load gate still sits only 0.27 V below VIN at fast, and the output cascode leaves saturation there. This stays open, and the loss is recorded in the injector row below. The regulation error at fast is 0.055 %.
@@ -42,15 +42,19 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Locked rows of kind models run no DRC or LVS, so extracted rows could be judged on the schematic.
      - high
      - The core and the pass array each have a configuration of kind analog, and signoff/nagel.toml lists them with their layout and parasitics = "c", so every locked row runs on their extraction.
-     - signoff/nagel_core.toml and signoff/nagel_pass.toml pass DRC, LVS and extraction, with core_function and pass_drive met. The planted layout fault cf_flipped, the Cf array drawn turned over, is caught by the core's LVS. The wiring between the cells is still estimated and listed as wiring_estimate.
+     - signoff/nagel_core.toml, signoff/nagel_pass.toml and signoff/nagel_ldo.toml pass DRC, LVS and extraction, with core_function, pass_drive and top_function met. The planted layout fault cf_flipped, the Cf array drawn turned over, is caught by the core's LVS. signoff/nagel.toml simulates the extractions that ``make extracted`` writes from the same layouts.
    * - PSRR at 1 MHz cannot reach 20 dB, since Cc ties the gate to VOUT.
      - low
      - No fix in this architecture. It is a stretch row.
      - Row psrr_1m, 0.6 to 1.6 dB on the extracted cells, printed and gating nothing.
    * - The whole regulator is never laid out, only two separate cells, so no check sees a wrong connection, a spacing fault between the cells or coupling from the VOUT route to GATE.
      - high
-     - nagel_ldo will be drawn from the two cells with its own DRC, LVS and extraction, and that netlist simulated. The two-cell netlist stays for the loop breaks, with wire loads taken from the top extraction. Pin positions and the 10 mA straps are to be planned with the top, before either cell is finished.
-     - Not built yet. The pins and straps are planned in doc/layout.rst. Listed as layout_top in signoff/pending.
+     - layout/nagel_ldo.tcl places the pass array 7 um east of the core with the GATE pins level, and wires GATE, SENSE to ADPT, VIN and VOUT from the ends of the 6 um straps, and VSENSE on its own wire from the VOUT pin. A p-tap ring around the pass array ties its substrate to VSS. Every bench that places nagel_ldo simulates its extraction. The loop and headroom benches keep the two cells for the breaks, with the wiring capacitance taken from the regulator's extraction.
+     - signoff/nagel_ldo.toml passes DRC, LVS, extraction and the LEF check, and row top_function is 0.011 to 0.034 %. Every row of signoff/nagel.toml runs on the regulator's extraction. The wiring adds 24 fF in all, and phase_margin_10u is 55.9 degrees at its worst.
+   * - The model's block runs with VOUT held and GATE free found a fold instead of the operating point at fast, because the sense current feeds the amplifier's tail. The search returned one point for every load, 0.4 to 1.1 mV from the regulator.
+     - medium
+     - The model bench holds GATE where the pass array delivers the load and searches VSENSE for zero amplifier output current, so the adaptive bias sits at its closed-loop value.
+     - Rows model_dc_10u, model_dc_1m and model_dc_10m, at most 6 uV at every corner against 2 mV.
    * - The overshoot sink sits in a block that cannot tell when VOUT is too high. Its bias voltages follow thresholds, and a slope detector would also fire on the way back from an undershoot.
      - high
      - The detector is in nagel_ea and compares FB with REF. It drives the GATE pull-up and, through a new port REL from nagel_ea to nagel_bias, the sink. It acts on level, not slope, and it is off at rest.

@@ -1,7 +1,7 @@
 Layout
 ======
 
-NAGEL is drawn as two cells, the core and the pass array, each from one Magic Tcl script that places the kit's device generators and draws its own wires. ``make layout`` writes both GDS files into ``build/gds``, and ``make layout-png`` draws the two pictures below from them. Nothing drawn is committed except those pictures.
+NAGEL is drawn as two cells, the core and the pass array, each from one Magic Tcl script that places the kit's device generators and draws its own wires. A third script draws the regulator nagel_ldo from the two built cells. ``make layout`` writes the three GDS files into ``build/gds`` and the regulator's LEF abstract into ``build/lef``, and ``make layout-png`` draws the three pictures below from them. Nothing drawn is committed except those pictures.
 
 Core
 ----
@@ -38,7 +38,7 @@ The VIN strap runs along the north edge and the VOUT strap along the south edge,
 Ports
 -----
 
-Both cells have their ports labelled on metal in their top cell. Coordinates are from each cell's lower left corner.
+Every cell has its ports labelled on metal in its top cell. Coordinates are from each cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +78,105 @@ Both cells have their ports labelled on metal in their top cell. Coordinates are
      - west
      - y 7.2 to 7.6
      - metal1
+   * - nagel_ldo
+     - VREF, IBIAS
+     - west
+     - y 89.79, 88.79
+     - metal2
+   * - nagel_ldo
+     - VIN
+     - east, at the end of the north strap
+     - y 94.29 to 102.29
+     - metal4
+   * - nagel_ldo
+     - VOUT
+     - east, at the end of the south strap
+     - y 73.29 to 81.29
+     - metal4
+   * - nagel_ldo
+     - VSS
+     - east
+     - y 71.54 to 72.54
+     - metal2
 
-Plan of the top
----------------
+Regulator
+---------
 
-The regulator top, which is not drawn yet, places the pass array east of the core with its west edge facing the core's east edge, and its GATE pin level with the core's GATE pin. GATE and SENSE then cross the gap on short metal2 wires. The regulator's VIN pin sits at the east end of the pass array's VIN strap and its VOUT pin at the east end of the VOUT strap, so the 10 mA runs from the VIN pin along the north strap, through the fingers, and along the south strap to the VOUT pin. The core takes VIN from the west end of the north strap and VOUT from the west end of the south strap, both carrying less than 100 uA. VSENSE runs back from the VOUT pin to the core on its own thin wire, so the divider senses VOUT at the pin. Until the top is drawn these wires are the estimates in ``spice/nagel_wires.spice``.
+``layout/nagel_ldo.tcl`` draws nagel_ldo, 260.74 um by 121.5 um (31,680 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (133.24, 74.29), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 87.79. The regulator's VREF and IBIAS pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge.
+
+The 10 mA runs from the VIN pin along the north strap, through the fingers, and along the south strap to the VOUT pin. Each pin is a pad of metal2, metal3 and metal4 stacked, 8 um high, which reaches 2.5 um past the east end of its 6 um strap. The pins are labelled on metal4. The kit has no electromigration rules, so the widths follow the estimates of the pass script, 0.65 mA/um for metal2 and 1.5 mA/um for metal3 and metal4. A pin on metal4 then carries 12 mA, the pad's stack 29 mA and a strap 21 mA.
+
+The gap between the cells holds, from west to east, these wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - VSENSE
+     - 0.4 um of metal3 from the VOUT pin, west under the pass array and up to the core's VSENSE port, 148 um, so the divider senses VOUT at the pin
+   * - VSS
+     - the west side of the substrate ring, metal1, joined to the core's VSS port
+   * - SENSE
+     - metal1 from the pass array's SENSE pin up to the core's ADPT port
+   * - VOUT
+     - metal3 from the west end of the south strap up to the core's VOUT port
+   * - VIN
+     - metal3 from the west end of the north strap down to the core's VIN port
+   * - GATE
+     - metal2 straight across from the core's GATE port, then metal1 onto the pass array's pin
+
+The pass array has no substrate tie of its own. A p-tap ring 0.5 um wide, with li and metal1 on all four sides, runs around the pass array and the gap, and its west side joins the core's VSS port. The substrate under the pass array is therefore VSS, and the extraction shows no other substrate node.
+
+Extraction is capacitance only, so the resistance of the wires is estimated by hand at the kit's nominal sheet resistances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+     - Drop
+   * - VIN or VOUT pin pad into its strap
+     - about 0.01 Ohm
+     - 0.1 mV at 10 mA
+   * - VIN or VOUT strap, load spread along it (pass cell)
+     - 0.2 Ohm
+     - 2.1 mV at the far finger at 10 mA
+   * - Core's VIN wire
+     - 3.6 Ohm
+     - under 0.4 mV at under 100 uA
+   * - Core's VOUT wire
+     - 2.6 Ohm
+     - under 0.3 mV at under 100 uA
+   * - VSENSE
+     - 18 Ohm
+     - 0.09 mV at the divider's 5 uA
+
+The VOUT strap lies inside the loop, since the divider senses VOUT at the pin. The VIN strap takes 2 mV of the gate headroom at 10 mA. Neither is in the extracted netlist.
+
+``signoff run signoff/nagel_ldo.toml`` passes DRC, LVS, extraction and the LEF check, and runs row top_function on the extracted regulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT error (%)
+     - Limit (%)
+   * - typical
+     - 0.011
+     - at most 3
+   * - slow_cold
+     - 0.011
+     - at most 3
+   * - slow_hot
+     - 0.013
+     - at most 3
+   * - fast
+     - 0.034
+     - at most 3
 
 .. image:: nagel_core.png
 
 .. image:: nagel_pass.png
+
+.. image:: nagel_ldo.png

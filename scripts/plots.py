@@ -1,5 +1,6 @@
 """NAGEL main curves"""
 
+import argparse
 import pathlib
 import sys
 
@@ -11,24 +12,42 @@ import numpy as np
 
 RUN = pathlib.Path("build/signoff/nagel/spec")
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast"]
-SOURCE = "extracted core and pass array, from signoff run signoff/nagel.toml"
+REGULATOR = "extracted regulator"
+CELLS = "extracted core and pass array"
+LOADS = ("10u", "1m", "10m")
+SIZE_LIMIT = 100_000
 
 
-def read(path):
+def read(path, columns=2):
     """Columns of an ngspice wrdata file, one x column kept."""
     if not path.exists():
         sys.exit(f"plots: {path} is missing; run make signoff first")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 10:
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        sys.exit(f"plots: {path} is unreadable ({error})")
+    if data.shape[0] < 10 or data.shape[1] < columns:
         sys.exit(f"plots: {path} holds no waveform")
+    if not np.all(np.isfinite(data)):
+        sys.exit(f"plots: {path} holds a value that is not finite")
     return data
 
 
-def step_plot(out):
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    size = out.stat().st_size
+    print(f"plots: wrote {out}, {size / 1000:.0f} kB")
+    if size > SIZE_LIMIT:
+        sys.exit(f"plots: {out} is {size} bytes, more than {SIZE_LIMIT}")
+
+
+def step_plot(run, label, out):
     print("plots: load step at four corners")
     figure, axis = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
-        data = read(RUN / "step" / corner / "step_vout.txt")
+        data = read(run / "step" / corner / "step_vout.txt")
         time_us = data[:, 0] * 1e6
         for panel, start in zip(axis, (40, 60)):
             window = (time_us > start - 0.5) & (time_us < start + 3)
@@ -40,16 +59,15 @@ def step_plot(out):
         panel.grid(alpha=0.3)
     axis[0].set_ylabel("VOUT (V)")
     axis[1].legend(fontsize=8)
-    figure.suptitle(f"Load step, 1 us edges, 200 pF ({SOURCE})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    figure.suptitle(f"Load step, 1 us edges, 200 pF ({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
 
 
-def loop_plot(out):
-    print("plots: loop gain at typical")
+def loop_plot(run, label, out):
+    print("plots: loop gain at typical, three loads")
     figure, axis = plt.subplots(2, 1, figsize=(6.5, 5), sharex=True)
-    for load in ("10u", "1m", "10m"):
-        data = read(RUN / "loop" / "typical" / f"loop_vsense_{load}.txt")
+    for load in LOADS:
+        data = read(run / "loop" / "typical" / f"loop_vsense_{load}.txt", columns=4)
         axis[0].semilogx(data[:, 0], data[:, 1], label=f"{load}A")
         axis[1].semilogx(data[:, 0], data[:, 3])
     axis[0].axhline(0, color="0.5", lw=0.8)
@@ -60,16 +78,69 @@ def loop_plot(out):
     axis[0].legend(fontsize=8)
     for panel in axis:
         panel.grid(alpha=0.3, which="both")
-    figure.suptitle(f"Loop gain at the VSENSE break, typical ({SOURCE})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    figure.suptitle(f"Loop gain at the VSENSE break, typical\n({CELLS}, {label})", fontsize=9)
+    save(figure, out)
+
+
+def psrr_plot(run, label, out):
+    print("plots: supply rejection at four corners")
+    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+    for corner in CORNERS:
+        data = read(run / "psrr" / corner / "psrr_gain.txt")
+        axis.semilogx(data[:, 0], -data[:, 1], label=corner, lw=1.2)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.suptitle(f"Supply rejection from the VIN pin, 1 mA load\n({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
+
+
+def noise_plot(run, label, out):
+    print("plots: output noise density at typical")
+    data = read(run / "noise" / "typical" / "noise_density.txt")
+    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+    axis.loglog(data[:, 0], data[:, 1] * 1e9, lw=1.2)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT noise (nV/sqrt(Hz))")
+    axis.grid(alpha=0.3, which="both")
+    figure.suptitle(f"Output noise density, 1 mA load, typical\n({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
+
+
+def startup_plot(run, label, out):
+    print("plots: start-up at four corners")
+    figure, axis = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for panel, ramp, end_us in zip(axis, ("1u", "100u"), (15, 140)):
+        for corner in CORNERS:
+            data = read(run / "startup" / f"{corner}_ramp_{ramp}_ref_ramp_0" / "startup_vout.txt")
+            panel.plot(data[:, 0] * 1e6, data[:, 1], label=corner, lw=1.2)
+        panel.set_xlim(0, end_us)
+        panel.axhline(1.32, color="0.5", lw=0.8, ls="--")
+        panel.text(0.02, 0.9, "1.32 V peak limit", transform=panel.transAxes, fontsize=8, color="0.4")
+        panel.set_title(f"VIN ramp in {ramp}s, reference present", fontsize=9)
+        panel.set_xlabel("time (us)")
+        panel.grid(alpha=0.3)
+    axis[0].set_ylabel("VOUT (V)")
+    axis[1].legend(fontsize=8)
+    figure.suptitle(f"Start-up, 10 uA load ({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
+    parser.add_argument("--run", default=str(RUN), help="spec folder of the run")
+    parser.add_argument("--label", default="signoff run signoff/nagel.toml", help="the run, as the titles name it")
+    arguments = parser.parse_args()
+    run = pathlib.Path(arguments.run)
+    label = arguments.label
+    print(f"plots: reading {run}")
     target = pathlib.Path("doc")
-    step_plot(target / "step.png")
-    loop_plot(target / "loop.png")
-    print("plots: wrote doc/step.png and doc/loop.png")
+    step_plot(run, label, target / "step.png")
+    loop_plot(run, label, target / "loop.png")
+    psrr_plot(run, label, target / "psrr.png")
+    noise_plot(run, label, target / "noise.png")
+    startup_plot(run, label, target / "startup.png")
 
 
 if __name__ == "__main__":

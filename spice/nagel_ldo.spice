@@ -2,11 +2,8 @@
 
 .subckt nagel_ldo VIN VSS VREF IBIAS VOUT
 
-XCORE VINI VSS VREF IBIAS GATEC VOUTI VSENSE ADPT nagel_core
-XPASS VINI GATE VOUTI SENSE nagel_pass
-
-* estimated wire loads until the regulator is drawn
-* the divider taps VOUT at the pin
-XWIRE VIN VINI VOUT VOUTI GATEC GATE SENSE ADPT VOUT VSENSE VSS nagel_wires
+* the divider senses VOUT at the pin, on its own wire
+XCORE VIN VSS VREF IBIAS GATE VOUT VOUT ADPT nagel_core
+XPASS VIN GATE VOUT ADPT nagel_pass
 
 .ends nagel_ldo

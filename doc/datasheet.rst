@@ -1,0 +1,982 @@
+NAGEL datasheet
+===============
+
+NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, and it needs no capacitor on VOUT beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by two capacitors together. A Miller capacitor Cc runs from the amplifier output GATE to VOUT, and a feedback capacitor Cf lies across the upper divider resistor R1. Cc splits the poles of the amplifier output and VOUT, and Cf adds a zero in the feedback path that recovers phase near the crossover.
+
+You supply VIN, a 0.9 V reference on VREF and a 2 uA bias current into IBIAS. The divider R1 and R2 sets VOUT to VREF (1 + R1/R2), which is 1.2 V with the drawn ratio of 2 to 6 units. The output error is untrimmed, because the block has no trim.
+
+Pins
+----
+
+The pins are those of the cell nagel_ldo, 260.74 um by 121.5 um. Coordinates are from the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 15 15 15
+
+   * - Pin
+     - Function
+     - Edge
+     - Place (um)
+     - Layer
+   * - VIN
+     - Supply input, 1.5 V to 1.98 V, and the source of the pass device
+     - east
+     - y 94.29 to 102.29
+     - metal4
+   * - VSS
+     - Ground, and the substrate ring around the pass array
+     - east
+     - y 71.54 to 72.54
+     - metal2
+   * - VREF
+     - Reference input, 0.9 V
+     - west
+     - y 89.79
+     - metal2
+   * - IBIAS
+     - Bias current input, 2 uA flowing into the pin
+     - west
+     - y 88.79
+     - metal2
+   * - VOUT
+     - Regulated output, 1.2 V. The divider senses VOUT at this pin.
+     - east
+     - y 73.29 to 81.29
+     - metal4
+
+IBIAS should be present no later than VIN. A start-up hold keeps GATE at VIN while the bias is down, so VOUT stays low until the bias has settled.
+
+Block diagram
+-------------
+
+::
+
+                                                             ┌──────── Cc ──────────┐
+              ┌────────────┐               ┌────────────┐    │   ┌─────────────┐    │
+   IBIAS ────►│ nagel_bias ├──────────────►│  nagel_ea  ├────┴──►│ nagel_pass  ├────┴───► VOUT
+              └──┬───────▲─┘ BP BPC BNC BN └─┬──┬───┬─┬─┘ GATE   └──────┬──────┘    │
+                 │ bleed │      REL          │  │FB │ │ ADPT            │ SENSE     │
+                 │ sink  └───────────────────┘  │   │ └─────────────────┘           │
+                 │                       VREF ──┘   │                               │
+                 │                            ┌─────┴────────┐                      │
+                 │                            │nagel_divider │◄──────── VSENSE ─────┤
+                 │                            │ R1 ‖ Cf, R2  │                      │
+                 │                            └──────────────┘                      │
+                 └──────────────────────────────────────────────────────────────────┘
+
+VIN and VSS reach every block and are not drawn. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT through REL on overshoot, and it pulls the gate down on undershoot. nagel_bias, nagel_ea and nagel_divider are drawn together as the cell nagel_core, and the pass array as the cell nagel_pass.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Range
+     - Note
+   * - VIN
+     - 1.5 V to 1.98 V
+     - The benches supply it through 1 Ohm.
+   * - Load current
+     - 10 uA to 10 mA
+     - Load steps are judged with 1 us edges.
+   * - Load capacitance
+     - 200 pF
+     - The domain's own on-die capacitance. No off-chip capacitor is needed.
+   * - Temperature
+     - -40 C to 125 C
+     -
+   * - VREF
+     - 0.9 V
+     - The benches drive it through 10 kOhm, and that resistor's noise is included in the noise figures.
+   * - IBIAS
+     - 2 uA
+     - The benches draw it from VIN, with 100 MOhm across the source.
+
+Every row is judged at the four corners below, unless the row names fewer.
+
+.. begin corners, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VIN (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.5
+     - -40
+     - high
+   * - slow_hot
+     - ss
+     - 1.5
+     - 125
+     - high
+   * - fast
+     - ff
+     - 1.98
+     - 125
+     - low
+
+Written by ``scripts/datasheet.py`` from ``signoff/nagel.limits.toml``.
+
+.. end corners
+
+Electrical characteristics
+--------------------------
+
+Min and Max are the least and greatest figures over every corner, mismatch sample and condition that the row runs. Typical is the figure at the typical corner without mismatch, the worst one where a row runs several conditions there. Every figure is in the unit of its limit. The From column names the netlist. An extracted netlist is Magic's capacitance extraction of the drawn cell. The wire resistance that extraction leaves out is estimated in doc/layout.rst.
+
+.. begin characteristics, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 7 7 7 13 8 8
+
+   * - Row
+     - Conditions
+     - Limit
+     - Min
+     - Typical
+     - Max
+     - From
+     - Run
+     - Status
+   * - function_typical
+     - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, typical corner
+     - at most 3 %
+     - 0.01083
+     - 0.01083
+     - 0.01083
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - function
+     - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up
+     - at most 3 %
+     - 0.01083
+     - 0.01083
+     - 0.034
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - startup
+     - Start of the 10 us VIN ramp until VOUT stays within 3% of 1.2 V, 10 uA load
+     - at most 20 us
+     - 9.546
+     - 9.718
+     - 10.78
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - phase_margin_10u
+     - Loop phase margin at 10 uA load
+     - at least 45 deg
+     - 55.94
+     - 55.94
+     - 60.93
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - phase_margin_1m
+     - Loop phase margin at 1 mA load
+     - at least 45 deg
+     - 89.22
+     - 89.38
+     - 90.86
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - phase_margin_10m
+     - Loop phase margin at 10 mA load
+     - at least 45 deg
+     - 86.28
+     - 86.37
+     - 87.97
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - recovery_rise
+     - Start of the rising load edge until VOUT stays within 12 mV of its final value
+     - at most 2 us
+     - 1.018
+     - 1.022
+     - 1.127
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - recovery_fall
+     - Start of the falling load edge until VOUT stays within 12 mV of its final value
+     - at most 2 us
+     - 1.407
+     - 1.442
+     - 1.597
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - undershoot
+     - Peak VOUT drop below its value before the rising load edge
+     - at most 250 mV
+     - 137.1
+     - 154.6
+     - 180.8
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - overshoot
+     - Peak VOUT rise above its value before the falling load edge
+     - at most 250 mV
+     - 54.6
+     - 56.36
+     - 74.93
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - output_error_mc
+     - Untrimmed VOUT error from 1.2 V at 10 mA, worst of 40 mismatch samples
+     - at most 3 %
+     - 0.005417
+     -
+     - 0.722
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - psrr_1k
+     - PSRR at 1 kHz, 1 mA load
+     - at least 40 dB
+     - 52.6
+     - 55.79
+     - 55.79
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - psrr_1m
+     - PSRR at 1 MHz, 1 mA load
+     - at least 20 dB
+     - 0.6119
+     - 1.596
+     - 1.63
+     - extracted regulator
+     - nagel.toml
+     - missed (stretch)
+   * - quiescent_current
+     - Current from VIN at no load, the 2 uA bias input included
+     - at most 100 uA
+     - 89.32
+     - 89.32
+     - 89.32
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - output_noise
+     - Output noise from 10 Hz to 100 kHz at 1 mA load
+     - at most 60 uVrms
+     - 28.67
+     - 32.08
+     - 39.38
+     - extracted regulator
+     - nagel.toml
+     - met (stretch)
+   * - model_dc_10u
+     - Model DC output against the transistors at 10 uA load
+     - at most 2 mV
+     - 5.451e-05
+     - 0.000186
+     - 0.001086
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - model_dc_1m
+     - Model DC output against the transistors at 1 mA load
+     - at most 2 mV
+     - 3.57e-05
+     - 3.57e-05
+     - 0.0006949
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - model_dc_10m
+     - Model DC output against the transistors at 10 mA load
+     - at most 2 mV
+     - 0.003621
+     - 0.003684
+     - 0.005415
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - pass_drive
+     - nagel_pass drain current at VIN 1.49 V, GATE 0.35 V and VOUT 1.2 V
+     - at least 10.04 mA
+     - 10.89
+     -
+     - 42.26
+     - extracted pass array
+     - nagel.toml
+     - met
+   * - ea_offset
+     - nagel_ea with nagel_bias in unity gain through the pass gate, magnitude of v(FB) - v(REF)
+     - at most 10 mV
+     - 0.0098
+     -
+     - 3.75
+     - schematic amplifier and bias, extracted pass array
+     - nagel.toml
+     - met
+   * - rebound_rise
+     - Peak VOUT rise above its value before the rising load edge, within that window
+     - at most 250 mV
+     - 0
+     - 0
+     - 0.0002779
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - dip_fall
+     - Peak VOUT drop below its value before the falling load edge, within that window
+     - at most 250 mV
+     - 4.915
+     - 7.415
+     - 7.888
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - release_sink
+     - Overshoot sink current out of VOUT with VOUT held 100 mV above 1.2 V
+     - at least 0.05 mA
+     - 0.3163
+     - 0.4217
+     - 0.4217
+     - extracted core
+     - nagel.toml
+     - met
+   * - release_pullup
+     - Current into GATE from the amplifier and its release pull-up with VOUT held 100 mV above 1.2 V
+     - at least 10 uA
+     - 23.14
+     - 28.47
+     - 28.51
+     - extracted core
+     - nagel.toml
+     - met
+   * - release_rest
+     - Overshoot sink current out of VOUT at 1.2 V, above what flows at 1.17 V
+     - at most 3 uA
+     - 0.0011
+     - 0.0014
+     - 0.0016
+     - extracted core
+     - nagel.toml
+     - met
+   * - recovery_fall_mc
+     - Falling-edge recovery to within 12 mV, every one of 40 mismatch samples
+     - at most 2 us
+     - 1.298
+     -
+     - 1.772
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - startup_mc
+     - Start-up within 3% at 10 uA, every one of 40 mismatch samples
+     - at most 20 us
+     - 9.466
+     -
+     - 11.06
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - recovery_fall_partial
+     - Falling-edge recovery to within 12 mV after steps from 10 uA to 0.3, 1 and 3 mA
+     - at most 2 us
+     - 1.262
+     - 1.927
+     - 1.927
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - startup_peak
+     - Peak VOUT while VIN ramps to its corner value in 1 us or 100 us, with the reference present from the start or ramping with VIN, 10 uA load
+     - at most 1.32 V
+     - 1.2
+     - 1.239
+     - 1.241
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - restart_peak
+     - Peak VOUT when VIN, up for 30 us after a 1 us ramp, falls to 0 in 1 us, stays off 2 us and returns in 1 us, reference present, 10 uA load
+     - at most 1.32 V
+     - 1.2
+     - 1.215
+     - 1.273
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - headroom_1m
+     - Least drain-source voltage above saturation of the folding sources, injectors, cascodes and NMOS mirror at 1 mA load
+     - at least 50 mV
+     - 94.29
+     - 121.4
+     - 148.5
+     - schematic amplifier, bias and divider, extracted pass array
+     - nagel.toml
+     - met
+   * - headroom_10m
+     - Least drain-source voltage above saturation of the folding sources, injectors, cascodes and NMOS mirror at 10 mA load
+     - at least 50 mV
+     - 66.14
+     - 85.4
+     - 105.3
+     - schematic amplifier, bias and divider, extracted pass array
+     - nagel.toml
+     - met
+   * - top_function
+     - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with the whole regulator drawn and extracted
+     - at most 3 %
+     - 0.01083
+     - 0.01083
+     - 0.034
+     - extracted regulator
+     - nagel_ldo.toml
+     - met
+   * - core_function
+     - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with nagel_core drawn and extracted
+     - at most 3 %
+     - 0.023
+     - 0.03608
+     - 0.05483
+     - extracted core, schematic pass array
+     - nagel_core.toml
+     - met
+   * - pass_drive
+     - Drain current of the drawn and extracted nagel_pass at VIN 1.49 V, GATE 0.35 V and VOUT 1.2 V
+     - at least 10.04 mA
+     - 10.89
+     -
+     - 42.26
+     - extracted pass array
+     - nagel_pass.toml
+     - met
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS), ``signoff run signoff/nagel_ldo.toml`` (verdict PASS), ``signoff run signoff/nagel_core.toml`` (verdict PASS), ``signoff run signoff/nagel_pass.toml`` (verdict PASS).
+
+.. end characteristics
+
+DC error budget
+---------------
+
+The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF + Vos) / beta, where beta = R2 / (R1 + R2) is the divider ratio and Vos the amplifier's input error. The model bench ``model/bench.py`` takes beta, R1, R2 and Vos at each load from operating points of the extracted core and pass array, at each corner. It holds VOUT at 1.2 V and GATE where the pass array delivers the load, and searches VSENSE for zero amplifier output current, so the adaptive bias sits at its closed-loop value. It reads Cf from the extracted core's capacitors between FB and VSENSE. Its parameters are these.
+
+.. begin model parameters, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - beta
+     - R1 (kOhm)
+     - R2 (kOhm)
+     - Cf (pF)
+     - Vos at 10 uA (mV)
+     - Vos at 1 mA (mV)
+     - Vos at 10 mA (mV)
+     - Gain at 10 uA (dB)
+     - Gain at 1 mA (dB)
+     - Gain at 10 mA (dB)
+   * - typical
+     - 0.75
+     - 59.45
+     - 178.4
+     - 5.897
+     - 0.09736
+     - 0.06972
+     - 0.04626
+     - 75.03
+     - 77.08
+     - 75.55
+   * - slow_cold
+     - 0.75
+     - 64.74
+     - 194.2
+     - 6.621
+     - -0.001459
+     - -0.03173
+     - -0.09719
+     - 74.38
+     - 71.5
+     - 60.5
+   * - slow_hot
+     - 0.75
+     - 70.65
+     - 212
+     - 6.621
+     - 0.1127
+     - 0.05095
+     - -0.001516
+     - 65.05
+     - 74.04
+     - 67.51
+   * - fast
+     - 0.75
+     - 54.63
+     - 163.9
+     - 5.212
+     - 0.2476
+     - -0.3055
+     - -0.004034
+     - 37.53
+     - 57.88
+     - 57.75
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end model parameters
+
+The budget splits VOUT into these terms, each in mV at VOUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Term
+     - Meaning
+   * - Ideal
+     - VREF (1 + R1/R2) with the drawn ratio, 1.2 V.
+   * - Ratio
+     - VREF / beta less the ideal output, the divider's ratio away from its drawn 3/4.
+   * - Offset
+     - Vos at 10 uA and VIN 1.8 V, divided by beta.
+   * - Load
+     - The change of Vos from 10 uA to the load, at VIN 1.8 V, divided by beta.
+   * - Line
+     - The change of Vos from VIN 1.8 V to the corner's VIN, at the load, divided by beta.
+   * - Random ratio
+     - The largest change of VREF / beta over 40 mismatch samples.
+   * - Random offset
+     - The largest change of Vos / beta over the same 40 samples.
+   * - Worst untrimmed
+     - The magnitude of the systematic error (the sum of the first five terms less 1.2 V), plus the magnitudes of both random terms.
+
+The output error is untrimmed, because the block has no trim. The worst untrimmed error is therefore the error that you must allow for.
+
+.. begin budget, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Ideal (V)
+     - Ratio (mV)
+     - Offset (mV)
+     - Load (mV)
+     - Line (mV)
+     - Random ratio (mV)
+     - Random offset (mV)
+     - Worst untrimmed (mV)
+   * - typical
+     - 10 uA
+     - 1.2000
+     - 0
+     - 0.1298
+     - 0
+     - 0
+     - 1.607
+     - -6.737
+     - 8.475
+   * - typical
+     - 1 mA
+     - 1.2000
+     - 0
+     - 0.1298
+     - -0.03685
+     - 0
+     - 1.607
+     - -5.475
+     - 7.175
+   * - typical
+     - 10 mA
+     - 1.2000
+     - 0
+     - 0.1298
+     - -0.06813
+     - 0
+     - 1.607
+     - 8.64
+     - 10.31
+   * - typical
+     - worst of the three
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.8591 %
+   * - slow_cold
+     - 10 uA
+     - 1.2000
+     - 0
+     - 0.06886
+     - 0
+     - -0.0708
+     - 1.608
+     - -6.867
+     - 8.477
+   * - slow_cold
+     - 1 mA
+     - 1.2000
+     - 0
+     - 0.06886
+     - -0.03189
+     - -0.07927
+     - 1.608
+     - -5.658
+     - 7.308
+   * - slow_cold
+     - 10 mA
+     - 1.2000
+     - 0
+     - 0.06886
+     - -0.07774
+     - -0.1207
+     - 1.608
+     - 8.687
+     - 10.42
+   * - slow_cold
+     - worst of the three
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.8687 %
+   * - slow_hot
+     - 10 uA
+     - 1.2000
+     - 0
+     - 0.2211
+     - 0
+     - -0.07088
+     - 1.605
+     - -6.85
+     - 8.605
+   * - slow_hot
+     - 1 mA
+     - 1.2000
+     - 0
+     - 0.2211
+     - -0.07553
+     - -0.07767
+     - 1.605
+     - 5.568
+     - 7.241
+   * - slow_hot
+     - 10 mA
+     - 1.2000
+     - 0
+     - 0.2211
+     - -0.1036
+     - -0.1196
+     - 1.605
+     - 8.788
+     - 10.39
+   * - slow_hot
+     - worst of the three
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.8662 %
+   * - fast
+     - 10 uA
+     - 1.2000
+     - 0
+     - 0.07168
+     - 0
+     - 0.2584
+     - 1.606
+     - -6.737
+     - 8.673
+   * - fast
+     - 1 mA
+     - 1.2000
+     - 0
+     - 0.07168
+     - -0.5272
+     - 0.04814
+     - 1.606
+     - 6.009
+     - 8.022
+   * - fast
+     - 10 mA
+     - 1.2000
+     - 0
+     - 0.07168
+     - -0.1443
+     - 0.06721
+     - 1.606
+     - 9.025
+     - 10.64
+   * - fast
+     - worst of the three
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.8863 %
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end budget
+
+The model's VOUT is held against the extracted regulator's VOUT at the same corner and load, after a power-up with the load stepped from 10 uA to 1 mA and 10 mA. The specification holds the difference, dc_error, to at most 2 mV.
+
+.. begin agreement, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Model VOUT (V)
+     - Extracted regulator VOUT (V)
+     - dc_error (mV)
+     - At most 2 mV
+   * - typical
+     - 10 uA
+     - 1.2
+     - 1.2
+     - 0.000186
+     - met
+   * - typical
+     - 1 mA
+     - 1.2
+     - 1.2
+     - 3.57e-05
+     - met
+   * - typical
+     - 10 mA
+     - 1.2
+     - 1.2
+     - 0.003684
+     - met
+   * - slow_cold
+     - 10 uA
+     - 1.2
+     - 1.2
+     - 5.451e-05
+     - met
+   * - slow_cold
+     - 1 mA
+     - 1.2
+     - 1.2
+     - 0.0006949
+     - met
+   * - slow_cold
+     - 10 mA
+     - 1.2
+     - 1.2
+     - 0.005415
+     - met
+   * - slow_hot
+     - 10 uA
+     - 1.2
+     - 1.2
+     - 0.00026
+     - met
+   * - slow_hot
+     - 1 mA
+     - 1.2
+     - 1.2
+     - 6.025e-05
+     - met
+   * - slow_hot
+     - 10 mA
+     - 1.2
+     - 1.2
+     - 0.004978
+     - met
+   * - fast
+     - 10 uA
+     - 1.2
+     - 1.2
+     - 0.001086
+     - met
+   * - fast
+     - 1 mA
+     - 1.2
+     - 1.2
+     - 0.000628
+     - met
+   * - fast
+     - 10 mA
+     - 1.2
+     - 1.2
+     - 0.003621
+     - met
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end agreement
+
+Output noise
+------------
+
+The model builds the output noise from three sources, each integrated from 10 Hz to 100 kHz at 1 mA load. The amplifier's noise is taken from ``.noise`` on the schematic amplifier and bias with the extracted pass array, referred to FB, and is gained to VOUT by \|1 + Z1/R2\|, where Z1 is R1 in parallel with Cf. The 10 kOhm source of VREF is gained the same way. The noise currents of R1 and R2 reach VOUT through Z1. The model's total is the root sum of squares of the three. Beside it stand the ``.noise`` figure of the whole extracted regulator from the model bench, and the figure of row output_noise from the noise bench. All figures are in uVrms.
+
+.. begin noise, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplifier
+     - Reference
+     - Divider
+     - Model total
+     - Regulator .noise (model bench)
+     - Regulator .noise (row output_noise)
+   * - typical
+     - 29.6
+     - 5.41
+     - 11.37
+     - 32.17
+     - 32.08
+     - 32.08
+   * - slow_cold
+     - 26.36
+     - 4.76
+     - 10.42
+     - 28.74
+     - 28.67
+     - 28.67
+   * - slow_hot
+     - 36.51
+     - 6.214
+     - 14.19
+     - 39.66
+     - 39.38
+     - 39.38
+   * - fast
+     - 35.42
+     - 6.238
+     - 12.59
+     - 38.1
+     - 37.97
+     - 37.97
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end noise
+
+Plots
+-----
+
+The plots are drawn by ``scripts/plots.py`` from the run folders of ``signoff run signoff/nagel.toml``. Each title names the run that it was drawn from and its source.
+
+.. figure:: step.png
+
+   Load step from 10 uA to 10 mA and back with 1 us edges and 200 pF, at the four corners, on the extracted regulator.
+
+.. figure:: loop.png
+
+   Loop gain and phase at the VSENSE break at 10 uA, 1 mA and 10 mA, typical corner, on the extracted core and pass array with the wiring taken from the extracted regulator.
+
+.. figure:: psrr.png
+
+   Supply rejection from the VIN pin to VOUT at 1 mA load, at the four corners, on the extracted regulator.
+
+.. figure:: noise.png
+
+   Output noise density at 1 mA load, typical corner, on the extracted regulator.
+
+.. figure:: startup.png
+
+   VOUT while VIN ramps in 1 us and in 100 us with the reference present, 10 uA load, at the four corners, on the extracted regulator.
+
+.. figure:: nagel_ldo.png
+
+   The drawn regulator nagel_ldo, the core on the west and the pass array on the east.
+
+Published results
+-----------------
+
+The combined compensation is described in "Compensation technique for capacitor-less LDO in CMOS", whose Vietnamese title reads in translation "A study of stability compensation for an LDO without an off-chip capacitor in CMOS technology". Its Section 3 (Figures 5 and 6) reports, in a 180 nm CMOS process, 61.8 degrees of phase margin and 5.8 MHz of unity-gain bandwidth for the combined compensation. Miller compensation alone gave 3.5 MHz, and the divider-capacitor method alone gave 22.2 degrees of phase margin. These figures are context only. They come from another process, another load and another pass device, and no row of NAGEL is judged against them.
+
+Unmet and stretch rows
+----------------------
+
+A stretch row is printed and gates nothing. Every other row that is not met is listed in ``signoff/pending``, with its reason. This table gives each such row's best and worst figures, in the unit of its limit.
+
+.. begin unmet, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 7 7 10 54
+
+   * - Row
+     - Limit
+     - Best
+     - Worst
+     - Status
+     - Reason
+   * - psrr_1m
+     - at least 20 dB
+     - 1.63
+     - 0.6119
+     - missed (stretch)
+     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted cells, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+   * - output_noise
+     - at most 60 uVrms
+     - 28.67
+     - 39.38
+     - met (stretch)
+     - a stretch row is printed and gates nothing
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS), ``signoff run signoff/nagel_ldo.toml`` (verdict PASS), ``signoff run signoff/nagel_core.toml`` (verdict PASS), ``signoff run signoff/nagel_pass.toml`` (verdict PASS).
+
+.. end unmet
+
+``signoff/pending`` also lists these open items, which are not rows of the specification.
+
+.. begin open items, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Reason
+   * - datasheet
+     - the datasheet is not written yet
+   * - psrr_1m_stretch
+     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted cells, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+   * - brownout_return
+     - a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V (dips to 0.8 V and 1.0 V for 10 us at typical and fast, schematic, run once outside CI from scratch copies of the start-up bench); the hold cannot act because CT follows VIN down and BN stays up, and no row covers it
+   * - crossing_restart_cold
+     - restart_peak misses at ss, 1.98 V, -40 C, a crossing run once outside CI (doc/crossings.rst): 1.343 V against 1.32 V on the extracted cells; BN holds its charge longest through the 2 us power cycle there, so the hold reset acts late; every other crossing meets every row
+
+Written by ``scripts/datasheet.py`` from ``signoff/pending``.
+
+.. end open items

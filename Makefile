@@ -101,7 +101,7 @@ datasheet:
 # crossings of the ranges, once and outside CI, recorded with their misses
 # Each bench runs without mismatch, so the 40-sample rows do not rerun at the locked corners.
 CROSSING_BENCHES := regulation loop step release startup headroom psrr
-crossings: tools layout
+crossings: tools extracted
 	rm -rf build/crossings
 	-for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/nagel_crossings.toml $$bench --samples 0 --out build/crossings/$$bench; \
@@ -116,6 +116,6 @@ wire-margin: tools
 	$(SIGNOFF) sim crossings/nagel_wire_margin.toml step --out build/wire_margin/run | tee build/wire_margin/summary.txt
 
 # start-up on a 1 ms supply ramp, once and outside CI
-startup-slow: tools layout
+startup-slow: tools extracted
 	mkdir -p build/startup_slow
 	$(SIGNOFF) sim signoff/nagel.toml startup --samples 0 --at ramp=1m --out build/startup_slow/run | tee build/startup_slow/summary.txt

@@ -3,7 +3,7 @@ Crossings
 
 This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs
 ``signoff sim crossings/nagel_crossings.toml BENCH --samples 0`` once, outside CI, for the
-benches regulation, loop, step, release, startup, headroom, psrr, on the extracted core and pass array. Each
+benches regulation, loop, step, release, startup, headroom, psrr, on the extracted regulator. Each
 crossing below is a corner of the specification's ranges that CI does not run. A figure
 marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst
 value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive
@@ -29,94 +29,94 @@ benches are not run at the crossings.
      - ff_hot_high_passives
    * - function
      - max 3 %
-     - 0.03317
-     - 0.04433
-     - 0.01792
-     - 0.03225
-     - 0.04067
-     - 0.027
-     - 0.04425
-     - 0.02608
-     - 0.02783
-     - 0.1254
-     - 0.03075
-     - 0.04075
-     - 0.05033
+     - 0.009917
+     - 0.02308
+     - 0.04533
+     - 0.008083
+     - 0.01067
+     - 0.0095
+     - 0.02042
+     - 0.01192
+     - 0.007667
+     - 0.1492
+     - 0.01125
+     - 0.01242
+     - 0.034
    * - startup
      - max 20 us
-     - 9.909
+     - 9.905
      - 9.566
      - 9.686
      - 10.04
-     - 9.66
+     - 9.665
      - 10.34
      - 9.566
      - 10.36
-     - 10.52
+     - 10.56
      - 9.566
      - 10.09
-     - 9.666
+     - 9.686
      - 9.626
    * - phase_margin_10u
      - min 45 deg
-     - 57.24
-     - 60.35
-     - 58.48
-     - 56.44
-     - 55.43
-     - 57.07
-     - 58.81
-     - 57.02
-     - 57.14
-     - 59.04
-     - 55.33
-     - 57.96
-     - 60.95
+     - 57.26
+     - 60.38
+     - 58.51
+     - 56.47
+     - 55.46
+     - 57.1
+     - 58.84
+     - 57.05
+     - 57.17
+     - 59.07
+     - 55.36
+     - 57.98
+     - 60.97
    * - phase_margin_1m
      - min 45 deg
-     - 89.4
+     - 89.41
+     - 90.27
+     - 89.39
+     - 88.21
+     - 87.93
+     - 89.16
+     - 90.04
+     - 89.05
+     - 89.28
+     - 90.1
+     - 88.99
+     - 89.65
      - 90.24
-     - 89.38
-     - 88.2
-     - 87.92
-     - 89.15
-     - 90.03
-     - 89.04
-     - 89.27
-     - 90.09
-     - 88.98
-     - 89.64
-     - 90.23
    * - phase_margin_10m
      - min 45 deg
-     - 86.38
-     - 87.93
-     - 86.84
-     - 84.54
-     - 84.69
-     - 85.53
-     - 87.45
-     - 85.32
-     - 85.75
-     - 87.58
-     - 85.47
-     - 87.53
-     - 87.35
+     - 86.39
+     - 87.95
+     - 86.85
+     - 84.56
+     - 84.71
+     - 85.55
+     - 87.47
+     - 85.34
+     - 85.76
+     - 87.6
+     - 85.49
+     - 87.55
+     - 87.37
    * - recovery_rise
      - max 2 us
-     - 1.018
+     - 1.012
      - 1.123
-     - 1.052
-     - 0.8374
-     - 0.8117
-     - 1.004
+     - 1.048
+     - 0.8172
+     - 0.7914
+     - 0.991
+     - 1.083
+     - 0.9775
+     - 1.002
      - 1.087
-     - 1
-     - 1.004
+     - 0.9625
+     - 1.073
      - 1.087
-     - 0.9825
-     - 1.077
-     - 1.093
    * - recovery_fall
      - max 2 us
      - 1.387
@@ -134,94 +134,94 @@ benches are not run at the crossings.
      - 1.613
    * - undershoot
      - max 250 mV
-     - 134.6
-     - 175.7
-     - 173.9
-     - 130.2
-     - 126.7
-     - 134.9
-     - 173.3
-     - 136.3
-     - 133.8
-     - 171.4
-     - 138.1
-     - 179.5
-     - 171.4
+     - 134.1
+     - 175.2
+     - 173.4
+     - 129.7
+     - 126.2
+     - 134.4
+     - 172.8
+     - 135.8
+     - 133.3
+     - 170.8
+     - 137.7
+     - 178.9
+     - 170.9
    * - overshoot
      - max 250 mV
-     - 50.64
-     - 72.56
-     - 69.81
-     - 51.04
-     - 49.14
-     - 53.99
-     - 70.65
-     - 54.93
-     - 53.04
-     - 71.37
-     - 54.88
-     - 71.84
-     - 70.31
+     - 51.22
+     - 72.45
+     - 69.6
+     - 52
+     - 50.01
+     - 53.82
+     - 70.45
+     - 54.19
+     - 53.11
+     - 71.16
+     - 54.1
+     - 71.52
+     - 70.17
    * - psrr_1k
      - min 40 dB
-     - 55.89
-     - 52.77
-     - 54.96
-     - 58.27
-     - 58.72
-     - 56.77
-     - 53.96
-     - 56.8
-     - 56.71
-     - 53.9
-     - 57.4
-     - 54.46
-     - 53.35
+     - 55.91
+     - 52.78
+     - 54.98
+     - 58.28
+     - 58.73
+     - 56.78
+     - 53.97
+     - 56.82
+     - 56.72
+     - 53.92
+     - 57.42
+     - 54.48
+     - 53.36
    * - psrr_1m
      - min 20 dB
-     - 1.776 MISS
-     - 0.6522 MISS
-     - 1.22 MISS
-     - 2.754 MISS
-     - 2.938 MISS
-     - 2.079 MISS
-     - 0.915 MISS
-     - 2.107 MISS
-     - 2.047 MISS
-     - 0.9502 MISS
-     - 2.296 MISS
-     - 1.024 MISS
-     - 0.7951 MISS
+     - 1.792 MISS
+     - 0.6673 MISS
+     - 1.238 MISS
+     - 2.772 MISS
+     - 2.956 MISS
+     - 2.096 MISS
+     - 0.9317 MISS
+     - 2.124 MISS
+     - 2.064 MISS
+     - 0.967 MISS
+     - 2.315 MISS
+     - 1.043 MISS
+     - 0.81 MISS
    * - rebound_rise
      - max 250 mV
+     - 0.0004885
+     - 7.628e-05
+     - 0.09949
+     - 0.0004771
+     - 0.0004741
+     - 3.35e-05
+     - 0.0003501
+     - 2.19e-05
+     - 3.502e-05
+     - 0.5441
      - 0
-     - 0
-     - 0.0991
-     - 2.371e-05
-     - 5.446e-05
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0.5442
-     - 0
-     - 0.0002362
-     - 0
+     - 7.04e-05
+     - 0.0002903
    * - dip_fall
      - max 250 mV
-     - 4.802
-     - 4.586
-     - 8.953
-     - 5.997
-     - 6.58
-     - 6.474
-     - 6.364
-     - 6.105
-     - 6.448
-     - 6.831
-     - 6.81
-     - 9.527
-     - 4.069
+     - 4.771
+     - 4.572
+     - 8.927
+     - 5.881
+     - 6.307
+     - 6.428
+     - 6.35
+     - 6
+     - 6.446
+     - 6.818
+     - 6.612
+     - 9.492
+     - 4.055
    * - release_sink
      - min 0.05 mA
      - 0.472
@@ -274,44 +274,44 @@ benches are not run at the crossings.
      - 1.468
      - 1.302
      - 1.302
-     - 1.853
+     - 1.847
      - 1.492
-     - 1.837
-     - 1.853
+     - 1.833
+     - 1.847
      - 1.508
-     - 1.333
+     - 1.337
      - 1.448
      - 1.532
    * - startup_peak
      - max 1.32 V
-     - 1.211
+     - 1.21
      - 1.245
      - 1.237
-     - 1.214
+     - 1.213
      - 1.213
      - 1.21
      - 1.243
      - 1.206
-     - 1.224
+     - 1.223
      - 1.243
-     - 1.21
+     - 1.209
      - 1.239
      - 1.243
    * - restart_peak
      - max 1.32 V
      - 1.343 MISS
-     - 1.201
      - 1.2
-     - 1.219
-     - 1.274
-     - 1.253
-     - 1.201
-     - 1.261
-     - 1.207
-     - 1.199
-     - 1.295
+     - 1.2
+     - 1.218
+     - 1.273
+     - 1.252
+     - 1.2
+     - 1.26
      - 1.206
-     - 1.201
+     - 1.199
+     - 1.293
+     - 1.205
+     - 1.2
    * - headroom_1m
      - min 50 mV
      - 95.49
@@ -323,7 +323,7 @@ benches are not run at the crossings.
      - 146
      - 90.28
      - 102.7
-     - 149.3
+     - 149.2
      - 94.28
      - 146.8
      - 148.5
@@ -335,9 +335,9 @@ benches are not run at the crossings.
      - 67.78
      - 68.83
      - 67.69
-     - 105.7
+     - 105.6
      - 61.8
-     - 73.55
+     - 73.54
      - 111.5
      - 66.14
      - 103.5

@@ -946,7 +946,7 @@ A stretch row is printed and gates nothing. Every other row that is not met is l
      - 1.63
      - 0.6119
      - missed (stretch)
-     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted cells, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
    * - output_noise
      - at most 60 uVrms
      - 28.67
@@ -968,14 +968,12 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
 
    * - Item
      - Reason
-   * - datasheet
-     - the datasheet is not written yet
    * - psrr_1m_stretch
-     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted cells, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
    * - brownout_return
      - a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V (dips to 0.8 V and 1.0 V for 10 us at typical and fast, schematic, run once outside CI from scratch copies of the start-up bench); the hold cannot act because CT follows VIN down and BN stays up, and no row covers it
    * - crossing_restart_cold
-     - restart_peak misses at ss, 1.98 V, -40 C, a crossing run once outside CI (doc/crossings.rst): 1.343 V against 1.32 V on the extracted cells; BN holds its charge longest through the 2 us power cycle there, so the hold reset acts late; every other crossing meets every row
+     - restart_peak misses at ss, 1.98 V, -40 C, a crossing run once outside CI (doc/crossings.rst): 1.343 V against 1.32 V on the extracted regulator; BN holds its charge longest through the 2 us power cycle there, so the hold reset acts late; every other crossing meets every row
 
 Written by ``scripts/datasheet.py`` from ``signoff/pending``.
 

@@ -26,7 +26,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Degeneration multiplies the current-source mismatch and noise.
      - high
      - No degeneration. The pair runs in weak inversion on a 4 uA tail, with 40 um2 inputs, 100 um2 folding sources and 64 um2 mirror devices.
-     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.71 % on the extracted cells. Row output_noise, 29 to 39 uVrms. The model refers the amplifier's noise, the divider's and the reference's to VOUT and agrees with the regulator's .noise within 1 % at every corner (bench model).
+     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.72 % on the extracted regulator. Row output_noise, 29 to 39 uVrms. The model refers the amplifier's noise, the divider's and the reference's to VOUT and agrees with the regulator's .noise within 1 % at every corner (bench model).
    * - No room at the top of the gate swing when fast and hot, so the amplifier gain collapses at light load.
      - medium
      - L of 0.18 um and a 50 uA bleed. The light-load gate still sits only 0.27 V below VIN at fast, and the output cascode leaves saturation there. This stays open, and the loss is recorded in the injector row below. The regulation error at fast is 0.055 %.
@@ -46,7 +46,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - PSRR at 1 MHz cannot reach 20 dB, since Cc ties the gate to VOUT.
      - low
      - No fix in this architecture. It is a stretch row.
-     - Row psrr_1m, 0.6 to 1.6 dB on the extracted cells, printed and gating nothing.
+     - Row psrr_1m, 0.6 to 1.6 dB on the extracted regulator, printed and gating nothing.
    * - The whole regulator is never laid out, only two separate cells, so no check sees a wrong connection, a spacing fault between the cells or coupling from the VOUT route to GATE.
      - high
      - layout/nagel_ldo.tcl places the pass array 7 um east of the core with the GATE pins level, and wires GATE, SENSE to ADPT, VIN and VOUT from the ends of the 6 um straps, and VSENSE on its own wire from the VOUT pin. A p-tap ring around the pass array ties its substrate to VSS. Every bench that places nagel_ldo simulates its extraction. The loop and headroom benches keep the two cells for the breaks, with the wiring capacitance taken from the regulator's extraction.
@@ -62,7 +62,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - The release and boost mirrors copied 0.06 um2 diodes at 20 to 100 times. Over 40 samples at typical the sink spread 21 times, 13 samples recovered in more than 2 us and two never settled. One sample oscillated at 1.7 MHz after power-up with no load step.
      - high
      - The detector tail is 14 uA, every release and boost mirror copies unit fingers inside one model bin, and the diodes are 1 um2 or more.
-     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner on the extracted cells. Worst recovery 1.72 us, worst start-up 11.1 us. Review runs at the four corners with 40 samples found no sink or boost current at rest above 1.7 nA.
+     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner on the extracted regulator. Worst recovery 1.77 us, worst start-up 11.1 us. Review runs at the four corners with 40 samples found no sink or boost current at rest above 1.7 nA.
    * - The release over-corrects. At fast, mismatch sample 29, VOUT peaked at 1.319 V after the falling edge and dipped 12.3 mV under its final value at 1.93 us, so recovery_fall was 1.993 us. REL let go slowly, with a 0.35 uA pull-down at slow_cold, and 50 fF more on REL, FB and X gave 2.057 us.
      - high
      - The mirrors were rebuilt from unit fingers, which showed that the detector had really tripped near 57% of its tail. The trip is now 8 of 14 uA (57%) by design. REL has a 2 uA pull-down and is fed at 4 times the excess, so the sink starts at 0.5 uA of excess and stops at once below it. The pull-up copies the detector diode 8 times, and the bleed is 50 uA.
@@ -78,7 +78,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - A fast supply ramp carried VOUT to 1.8 V at fast. On a 1 us ramp the NMOS bias needed 1.5 us to charge its gates and GATE lagged VIN through Cc.
      - high
      - A start-up hold in nagel_ea keeps GATE at VIN until one PMOS unit has charged a 1.5 pF MIM node, CT, to within a threshold of VIN. The hold device is a pfet_01v8_lvt, w=8 l=1.
-     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.242 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI on the extracted cells, worst 1.217 V, and 1.273 V for the power cycle after a 1 ms ramp.
+     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.241 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI on the extracted regulator, worst 1.217 V, and 1.272 V for the power cycle after a 1 ms ramp.
    * - The start-up hold does not act again after VIN is switched off and on, since CT keeps a PMOS threshold. With 2 us off, VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C.
      - high
      - CT is emptied while the NMOS bias is down, by an NMOS whose gate a long PMOS lifts from VIN against one NMOS unit on BN. The low-threshold hold device engages at the start of the return, while CT still holds about 0.55 V.
@@ -90,7 +90,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Recovery after partial load steps and the release at sf, 1.5 V, -40 C. A 1 mA step recovered in 2.12 us at fast, and at sf and -40 C the detector's FB side had no headroom, so the sink and the pull-up fell below their rows.
      - medium
      - The detector pair is nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage. A low-threshold PMOS diode was tried for the same headroom and leaked 60 uA into the sink at rest at fast.
-     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted cells: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.84 us.
+     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted regulator: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.83 us.
    * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up. VOUT reached 1.7 V at fast on the first cut.
      - low
      - The start-up hold keeps GATE at VIN while the NMOS bias is down. The README asks for IBIAS no later than VIN.

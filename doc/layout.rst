@@ -8,7 +8,7 @@ Core
 
 ``layout/nagel_core.tcl`` draws nagel_core, 126.2 um by 121.5 um (15,338 um2). Its devices sit in six rows, from the top: PMOS bias and release mirrors, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), the long PMOS of the hold reset alone, NMOS amplifier (input pair, mirror, tail, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), and NMOS bias. The three PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider runs down the west side.
 
-Matching is drawn as the plan asks.
+The matching is drawn as follows.
 
 .. list-table::
    :header-rows: 1

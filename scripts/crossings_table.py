@@ -42,7 +42,7 @@ def main():
         "",
         "This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs",
         "``signoff sim crossings/nagel_crossings.toml BENCH --samples 0`` once, outside CI, for the",
-        f"benches {', '.join(BENCHES)}, on the extracted core and pass array. Each",
+        f"benches {', '.join(BENCHES)}, on the extracted regulator. Each",
         "crossing below is a corner of the specification's ranges that CI does not run. A figure",
         "marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst",
         "value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive",

@@ -746,6 +746,8 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      - 0.8863 %
 
+The worst untrimmed error over the four corners and the 40 samples is 0.886 % at fast.
+
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
 .. end budget

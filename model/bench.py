@@ -64,8 +64,10 @@ def read_columns(path, count):
             if len(values) != 2 * count:
                 raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
             rows.append(values)
-    if len(rows) < 2:
+    if not rows:
         raise ValueError(f"{path}: simulator output is empty")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: simulator output holds one point, a curve needs two")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: simulator output holds a value that is not finite")
@@ -85,7 +87,7 @@ def read_values(output, names, source):
 
 # Decks
 
-def header(folder, seed=None):
+def header(seed=None):
     """The corner's header, with mismatch switched on for a sample."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         text = handle.read()
@@ -93,7 +95,8 @@ def header(folder, seed=None):
         return text
     text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     text = re.sub(r"^\.option seed=\S*", f".option seed={seed}", text, flags=re.MULTILINE)
-    if ".param MC_MM_SWITCH=1" not in text or f"seed={seed}" not in text:
+    seeded = re.search(rf"^\.option seed={seed}\s*$", text, flags=re.MULTILINE)
+    if ".param MC_MM_SWITCH=1" not in text or not seeded:
         raise RuntimeError("cannot switch mismatch on in the corner's header")
     return text
 
@@ -410,7 +413,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    head = header(folder)
+    head = header()
 
     say(f"core sweep at VIN {vin} V")
     corner = core_operating_points(folder, "core_sweep", head, vin)
@@ -431,7 +434,7 @@ def main():
     beta_samples = []
     offset_samples = {load: [] for load in model.LOADS}
     for seed in range(1, SAMPLES + 1):
-        sample = core_operating_points(folder, f"core_sweep_sample_{seed}", header(folder, seed), vin)
+        sample = core_operating_points(folder, f"core_sweep_sample_{seed}", header(seed), vin)
         beta_samples.append(sample["beta"])
         for load in model.LOADS:
             offset_samples[load].append(sample["offset"][load])

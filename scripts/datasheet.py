@@ -301,7 +301,12 @@ def budget(sources):
                       percent(log.get("worst_error_pct"))])
     header = ["Corner", "Load", "Ideal (V)", "Ratio (mV)", "Offset (mV)", "Load (mV)", "Line (mV)",
               "Random ratio (mV)", "Random offset (mV)", "Worst untrimmed (mV)"]
-    return list_table(header, table)
+    errors = {corner: sources.model(corner).get("worst_error_pct") for corner in corner_names()}
+    if any(value is None for value in errors.values()):
+        return list_table(header, table)
+    corner, worst = nagel_model.worst_corner(errors)
+    return list_table(header, table) + [
+        "", f"The worst untrimmed error over the four corners and the 40 samples is {worst:.3g} % at {corner}."]
 
 
 def agreement(sources):

@@ -101,9 +101,7 @@ def test_random_offset_error_known_answer():
     assert errors == pytest.approx(expected, rel=1e-9, abs=1e-15)
 
 
-# An empty sample list or a NaN sample gives an empty or NaN array here. The
-# bench passes these arrays to worst_magnitude, which raises, so a bench run
-# still fails on them.
+# An empty sample list or a NaN sample must raise at once
 RANDOM_BAD = {
     "ratio, empty": lambda: model.random_ratio_error(0.9, 0.75, []),
     "ratio, NaN sample": lambda: model.random_ratio_error(0.9, 0.75, [0.75, math.nan]),
@@ -358,15 +356,15 @@ def test_read_values_missing_name(bench, name):
 
 # Corner header
 
-def test_header_without_seed_unchanged(bench, monkeypatch, tmp_path):
+def test_header_without_seed_unchanged(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_header.spice"))
-    assert bench.header(str(tmp_path)) == (CASES / "model_header.spice").read_text()
+    assert bench.header() == (CASES / "model_header.spice").read_text()
 
 
-def test_header_switches_mismatch_on(bench, monkeypatch, tmp_path):
+def test_header_switches_mismatch_on(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_header.spice"))
     original = (CASES / "model_header.spice").read_text().splitlines()
-    text = bench.header(str(tmp_path), 17).splitlines()
+    text = bench.header(17).splitlines()
 
     # only the switch and the seed change
     assert len(text) == len(original)
@@ -384,4 +382,4 @@ def test_header_without_switch_or_seed_raises(bench, monkeypatch, tmp_path, drop
     broken.write_text("\n".join(line for line in lines if line != dropped) + "\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(broken))
     with pytest.raises(RuntimeError, match="cannot switch mismatch on"):
-        bench.header(str(tmp_path), 17)
+        bench.header(17)

@@ -149,7 +149,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 These were not run. Antenna rules are not checked. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there.
 
-CI runs `signoff run` on four configurations in about 11 minutes on 8 cores (10 min 24 s in a fresh clone with an empty HOME), most of it in the 40-sample step and start-up runs and the model bench on the extracted regulator.
+CI runs `signoff run` on four configurations in about 10 minutes on 8 cores (9 min 51 s in a fresh clone with an empty HOME), most of it in the 40-sample step and start-up runs and the model bench on the extracted regulator.
 
 ## Documents
 

@@ -58,7 +58,7 @@ Start-up bench ignored its own parameters
    signoff sets a swept parameter after the deck's own lines, and ngspice evaluates a .param that uses another one where it stands. The first start-up bench derived the reference start from ref_ramp through a second .param, so every run had the reference present. The bench now uses ramp, ref_ramp and restart only inside element and analysis lines.
 
 Benches on the extraction took most of CI
-   Magic's extraction lists each of the 251 pass fingers and each of the core's 218 fingers as its own device, so one step run took 35 s and CI 28 to 32 minutes. The netlists that signoff/nagel.toml simulates now merge fingers on the same four nets and of the same size into one device with m (scripts/merge_parallel.py). The extraction is capacitance only, so the fingers share their nodes and the merge changes no node. The kit scales mismatch by 1/sqrt(w l mult), so one draw of a merged device has the spread of the sum of its fingers. The step bench at typical gave the same figures to four digits (undershoot 155.15 against 155.15 mV, recovery 1.0275 and 1.4425 us both ways) in 6 s instead of 35 s.
+   Magic's extraction lists each of the 251 pass fingers and each of the core's 218 fingers as its own device, so one step run took 35 s and CI 28 to 32 minutes. The netlists that signoff/nagel.toml simulates now merge fingers on the same four nets and of the same size into one device with m (scripts/merge_parallel.py). The extraction is capacitance only, so the fingers share their nodes and the merge changes no node. The kit scales mismatch by 1/sqrt(w l mult), so one draw of a merged device has the spread of the sum of its fingers. The step bench at typical (`signoff sim signoff/nagel.toml step`, its deck rerun by ngspice on the merged copy of its netlist) gave the same figures to four digits, undershoot 155.15 against 155.15 mV and recovery 1.0275 and 1.4425 us both ways, in 6 s instead of 35 s.
 
 Model sweep stalled under the kit's compatibility mode
    The first model bench swept VSENSE with .dc over 6000 points. Under ngbehavior=hsa, which signoff sets for the kit, each point took 0.1 s instead of 1 ms, and one corner took 9 minutes. The bench now finds each operating point by bisection on single operating points, 16 to 19 of them a search.
@@ -67,4 +67,4 @@ Model search found a fold instead of the load at fast
    With VOUT held and GATE free, the sense current feeds the amplifier's tail, and at fast the output current folds over. A search on VSENSE jumped from 65 mA to zero within 5 uV and returned the same point for every load, 0.4 to 1.1 mV from the regulator. A bracket of 4 mV around the previous load also failed at typical, where one mismatch sample moved its offset by 7 mV between 10 uA and 10 mA. The bench now holds GATE where the pass array delivers the load and searches VSENSE for zero amplifier output current, over the whole 20 mV span at every load. The model then agrees with the extracted regulator within 6 uV at every corner and load.
 
 Merged fingers took the mismatch of one finger
-   The first merge wrote each group as one device with m alone. The kit's mismatch divides by sqrt(w l mult), and mult is a parameter of its own that m leaves at 1, so each merged device drew the mismatch of a single finger. Row output_error_mc rose from 0.71 % to 1.24 % and recovery_fall_mc from 1.72 to 1.85 us. Each merged device now carries mult as well as m, and output_error_mc is 0.72 %.
+   The first merge wrote each group as one device with m alone. The kit's mismatch divides by sqrt(w l mult), and mult is a parameter of its own that m leaves at 1, so each merged device drew the mismatch of a single finger. In `signoff run signoff/nagel.toml` row output_error_mc rose from 0.71 % to 1.24 % and recovery_fall_mc from 1.72 to 1.85 us. Each merged device now carries mult as well as m, and output_error_mc is 0.72 % in the same run.

@@ -152,7 +152,7 @@ Extraction is capacitance only, so the resistance of the wires is estimated by h
      - 18 Ohm
      - 0.09 mV at the divider's 5 uA
 
-The VOUT strap lies inside the loop, since the divider senses VOUT at the pin. The VIN strap takes 2 mV of the gate headroom at 10 mA. Neither is in the extracted netlist.
+The VOUT strap lies inside the loop, since the divider senses VOUT at the pin. The VIN strap takes 2 mV of the gate headroom at 10 mA. Neither is in the extraction. Only the loop and headroom benches carry them, as the hand estimates in the generated nagel_wires.
 
 ``signoff run signoff/nagel_ldo.toml`` passes DRC, LVS, extraction and the LEF check, and runs row top_function on the extracted regulator.
 

@@ -43,6 +43,20 @@ def save(figure, out):
         sys.exit(f"plots: {out} is {size} bytes, more than {SIZE_LIMIT}")
 
 
+def label_panel(panel, title, xlabel):
+    panel.set_title(title, fontsize=9)
+    panel.set_xlabel(xlabel)
+    panel.grid(alpha=0.3)
+
+
+def finish_pair(figure, axis, title, out):
+    """VOUT axis, legend and title of a pair of panels, then the file."""
+    axis[0].set_ylabel("VOUT (V)")
+    axis[1].legend(fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    save(figure, out)
+
+
 def step_plot(run, label, out):
     print("plots: load step at four corners")
     figure, axis = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
@@ -54,13 +68,8 @@ def step_plot(run, label, out):
             panel.plot(time_us[window] - start, data[window, 1], label=corner, lw=1.2)
     for panel, title in zip(axis, ("10 uA to 10 mA", "10 mA to 10 uA")):
         panel.axhspan(1.188, 1.212, color="0.9")
-        panel.set_title(title, fontsize=9)
-        panel.set_xlabel("time from edge start (us)")
-        panel.grid(alpha=0.3)
-    axis[0].set_ylabel("VOUT (V)")
-    axis[1].legend(fontsize=8)
-    figure.suptitle(f"Load step, 1 us edges, 200 pF ({REGULATOR}, {label})", fontsize=9)
-    save(figure, out)
+        label_panel(panel, title, "time from edge start (us)")
+    finish_pair(figure, axis, f"Load step, 1 us edges, 200 pF ({REGULATOR}, {label})", out)
 
 
 def loop_plot(run, label, out):
@@ -118,13 +127,8 @@ def startup_plot(run, label, out):
         panel.set_xlim(0, end_us)
         panel.axhline(1.32, color="0.5", lw=0.8, ls="--")
         panel.text(0.02, 0.9, "1.32 V peak limit", transform=panel.transAxes, fontsize=8, color="0.4")
-        panel.set_title(f"VIN ramp in {ramp}s, reference present", fontsize=9)
-        panel.set_xlabel("time (us)")
-        panel.grid(alpha=0.3)
-    axis[0].set_ylabel("VOUT (V)")
-    axis[1].legend(fontsize=8)
-    figure.suptitle(f"Start-up, 10 uA load ({REGULATOR}, {label})", fontsize=9)
-    save(figure, out)
+        label_panel(panel, f"VIN ramp in {ramp}s, reference present", "time (us)")
+    finish_pair(figure, axis, f"Start-up, 10 uA load ({REGULATOR}, {label})", out)
 
 
 def main():

@@ -76,7 +76,7 @@ The drawn cells have configurations of their own, which run DRC, LVS and extract
 | signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | 0.036 % typical, 0.023 to 0.055 % over the corners, `signoff run signoff/nagel_core.toml` |
 | signoff/nagel_pass.toml | pass_drive, the drain current at VIN 1.49 V, GATE 0.35 V, VOUT 1.2 V | at least 10.04 mA | 10.89 mA at slow_cold, 42.26 mA at slow_hot, `signoff run signoff/nagel_pass.toml` |
 
-The model's budget at the worst corner gives an untrimmed error of at most 0.89 % (fast), with 40 mismatch samples of the divider and the amplifier added in magnitude to the systematic error (bench model). The datasheet gives every term.
+The model's budget at the worst corner gives an untrimmed error of at most 0.89 % (fast), with 40 mismatch samples of the divider and the amplifier added in magnitude to the systematic error. This figure comes from the model, bench model of `signoff run signoff/nagel.toml`, with its parameters from the extracted core and pass array. The datasheet gives every term.
 
 ![Load step at four corners](doc/step.png)
 
@@ -139,7 +139,7 @@ make test
 
 The pytest tests check the project's own measurement code. `tests/test_benches.py` runs every committed bench deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. `tests/test_model.py` checks the model's budget and noise terms against hand-computed answers, its worst-case picks with unequal inputs in both orders, and the model bench's readers on missing, empty and garbled simulator output. `tests/test_netlists.py` checks the finger merge and the wiring script on small netlists. None of them tests the checks that `signoff` makes.
 
-Three planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, which moves the model's ratio term by about +60 mV and VOUT to about 1.26 V, and must fail function_typical. cf_flipped draws the Cf array turned over, and must fail the core's LVS.
+Three planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. Run once outside CI on a patched copy, with a two-sample copy of the model bench at typical, it moved the model's ratio term from 0 to +60.0 mV and VOUT to 1.2601 V, and the model still agreed with the extracted regulator within 1 uV. cf_flipped draws the Cf array turned over, and must fail the core's LVS.
 
 While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom and PSRR benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
 
@@ -147,7 +147,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 `signoff/pending` lists every unmet row and every part not built yet, and CI prints it. It holds two design misses that CI does not run. A power cycle at ss, 1.98 V and -40 C lifts VOUT to 1.343 V against 1.32 V, and a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V, because the start-up hold does not act again in a brown-out. The PSRR at 1 MHz stretch row is missed at every corner (0.6 dB to 1.6 dB on the extracted regulator, against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
-These were not run. Antenna rules are not checked. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there.
+These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there.
 
 CI runs `signoff run` on four configurations in about 10 minutes on 8 cores (9 min 51 s in a fresh clone with an empty HOME), most of it in the 40-sample step and start-up runs and the model bench on the extracted regulator.
 

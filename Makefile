@@ -5,17 +5,29 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nagel.toml
 TYPICAL_BENCHES := regulation loop step iq psrr
+# cores for the 40 mismatch samples of the typical benches
+TYPICAL_JOBS ?= 2
 
-.PHONY: typical test pytest signoff pending tools plots results crossings clean layout extracted datasheet layout-png wire-margin startup-slow
+.PHONY: typical test pytest signoff pending tools plots results crossings clean layout extracted datasheet layout-png wire-margin startup-slow model-check
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := nagel_core nagel_pass nagel_ldo
 
-# regulator at typical, main figures
-typical: tools
+# regulator at typical, main figures, on the netlists that signoff/nagel.toml names
+# The banner names the netlist that each bench places, and the lines after the
+# run list the netlists that its deck included.
+typical: tools extracted
 	@for bench in $(TYPICAL_BENCHES); do \
-	  echo "== $$bench at typical (schematic)"; \
-	  $(SIGNOFF) sim $(MAIN) $$bench --corner typical --out build/typical/$$bench || exit 1; \
+	  case $$bench in \
+	    regulation|step|iq|psrr) on="the extracted regulator, $(EXTRACTED)/nagel_ldo.merged.spice" ;; \
+	    loop) on="the extracted core and pass array, $(EXTRACTED)/nagel_core.merged.spice and nagel_pass.merged.spice, wired by $(EXTRACTED)/nagel_wires.spice from the regulator's extraction" ;; \
+	    *) echo "typical: no netlist named for bench $$bench"; exit 1 ;; \
+	  esac; \
+	  echo "== $$bench at typical on $$on"; \
+	  $(SIGNOFF) sim $(MAIN) $$bench --corner typical -j $(TYPICAL_JOBS) --out build/typical/$$bench || exit 1; \
+	  cells=build/typical/$$bench/spec/$$bench/typical/cells.spice; \
+	  test -s $$cells || { echo "typical: no record of the netlists that $$bench ran, $$cells"; exit 1; }; \
+	  awk '/^\.include/ { gsub(/"/, "", $$2); sub("$(CURDIR)/", "", $$2); print "   ran on " $$2 }' $$cells; \
 	done
 
 # everything CI runs, the open items printed even when a run fails
@@ -47,7 +59,7 @@ tools:
 	done
 
 clean:
-	rm -rf build/signoff build/typical build/gds build/lef build/extracted
+	rm -rf build/signoff build/typical build/gds build/lef build/extracted build/model_check
 
 # drawn cells, GDS from the Magic scripts
 # Each script runs in build/gds and writes CELL.gds there.
@@ -119,3 +131,28 @@ wire-margin: tools
 startup-slow: tools extracted
 	mkdir -p build/startup_slow
 	$(SIGNOFF) sim signoff/nagel.toml startup --samples 0 --at ramp=1m --out build/startup_slow/run | tee build/startup_slow/summary.txt
+
+# BSIM parameter check of the core schematic at ss, at both ends of the temperature range
+# signoff runs ngspice with ng_nomodcheck set, which skips this check. The deck
+# turns it on, and any parameter report, a failed run or a missing op fails.
+MODEL_CHECK := build/model_check
+model-check: tools
+	@test -n "$(PDK_ROOT)" || { echo "model-check: PDK_ROOT is not set"; exit 1; }
+	@rm -rf $(MODEL_CHECK); status=0; \
+	for temp in -40 125; do \
+	  echo "== model check at ss, $$temp C"; \
+	  run=$(MODEL_CHECK)/ss_$$temp; mkdir -p $$run; \
+	  (cd $$run && ngspice -b -D check_temp=$$temp $(CURDIR)/benches/model_check.sp) >$$run/ngspice.log 2>&1; \
+	  code=$$?; \
+	  reports=$$(grep -c '^Checking parameters' $$run/ngspice.log); \
+	  errors=$$(grep -c '^Error' $$run/ngspice.log); \
+	  awk '/^Checking parameters/ { model = $$NF; next } model && /^(Fatal|Warning): / { print "   " model " " $$0; next } { model = "" }' \
+	    $$run/ngspice.log | sort -u; \
+	  grep '^model_check' $$run/ngspice.log | sed 's/^/   /'; \
+	  if [ $$code -ne 0 ]; then echo "model-check FAIL at $$temp C: ngspice exit $$code, log $$run/ngspice.log"; status=1; fi; \
+	  if [ $$reports -ne 0 ]; then echo "model-check FAIL at $$temp C: $$reports parameter reports"; status=1; fi; \
+	  if [ $$errors -ne 0 ]; then echo "model-check FAIL at $$temp C: $$errors errors, log $$run/ngspice.log"; status=1; fi; \
+	  grep -Eq "^model_check $$temp C: vout = [-0-9.eE+]+ gate = [-0-9.eE+]+ cr = [-0-9.eE+]+ ct = [-0-9.eE+]+$$" $$run/ngspice.log || \
+	    { echo "model-check FAIL at $$temp C: no operating point printed"; status=1; }; \
+	done; \
+	if [ $$status -eq 0 ]; then echo "model-check PASS"; fi; exit $$status

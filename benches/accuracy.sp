@@ -18,7 +18,10 @@ rref refsrc ref 10k
 iload out 0 pwl(0 0 10u 10u 15u 10u 16u 10m 30u 10m)
 cload out 0 200p
 
-xdut vin 0 ref ibias out nagel_ldo
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 save v(out)

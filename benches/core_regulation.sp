@@ -25,7 +25,10 @@ cload out 0 200p
 
 * core and pass array as nagel_ldo joins them, with the same wire estimates
 * the divider taps VOUT at the pin
-xcore vini 0 ref ibias gatec vouti vsense adpt nagel_core
+* enable, tied to VIN through 1 kOhm
+ren vini en 1k
+
+xcore vini 0 ref ibias en gatec vouti vsense adpt nagel_core
 xpass vini gate vouti sense nagel_pass
 xwire vin vini out vouti gatec gate sense adpt out vsense 0 nagel_wires
 

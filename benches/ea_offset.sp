@@ -4,6 +4,7 @@
 * them together with the divider.
 .include spice/nagel_bias.spice
 .include spice/nagel_ea.spice
+.include spice/nagel_enable.spice
 
 * supply ramp, 10 us, through 1 Ohm
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -18,8 +19,11 @@ vref refsrc 0 pwl(0 0 10u 0.9)
 rref refsrc ref 10k
 
 * unity gain, the inverting pass stage closes the loop onto FB
-xbias vin 0 ibias fb bp bpc bnc bn rel nagel_bias
-xea vin 0 ref fb gate adpt bp bpc bnc bn rel nagel_ea
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+xen vin 0 en ref ibias pd pdb nagel_enable
+xbias vin 0 ibias fb bp bpc bnc bn rel pd pdb nagel_bias
+xea vin 0 ref fb gate adpt bp bpc bnc bn rel pdb nagel_ea
 xpass vin gate fb adpt nagel_pass
 
 * follower load, 10 uA and 10 pF

@@ -2,6 +2,7 @@
 
 .include spice/nagel_bias.spice
 .include spice/nagel_ea.spice
+.include spice/nagel_enable.spice
 .include spice/nagel_divider.spice
 .include spice/nagel_wires.spice
 
@@ -26,9 +27,12 @@ iload out 0 dc 10u
 cload out 0 200p
 
 * regulator as in nagel_ldo
-xbias vin_core 0 ibias vout_core bp bpc bnc bn rel nagel_bias
-xea vin_core 0 ref fb gate_core adpt bp bpc bnc bn rel nagel_ea
-xdiv vsense fb vout_core gate_core 0 nagel_divider
+* enable, tied to VIN through 1 kOhm
+ren vin_core en 1k
+xen vin_core 0 en ref ibias pd pdb nagel_enable
+xbias vin_core 0 ibias vout_core bp bpc bnc bn rel pd pdb nagel_bias
+xea vin_core 0 ref fb gate_core adpt bp bpc bnc bn rel pdb nagel_ea
+xdiv vsense fb vout_core gate_core 0 pdb nagel_divider
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_core gate sense adpt out vsense 0 nagel_wires
 

@@ -18,7 +18,10 @@ rref refsrc ref 10k
 iload out 0 0
 cload out 0 200p
 
-xdut vin 0 ref ibias out nagel_ldo
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 save i(vsup) v(out)

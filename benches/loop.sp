@@ -21,7 +21,10 @@ cload out 0 200p
 
 * regulator top as in nagel_ldo, with both breaks inserted
 * Keep it in step with spice/nagel_ldo.spice, because this deck cannot reach GATE or VSENSE through it.
-xcore vin_core 0 ref ibias gate_core vout_core vsense adpt nagel_core
+* enable, tied to VIN through 1 kOhm
+ren vin_core en 1k
+
+xcore vin_core 0 ref ibias en gate_core vout_core vsense adpt nagel_core
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_tap gate sense adpt sense_tap vsense 0 nagel_wires
 

@@ -23,7 +23,10 @@ rref refsrc ref 10k
 iload out 0 dc 1m
 cload out 0 200p
 
-xdut vin 0 ref ibias out nagel_ldo
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 * A save list stops .noise writing its vectors, so nothing is narrowed here.

@@ -19,7 +19,10 @@ rref refsrc ref 10k
 iload out 0 pwl(0 0 10u 10u 40u 10u 41u 0 60u 0 61u 1m 80u 1m 81u 10m 100u 10m)
 cload out 0 200p
 
-xdut vin 0 ref ibias out nagel_ldo
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 save v(out) v(vin) v(xdut.gate)

@@ -27,7 +27,10 @@ rgate gate_drive gate 1k
 * sense finger current into the adaptive bias, as at 10 uA load
 iadpt vin adpt 60n
 
-xdut vin 0 ref ibias gate out sense adpt nagel_core
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en gate out sense adpt nagel_core
 
 .control
 save i(vout) i(vgate)

@@ -31,7 +31,10 @@ iload out 0 pwl(0 0 {ramp} 10u {ramp + 30u} 10u {ramp + 31u} {10u * (1 - restart
 + {ramp + 33u} {10u * (1 - restart)} {ramp + 34u} 10u)
 cload out 0 200p
 
-xdut vin 0 ref ibias out nagel_ldo
+* enable, tied to VIN through 1 kOhm
+ren vin en 1k
+
+xdut vin 0 ref ibias en out nagel_ldo
 
 * time step, fine enough for the 1 us ramp
 .tran {min(ramp / 200, 20n)} {ramp + 34u * restart + 40u} 0 {min(ramp / 200, 20n)}

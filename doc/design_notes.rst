@@ -68,3 +68,30 @@ Model search found a fold instead of the load at fast
 
 Merged fingers took the mismatch of one finger
    The first merge wrote each group as one device with m alone. The kit's mismatch divides by sqrt(w l mult), and mult is a parameter of its own that m leaves at 1, so each merged device drew the mismatch of a single finger. In `signoff run signoff/nagel.toml` row output_error_mc rose from 0.71 % to 1.24 % and recovery_fall_mc from 1.72 to 1.85 us. Each merged device now carries mult as well as m, and output_error_mc is 0.72 % in the same run.
+
+Enable trigger fell too low at slow_cold
+   The first Schmitt trigger on EN used pfet_01v8, whose threshold is about 1.2 V at 1 uA at ss and -40 C. With VIN at 1.5 V its falling threshold came to 0.21 VIN, so a driver that only pulls EN to 0.3 V would not have turned the regulator off. Its PMOS are now pfet_01v8_lvt, and EN rises at 0.57 to 0.63 VIN and falls at 0.38 to 0.46 VIN over the corners (block bench enable, schematic).
+
+Under-voltage comparator load left no drain voltage
+   The comparator's PMOS mirror was first built from the project's PMOS unit, w=8 l=2.5, which needs 1.21 V at 1 uA at slow_cold. At the 1.31 V falling threshold the pair then had no drain voltage left. The load is now pfet_01v8_lvt w=8 l=1, which needs 0.69 V there.
+
+Second-stage pull-down cost too much current
+   An always-on pull-down on O2 with its gate at VIN carries 7 uA a device at typical even at w=0.42 l=8, so a 0.1 uA leaker would have taken some 40 devices in series. The pull-down is now two such devices gated by O1. They carry 3.5 uA only while O1 sits at VIN, which is the fault state, and nanoamperes in regulation.
+
+PD released early on a fast power-up
+   On a 1 us VIN ramp at slow_cold, PD fell to 0.3 V while VIN passed 0.9 V, since the inverter's pfet_01v8 pull-up was still below its threshold. A low-threshold PMOS beside it, XOP2, now holds PD at VIN. It leaks 0.03 uA at fast with EN high.
+
+Under-voltage divider could latch with a foot switch
+   The under-voltage divider was first opened at its foot in power-down, so TAP rested at VIN. An EN edge while VIN sat inside the hysteresis window then found the comparator already past its threshold, and the hysteresis switch held the divider there. The switch is now at the top, XTOP, so TAP rests at VSS and always approaches the threshold from below.
+
+Release mirror lagged on partial steps
+   With the release mirror drawn from w=8 l=0.5 fingers, RD followed the error slowly. After a 0.2 mA step the pull-up went on lifting GATE after the overshoot had passed, VOUT dipped 14 mV under its final value, and recovery_fall was 1.93 us at typical. The mirror unit is now w=2 l=0.5, 1 um2 a finger, and recovery_fall_partial is at most 1.59 us on the schematic at every corner.
+
+A length of exactly 1 um fell into the shorter bin
+   With the model check on, the core at ss failed on the adaptive-bias fingers and the detector pair, which are 1 um long. ngspice places an exact 1 um in the bin below, whose Eta0 is negative at ss. These devices are now 1.01 um long.
+
+Hold-reset pull-up outside its model at ss
+   The hold-reset pull-up XUP, w=0.42 l=20, sits in the 8 to 20 um length bin, whose Pclm is negative at ss, so its output conductance was not trustworthy at the two slow corners. It is now four l=5 devices in series, and ``make model-check`` passes at ss at -40 C and 125 C with no parameter report.
+
+Device names clashed in the core layout
+   The core script names each group of fingers after its schematic devices, and a name may appear only once. XDN was taken by the amplifier's hold reset and XNB by the bias block, so the enable block's XDN1 and XDN2 are drawn as XDNS and its XNA and XNB as XNORA and XNORB. LVS matches devices by their nets, not their names.

@@ -9,6 +9,7 @@ set rows {
     namp  down
     ndet  down
     nbias down
+    nen   down
 }
 
 # Devices
@@ -19,9 +20,9 @@ set rows {
 # shorted dummies.
 # XM12 and XR12 are the two input pairs, each a quad A A B B B B A A between
 # dummies. XM34, XMA34 and XM910 interdigitate their two devices.
-# XUP, 21 um long, has a row of its own below the amplifier, since neither PMOS
-# row has room for it within the width of the arrays, and a row above the
-# amplifier would move the ports.
+# phold, below the amplifier, holds the long PMOS that fit in neither row above
+# within the width of the arrays. These are the hold-reset stack XUP, the power-down
+# clamps and the enable block's comparator load, leaker and inverters.
 set devices {
     pbias XP2C  pfet_01v8     13  0.5 {BPC PS2}                    BPC
     pbias XP2   pfet_01v8     4   2.5 {PS2 VIN}                    BPC
@@ -31,8 +32,15 @@ set devices {
     pbias XP3C  pfet_01v8     8   0.5 {BN PS3}                     BPC
     pbias XP4C  pfet_01v8     8   0.5 {BNC PS4}                    BPC
     pbias XRK   pfet_01v8     8   2.5 {VIN/RD*9}                   BP
-    pbias XRD   pfet_01v8     8   0.5 {RD VIN/GATE*9 REL/VIN*4}    RD
+    pbias XRD   pfet_01v8     2   0.5 {RD VIN/GATE*9 REL/VIN*4}    RD
     pbias XRD2  pfet_01v8     8   0.5 {RU VIN/BD*5}                RU
+    pbias XSP   pfet_01v8_lvt 2   0.5 {VIN SPX ENB}                EN
+    pbias XSP3  pfet_01v8_lvt 0.84 0.5 {SPX VSS}                   ENB
+    pbias XEP   pfet_01v8     2   0.5 {ENI VIN}                    ENB
+    pbias XTOP  pfet_01v8     8   0.5 {UVTOP VIN}                  ENB
+    pbias XPAB  pfet_01v8     8   0.3 {VIN NP PDB}                 {ENB UV}
+    pbias XOP   pfet_01v8     4   0.25 {PD VIN}                    PDB
+    pbias XOP2  pfet_01v8_lvt 4   1   {PD VIN}                     PDB
 
     pamp  XRK2  pfet_01v8     8   2.5 {VIN/RU*9}                   BP
     pamp  XM34  pfet_01v8     8   2.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1 VIN F2} BP
@@ -43,36 +51,65 @@ set devices {
     pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
     pamp  XCL   pfet_01v8_lvt 8   1   {GATE VIN}                   CT
 
-    phold XUP   pfet_01v8     0.42 20 {VIN CR}                     VSS
+    phold XUP   pfet_01v8     0.42 5  {VIN UP1 UP2 UP3 CR}         VSS
+    phold XPR   pfet_01v8     1   0.5 {CR VIN}                     PDB
+    phold XKP   pfet_01v8     1   0.5 {BP VIN}                     PDB
+    phold XKPC  pfet_01v8     1   0.5 {BPC VIN}                    PDB
+    phold XL    pfet_01v8_lvt 8   1   {D2 VIN O1}                  D2
+    phold XLK   pfet_01v8     0.42 8  {VIN LK1 LK2 LK3 LK4 LK5 O1} VSS
+    phold XCS   pfet_01v8_lvt 2   1   {O2 VIN}                     O1
+    phold XUVP  pfet_01v8_lvt 1   1   {UV VIN}                     O2
 
     namp  XM12  nfet_01v8_lvt 10  1   {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL} {TAIL VREF*2 FB*4 VREF*2 TAIL}
     namp  XM7   nfet_01v8     8   0.5 {GATE Y1}                    BNC
     namp  XM8   nfet_01v8     8   0.5 {X Y2}                       BNC
     namp  XM910 nfet_01v8     8   4   {Y1 VSS Y2 VSS Y1}           X
-    namp  XMA   nfet_01v8     4   1   {TAIL VSS/ADPT*5 PA}         ADPT
+    namp  XMA   nfet_01v8     4   1.01 {TAIL VSS/ADPT*5 PA}        ADPT
     namp  XMT   nfet_01v8     4   2   {TAIL VSS TAIL}              BN
     namp  XNLC  nfet_01v8     4   0.5 {NSL/VOUT*26}                BNC
     namp  XDN   nfet_01v8     4   2   {CR VSS}                     BN
     namp  XCR   nfet_01v8     1   0.5 {CT VSS}                     CR
 
-    ndet  XR12  nfet_01v8     8   1   {RT RT RD RT RU RT RU RT RD RT RT} {RT FB*2 VREF*4 FB*2 RT}
+    ndet  XR12  nfet_01v8     8   1.01 {RT RT RD RT RU RT RU RT RD RT RT} {RT FB*2 VREF*4 FB*2 RT}
     ndet  XRT   nfet_01v8     4   2   {RT/VSS*8}                   BN
     ndet  XRS   nfet_01v8     4   2   {REL VSS}                    BN
     ndet  XRS2  nfet_01v8     4   2   {BD VSS}                     BN
     ndet  XRN2  nfet_01v8     2   0.5 {BD VSS/GATE*4}              BD
     ndet  XRN   nfet_01v8     2   0.5 {REL VSS/VOUT*36}            REL
     ndet  XNB   nfet_01v8     1   8   {BNC VSS}                    BNC
+    ndet  XKN   nfet_01v8     1   0.5 {BN VSS}                     PD
+    ndet  XKNC  nfet_01v8     1   0.5 {BNC VSS}                    PD
+    ndet  XDIS  nfet_01v8     2   0.5 {VOUT VSS}                   PD
+    ndet  XFOOT nfet_01v8     10  0.18 {FOOT VSS}                  PDB
 
     nbias XNI   nfet_01v8     4   2   {IBIAS VSS}                  IBIAS
-    nbias XN1   nfet_01v8     4   2   {BP VSS}                     IBIAS
-    nbias XN2   nfet_01v8     4   2   {BPC VSS}                    IBIAS
+    nbias XN1   nfet_01v8     4   2   {N1 VSS}                     IBIAS
+    nbias XS1   nfet_01v8     4   0.5 {BP N1}                      PDB
+    nbias XN2   nfet_01v8     4   2   {N2 VSS}                     IBIAS
+    nbias XS2   nfet_01v8     4   0.5 {BPC N2}                     PDB
     nbias XN3   nfet_01v8     4   2   {NS3 VSS}                    BN
     nbias XN3C  nfet_01v8     4   0.5 {BN NS3}                     BNC
     nbias XNL   nfet_01v8     4   2   {VSS/NSL*26}                 BN
+
+    nen   XSN   nfet_01v8     1.5 0.5 {VSS SNX ENB}                EN
+    nen   XSN3  nfet_01v8     0.5 0.5 {SNX VIN}                    ENB
+    nen   XEN   nfet_01v8     1   0.5 {ENI VSS}                    ENB
+    nen   XHYS  nfet_01v8     4   0.5 {H VSS}                      UV
+    nen   XC    nfet_01v8_lvt 10  1   {O1 CS D2 CS O1}             {TAP VREF VREF TAP}
+    nen   XTS   nfet_01v8     4   0.5 {CS TD}                      ENI
+    nen   XT    nfet_01v8     4   2   {TD VSS}                     IBIAS
+    nen   XDNS  nfet_01v8     0.42 8  {O2 DN1 VSS}                 O1
+    nen   XUVN  nfet_01v8     1   0.5 {UV VSS}                     O2
+    nen   XNORA nfet_01v8     2   0.25 {PDB VSS}                   ENB
+    nen   XNORB nfet_01v8     2   0.25 {VSS PDB}                   UV
+    nen   XON   nfet_01v8     2   0.25 {PD VSS}                    PDB
 }
 
 # Divider units, left to right, as top and bottom nets
-# B B B A A B B B between two dummies, R1 = A (VSENSE to FB), R2 = B (FB to VSS)
+# B B B A A B B B between two dummies, R1 = A (VSENSE to FB), R2 = B (FB to VSS),
+# then the 32 units of the under-voltage string and a last dummy. Nets S1 to S31
+# join neighbouring units of the string by a strap at their heads, so only its
+# taps reach the channels.
 set divider {
     VSS    VSS
     R2M2   R2M3
@@ -82,7 +119,40 @@ set divider {
     FB     R1M
     R2M4   R2M3
     R2M4   R2M5
-    VSS    R2M5
+    FOOT   R2M5
+    VSS    VSS
+    UVTOP  S1
+    S2     S1
+    S2     S3
+    S4     S3
+    S4     S5
+    S6     S5
+    S6     S7
+    S8     S7
+    S8     S9
+    TAP    S9
+    TAP    S11
+    S12    S11
+    S12    S13
+    S14    S13
+    S14    S15
+    S16    S15
+    S16    S17
+    S18    S17
+    S18    S19
+    S20    S19
+    S20    S21
+    S22    S21
+    S22    S23
+    S24    S23
+    S24    S25
+    S26    S25
+    S26    S27
+    H      S27
+    H      S29
+    S30    S29
+    S30    S31
+    VSS    S31
     VSS    VSS
 }
 set divider_length 62
@@ -97,7 +167,7 @@ set capacitors {
 
 # Ports, and the spines on the east side
 # FB and CT meet their capacitors there, out from under the arrays.
-set west_ports {VREF IBIAS}
+set west_ports {VREF IBIAS EN}
 set east_ports {GATE VOUT ADPT VSENSE VIN VSS}
 set east_spines {FB CT GATE VOUT ADPT VSENSE VIN VSS}
 
@@ -276,6 +346,17 @@ proc strip_x {name k} {
     return [expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
 
+# Nets met once, the inner nodes of series stacks, stay inside their device
+set net_uses [dict create]
+foreach {row name model w l strips gates} $devices {
+    foreach net [concat [expand $strips] [expand $gates]] {
+        dict incr net_uses $net
+    }
+}
+foreach net $divider {
+    dict incr net_uses $net
+}
+
 set index 0
 foreach row $row_names {
     if {$row_side($row) eq "up"} {
@@ -296,6 +377,9 @@ foreach row $row_names {
 
         # strips, and bulk ties on both ring sides
         for {set k 0} {$k <= $nf} {incr k} {
+            if {[dict get $net_uses [lindex $strips $k]] == 1} {
+                continue
+            }
             terminal {*}$strip_end [lindex $strips $k] [strip_x $name $k] $name \
                 [expr {-$w / 2.0 + $strip_shift($type)}]
         }
@@ -339,8 +423,15 @@ set unit_count [expr {[llength $divider] / 2}]
 set k 0
 foreach {top bottom} $divider {
     set x [expr {($k - ($unit_count - 1) / 2.0) * $unit_pitch}]
-    terminal 0 B $top $x divider [expr {$divider_length / 2.0 + 2.0}]
-    terminal $row_count A $bottom $x divider [expr {-$divider_length / 2.0 - 2.0}]
+    foreach net [list $top $bottom] end {1 -1} channel [list 0 $row_count] zone {B A} {
+        set y [expr {$end * ($divider_length / 2.0 + 2.0)}]
+        if {[regexp {^S\d+$} $net]} {
+            lappend strap_xs($net) $x
+            set strap_y($net) $y
+        } else {
+            terminal $channel $zone $net $x divider $y
+        }
+    }
     incr k
 }
 foreach x [list $dx1 $dx2] {
@@ -489,6 +580,13 @@ foreach row $row_names {
     }
 }
 place $divider_cell XDIV $divider_x $divider_y
+
+# Straps between the heads of the under-voltage string
+foreach net [array names strap_xs] {
+    set xs $strap_xs($net)
+    rect metal1 {*}[at divider [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$strap_y($net) - 0.15}]] \
+        {*}[at divider [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$strap_y($net) + 0.15}]]
+}
 
 # N-well over both PMOS rows and the channel between them
 set p_rows [lsearch -all -inline -glob $row_names p*]
@@ -640,6 +738,7 @@ foreach net [concat $west_ports $east_ports] {
     box_at $x [expr {$y - 0.15}] [expr {$x + $inward}] [expr {$y + 0.15}]
     label $net c metal2
     port make $index
+    puts "nagel_core: port $net at [format %.2f [expr {$y + $y0}]] um"
     incr index
 }
 

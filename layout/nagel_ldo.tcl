@@ -73,10 +73,11 @@ proc pin {name layer number class use x1 y1 x2 y2} {
 }
 
 # Ports of the cells, in um from each cell's origin
-# The core's ports are met2 stubs 0.3 um wide on its edges.
+# The core's ports are met2 stubs 0.3 um wide on its edges, at the heights that
+# its script prints.
 array set core_port {
-    VREF 89.79 IBIAS 88.79 GATE 87.79 VOUT 86.79 ADPT 85.79
-    VSENSE 84.79 VIN 83.79 VSS 82.79
+    VREF 123.46 IBIAS 122.46 EN 121.46 GATE 120.46 VOUT 119.46
+    ADPT 118.46 VSENSE 117.46 VIN 116.46 VSS 115.46
 }
 set pass_gate 13.5
 set pass_sense 7.4
@@ -211,12 +212,12 @@ up12 [expr {$cell_east - 0.5}] $y
 set pad_x [expr {$cell_east - $pad_length + 0.5}]
 pin VIN metal4 1 inout power $pad_x $pad_bottom($vin_bottom) $cell_east $pad_top($vin_bottom)
 pin VSS metal2 2 inout ground [expr {$cell_east - 1.0}] [expr {$y - 0.5}] $cell_east [expr {$y + 0.5}]
-foreach net {VREF IBIAS} number {3 4} {
+foreach net {VREF IBIAS EN} number {3 4 5} {
     set y $core_port($net)
     rect metal2 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     pin $net metal2 $number input signal 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 }
-pin VOUT metal4 5 output power $pad_x $pad_bottom($vout_bottom) $cell_east $pad_top($vout_bottom)
+pin VOUT metal4 6 output power $pad_x $pad_bottom($vout_bottom) $cell_east $pad_top($vout_bottom)
 
 select top cell
 lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2

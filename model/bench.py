@@ -184,7 +184,8 @@ rref refsrc ref 10k
 vhold out 0 dc 1.2
 vsense sense 0 dc 1.2
 vgate gate 0 dc {vin - 0.5}
-xcore vin 0 ref ibias gate out sense adpt nagel_core
+ren vin en 1k
+xcore vin 0 ref ibias en gate out sense adpt nagel_core
 xpass vin gate out adpt nagel_pass
 
 .control
@@ -206,6 +207,7 @@ def amplifier_deck(head, vin, control):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/nagel_bias.spice
 .include {ROOT}/spice/nagel_ea.spice
+.include {ROOT}/spice/nagel_enable.spice
 .option sparse
 
 vsup vin 0 dc {vin}
@@ -216,8 +218,10 @@ vfb fb 0 dc {VREF} ac 1
 vhold out 0 dc 1.2
 vgate hold 0 dc {vin - 0.5}
 lgate hold gate 1e9
-xbias vin 0 ibias out bp bpc bnc bn rel nagel_bias
-xea vin 0 ref fb gate adpt bp bpc bnc bn rel nagel_ea
+ren vin en 1k
+xen vin 0 en ref ibias pd pdb nagel_enable
+xbias vin 0 ibias out bp bpc bnc bn rel pd pdb nagel_bias
+xea vin 0 ref fb gate adpt bp bpc bnc bn rel pdb nagel_ea
 xpass vin gate out adpt nagel_pass
 
 .control
@@ -271,7 +275,8 @@ vref refsrc 0 pwl(0 0 10u {VREF})
 rref refsrc ref 10k
 iload out 0 pwl(0 0 10u 10u 40u 10u 41u 1m 60u 1m 61u 10m 80u 10m)
 cload out 0 200p
-xdut vin 0 ref ibias out nagel_ldo
+ren vin en 1k
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 set num_threads=1
@@ -303,7 +308,8 @@ vref refsrc 0 dc {VREF} ac 1
 rref refsrc ref 10k
 iload out 0 dc {NOISE_LOAD}
 cload out 0 200p
-xdut vin 0 ref ibias out nagel_ldo
+ren vin en 1k
+xdut vin 0 ref ibias en out nagel_ldo
 
 .control
 op

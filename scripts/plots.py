@@ -131,6 +131,29 @@ def startup_plot(run, label, out):
     finish_pair(figure, axis, f"Start-up, 10 uA load ({REGULATOR}, {label})", out)
 
 
+def wake_plot(run, label, out):
+    print("plots: wake-up at typical and slow_cold, 10 uA load")
+    figure, axis = plt.subplots(3, 1, figsize=(6.5, 6), sharex=True)
+    for corner in ("typical", "slow_cold"):
+        data = read(run / "wake" / f"{corner}_load_ohms_0" / "wake.txt", columns=6)
+        time_us = data[:, 0] * 1e6
+        window = (time_us > 98) & (time_us < 122)
+        axis[0].plot(time_us[window], data[window, 3], label=corner, lw=1.2)
+        axis[1].plot(time_us[window], data[window, 1], label=corner, lw=1.2)
+        axis[2].plot(time_us[window], data[window, 5] * 1e6, label=corner, lw=1.2)
+    axis[0].set_ylabel("EN (V)")
+    axis[1].set_ylabel("VOUT (V)")
+    axis[2].set_ylabel("VIN pin (uA)")
+    axis[2].set_yscale("symlog", linthresh=1)
+    axis[2].set_xlabel("time (us), EN rises at 110 us")
+    axis[1].axhline(1.32, color="0.5", lw=0.8, ls="--")
+    axis[0].legend(fontsize=8)
+    for panel in axis:
+        panel.grid(alpha=0.3)
+    figure.suptitle(f"Wake-up from power-down, 10 uA load ({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("--run", default=str(RUN), help="spec folder of the run")
@@ -145,6 +168,7 @@ def main():
     psrr_plot(run, label, target / "psrr.png")
     noise_plot(run, label, target / "noise.png")
     startup_plot(run, label, target / "startup.png")
+    wake_plot(run, label, target / "wake.png")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * NAGEL divider and compensation
 
-.subckt nagel_divider VSENSE FB VOUT GATE VSS
+.subckt nagel_divider VSENSE FB VOUT GATE VSS PDB
 
 * R1, two 30 kOhm units from VSENSE to FB
 * 62 um at 0.69 um wide is 90 squares at 325 Ohm a square, plus the heads
@@ -13,7 +13,12 @@ XR2B R2M1 R2M2 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2C R2M2 R2M3 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2D R2M3 R2M4 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2E R2M4 R2M5 VSS sky130_fd_pr__res_high_po w=0.69 l=62
-XR2F R2M5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=62
+XR2F R2M5 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=62
+
+* foot switch, open in power-down
+* about 70 Ohm, which adds 0.01 % to R2. L 0.18 um keeps it out of the shortest
+* bin, whose Eta0 is negative at ff.
+XFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cf across R1, four 27 um units, 5.9 pF
 * top plate on FB keeps the bottom plate's substrate load off the high-impedance node

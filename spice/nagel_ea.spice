@@ -1,6 +1,6 @@
 * NAGEL error amplifier
 
-.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL
+.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB
 
 * Junction areas assume 0.29 um of diffusion on each side of a gate.
 * Every current ratio is a count of whole unit fingers of one width and length,
@@ -44,16 +44,18 @@ XM9 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32
 XM10 Y2 X VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * adaptive bias, sense current into a four-finger diode
+* L 1.01 um rather than 1 um, since ngspice puts an exact 1 um in the shorter
+* bin, whose Eta0 is negative at ss.
 * The 1:250 sense finger gives 49 to 56 uA at 10 mA load, more than 1:250 since its
 * drain sits at ADPT, near 0.6 V, rather than at VOUT. A quarter goes into the tail
 * and a quarter into each folding node, so each folded branch gains half of what
 * the tail gains and none starves.
-XMAA ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAB ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAC ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAD ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAT TAIL ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAN PA ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAA ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAB ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAC ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAD ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT TAIL ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAN PA ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * injectors, W/L 64 so they stay saturated with 0.2 V across them at 10 uA
 XMAPA PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -70,13 +72,14 @@ XMA4C F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 XMA4D F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * large-error detector, a second pair on a 14 uA tail of seven NMOS units
+* The pair is 1.01 um long for the same reason as the adaptive-bias fingers.
 * Each side works against an 8 uA source of eight PMOS units, so its drain falls
 * only once that side takes more than 57% of the tail. The excess then flows in a
 * diode and is mirrored, so the release and the boost are proportional to the
 * error. A comparator here chattered against the sink. A trip at 71% held the
 * pull-up off until 47 mV of error at FB at slow_hot, and recovery took 2.07 us.
-XR1 RD FB RT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XR2 RU REF RT VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XR1 RD FB RT VSS sky130_fd_pr__nfet_01v8 w=32 l=1.01 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XR2 RU REF RT VSS sky130_fd_pr__nfet_01v8 w=32 l=1.01 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRTA RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTB RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTC RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,8 +89,11 @@ XRTF RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 XRTG RT BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * release on overshoot, FB side
-* The 0.06 um2 diodes of the first cut spread the sink 21 times over 40 samples.
 * XRU lifts OUT at 8 times the excess, XRM hands 4 times the excess to REL.
+* The mirror unit is w=2 l=0.5, 1 um2 a finger, so RD follows the error. With
+* w=8 fingers RD lagged, the pull-up went on lifting GATE after the overshoot had
+* passed, and VOUT dipped 14 mV under its final value after a 0.2 mA step.
+* The 0.06 um2 diodes of the first cut spread the sink 21 times over 40 samples.
 XRKA RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRKB RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRKC RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,9 +102,9 @@ XRKE RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps
 XRKF RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRKG RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRKH RD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRD RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRU OUT RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRM REL RD VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRD RD RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRU OUT RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRM REL RD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * release output, the diode that the overshoot sink mirrors
 * XRS holds REL at VSS with one NMOS unit, 2 uA, and pulls it down fast once the
@@ -138,10 +144,17 @@ XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 
 * start-up hold reset
 * CT keeps a PMOS threshold after VIN goes away, and a 2 us power cycle then
-* gave 1.54 V. XCR empties CT while the NMOS bias is down. XUP, W/L 1/48,
-* lifts CR from VIN against one NMOS unit on BN, so CR falls once BN is up.
-XUP CR VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gave 1.54 V. XCR empties CT while the NMOS bias is down. XUPA to XUPD, W/L
+* 1/48, lift CR from VIN against one NMOS unit on BN, so CR falls once BN is up.
+* In power-down XPR lifts CR at once, so CT is empty before a wake-up.
+* The pull-up is four l=5 devices in series, in the 4 to 8 um bin. A single l=20
+* sits in the 8 to 20 um bin, whose Pclm is negative at ss.
+XUPA UP1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUPB UP2 VSS UP1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUPC UP3 VSS UP2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUPD CR VSS UP3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDN CR BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR CR PDB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR CT CR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends nagel_ea

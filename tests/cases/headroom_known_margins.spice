@@ -15,7 +15,7 @@ msky130_fd_pr__nfet_01v8 D G S B nmos_level1 w={w * 1u} l={l * 1u}
 .ends sky130_fd_pr__nfet_01v8
 
 * bias lines, each held by a resistor
-.subckt nagel_bias VIN VSS IBIAS VOUT BP BPC BNC BN REL
+.subckt nagel_bias VIN VSS IBIAS VOUT BP BPC BNC BN REL PD PDB
 RIBIAS IBIAS VSS 300k
 RBP BP VSS 1meg
 RBPC BPC VSS 1meg
@@ -25,7 +25,7 @@ RREL REL VSS 1meg
 .ends nagel_bias
 
 * FB is 3/4 of VSENSE and draws nothing
-.subckt nagel_divider VSENSE FB VOUT GATE VSS
+.subckt nagel_divider VSENSE FB VOUT GATE VSS PDB
 EFB FB VSS VSENSE VSS 0.75
 .ends nagel_divider
 
@@ -42,7 +42,7 @@ HSENSE SENSE 0 VMETER 100
 * from source to gate, so VDSAT is 0.15 V, and the NMOS 0.5 V, so VDSAT is
 * 0.1 V. Each drain adds the margin, fixed or set by ADPT at the three loads.
 * The least margin is XMA3A at 10 uA, XM5 at 1 mA and XM9 at 10 mA.
-.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL
+.subckt nagel_ea VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB
 
 * rails of the stand-in devices
 VTOP TOP VSS 1.8
@@ -77,3 +77,9 @@ XM10 D10 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
 * VIN - OUT is 0.3, 0.5 and 0.9 V at the three loads
 BOUT OUT VSS V = V(VIN) - pwl(V(ADPT), 0.001, 0.3, 0.1, 0.5, 1, 0.9)
 .ends nagel_ea
+
+* enable, holding the blocks on
+.subckt nagel_enable VIN VSS EN VREF IBIAS PD PDB
+RPD PD VSS 1meg
+RPDB PDB VIN 1meg
+.ends nagel_enable

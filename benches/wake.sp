@@ -1,0 +1,69 @@
+* NAGEL power-down current and wake-up
+
+.include spice/nagel_ldo.spice
+
+* load, 10 uA with load_ohms 0, or a resistor of load_ohms
+* signoff sets load_ohms after this deck's own lines, so it is used in the
+* element lines themselves.
+.param load_ohms = 0
+
+* supply ramp, 10 us, through 1 Ohm
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vin 1
+
+* pin current, the bias input left outside
+vpin vin vin_pin 0
+
+* bias current from VIN, ramping with it
+ibias vin ibias pwl(0 0 10u 2u)
+ribias vin ibias 100meg
+
+* reference, 0.9 V through 10 kOhm
+vref refsrc 0 pwl(0 0 10u 0.9)
+rref refsrc ref 10k
+
+* enable, low until 110 us, then high with a 10 ns edge through 1 kOhm
+ven ensrc 0 pwl(0 0 110u 0 110.01u {vdd})
+ren ensrc en 1k
+
+* the domain's load and its 200 pF
+iload out 0 pwl(0 0 10u {load_ohms > 0 ? 0 : 10u})
+rload out 0 {load_ohms > 0 ? load_ohms : 1e12}
+cload out 0 200p
+
+xdut vin_pin 0 ref ibias en out nagel_ldo
+
+.control
+save v(out) v(en) v(vin) i(vpin)
+tran 1n 140u 0 10n
+
+* current into the VIN pin with EN low, after 100 us
+meas tran pin_current avg i(vpin) from=100u to=105u
+meas tran vout_off avg v(out) from=100u to=105u
+let off_current = pin_current * 1e6
+echo "off_current_ua = $&off_current"
+echo "vout_off_v = $&vout_off"
+
+* EN crossing half of VIN
+meas tran vin_on find v(vin) at=109u
+let half = vin_on / 2
+meas tran t_en when v(en)=$&half rise=1 from=105u
+
+* settling to within 12 mV of the final value, and the peak
+meas tran final avg v(out) from=139u to=140u
+let vout = v(out)
+let after = time ge t_en
+let outside = (abs(vout - final) gt 0.012) * after
+let wake_up = (vecmax(outside * time) - t_en) * 1e6
+let peak = vecmax(vout * after)
+echo "vout_final_v = $&final"
+
+* leave the figures out unless VOUT ends inside the 3% band
+if abs(final - 1.2) le 0.036
+  echo "wake_up_us = $&wake_up"
+  echo "wake_peak_v = $&peak"
+else
+  echo "wake: VOUT ends at $&final V, outside the 3% band, so no figure is printed"
+end
+.endc
+.end

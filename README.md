@@ -9,19 +9,21 @@ The circuits are hand-written SPICE subcircuits in `spice/`, one block a file. T
 ```
                                                           ┌──────── Cc ──────────┐
            ┌────────────┐               ┌────────────┐    │   ┌─────────────┐    │
-IBIAS ────►│ nagel_bias ├──────────────►│  nagel_ea  ├────┴──►│ nagel_pass  ├────┴───► VOUT
-           └──┬───────▲─┘ BP BPC BNC BN └─┬──┬───┬─┬─┘ GATE   └──────┬──────┘    │
-              │ bleed │      REL          │  │FB │ │ ADPT            │ SENSE     │
-              │ sink  └───────────────────┘  │   │ └─────────────────┘           │
-              │                       VREF ──┘   │                               │
-              │                            ┌─────┴────────┐                      │
-              │                            │nagel_divider │◄──────── VSENSE ─────┤
-              │                            │ R1 ‖ Cf, R2  │                      │
-              │                            └──────────────┘                      │
-              └──────────────────────────────────────────────────────────────────┘
+IBIAS ──┬─►│ nagel_bias ├──────────────►│  nagel_ea  ├────┴──►│ nagel_pass  ├────┴───► VOUT
+        │  └──┬───▲───▲─┘ BP BPC BNC BN └─┬─▲┬───┬─┬─┘ GATE   └──────┬──────┘    │
+        │     │   │   │      REL          │ ││FB │ │ ADPT            │ SENSE     │
+        │     │   │   └───────────────────┘ ││   │ └─────────────────┘           │
+        │     │   │ PD PDB            PDB   ││   │                               │
+        │     │   ├─────────────────────────┘│   │                               │
+        │     │  ┌┴─────────────┐      VREF ─┘   │                               │
+EN ─────┼─────┼─►│ nagel_enable │         ┌──────┴───────┐                       │
+        └─────┼─►│ EN, UVLO and ├── PDB ─►│nagel_divider │◄──────── VSENSE ──────┤
+VREF ─────────┼─►│ bias sense   │         │ R1 ‖ Cf, R2  │                       │
+              │  └──────────────┘         └──────────────┘                       │
+              └── bleed, sink and discharge on VOUT ─────────────────────────────┘
 ```
 
-VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_bias, nagel_ea and nagel_divider together are the drawn cell nagel_core.
+VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, the power-down discharge, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. PD and PDB open every bias leg, hold GATE at VIN through the start-up hold, open the divider's foot and discharge VOUT. nagel_enable, nagel_bias, nagel_ea and nagel_divider together are the drawn cell nagel_core.
 
 ## Results
 
@@ -92,15 +94,16 @@ The layout picture is drawn by `make layout-png` from the GDS that `make layout`
 
 | Block | Ports, in order | Contents |
 |---|---|---|
-| nagel_ldo | VIN VSS VREF IBIAS VOUT | nagel_core and nagel_pass, drawn as one cell, with the divider sensing VOUT at the pin |
-| nagel_core | VIN VSS VREF IBIAS GATE VOUT VSENSE ADPT | nagel_bias, nagel_ea and nagel_divider, drawn as one cell |
-| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL | cascoded mirrors from IBIAS, the 50 uA bleed and the overshoot sink on VOUT |
-| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the start-up hold on OUT |
-| nagel_divider | VSENSE FB VOUT GATE VSS | eight 30 kOhm res_high_po units (two for R1, six for R2), Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
+| nagel_ldo | VIN VSS VREF IBIAS EN VOUT | nagel_core and nagel_pass, drawn as one cell, with the divider sensing VOUT at the pin |
+| nagel_core | VIN VSS VREF IBIAS EN GATE VOUT VSENSE ADPT | nagel_enable, nagel_bias, nagel_ea and nagel_divider, drawn as one cell |
+| nagel_enable | VIN VSS EN VREF IBIAS PD PDB | Schmitt trigger on EN referred to VIN, under-voltage comparator of a 32-unit res_high_po divider of VIN against VREF on a tail mirrored from IBIAS, and the gates that make PD and PDB |
+| nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL PD PDB | cascoded mirrors from IBIAS with series switches in the IBIAS legs, the power-down clamps, the 50 uA bleed, the overshoot sink and the power-down discharge on VOUT |
+| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the start-up hold on OUT, which PDB resets |
+| nagel_divider | VSENSE FB VOUT GATE VSS PDB | eight 30 kOhm res_high_po units (two for R1, six for R2) with a foot switch that PDB opens, Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
 | nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
 | nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | wiring between the drawn cells for the loop and headroom benches, written by `scripts/wires_from_top.py` from the regulator's extraction, with the hand estimates of the strap and gate-bus resistance that extraction leaves out. spice/nagel_wires.spice is the estimate made before the top was drawn, and only the core's own configuration still uses it |
 
-The regulator pins are those of nagel_ldo. IBIAS should be present no later than VIN. The start-up hold keeps GATE at VIN while the bias is down, so VOUT stays low while IBIAS is absent. Review runs outside CI, on the hold before its reset was added, peaked at 1.21 V with IBIAS up to 100 us late. The hold is released about 2 us after the bias comes up, and it is reset when the NMOS bias falls. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+The regulator pins are those of nagel_ldo. EN high turns the regulator on and EN low powers it down, with VOUT pulled to VSS by a discharge of about 1 mA. Tie EN to VIN if you do not use it. EN is referred to VIN and has hysteresis, and the datasheet gives its levels. The regulator also stays powered down while VIN is below the under-voltage threshold and while IBIAS is absent, so IBIAS may arrive before or after VIN. Each wake-up, whether from EN, from VIN or from IBIAS, repeats the start-up sequence, since power-down empties the start-up hold's capacitor. Every bench ties EN to VIN through 1 kOhm unless it drives EN. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
 
 Every current ratio is a count of whole unit fingers of one width and length, so each mirror stays in one model bin. The NMOS unit is w=4 l=2 at 2 uA and the PMOS unit w=8 l=2.5 at 1 uA. doc/layout.rst gives the floorplan of the three drawn cells, their pins and the hand estimate of the strap resistance. An integrator places the regulator from its LEF abstract, which `make layout` writes to build/lef/nagel_ldo.lef.
 

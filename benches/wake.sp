@@ -36,6 +36,7 @@ xdut vin_pin 0 ref ibias en out nagel_ldo
 .control
 save v(out) v(en) v(vin) i(vpin)
 tran 1n 140u 0 10n
+wrdata wake.txt v(out) v(en) i(vpin)
 
 * current into the VIN pin with EN low, after 100 us
 meas tran pin_current avg i(vpin) from=100u to=105u

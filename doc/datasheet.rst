@@ -3,12 +3,14 @@ NAGEL datasheet
 
 NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, and it needs no capacitor on VOUT beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by two capacitors together. A Miller capacitor Cc runs from the amplifier output GATE to VOUT, and a feedback capacitor Cf lies across the upper divider resistor R1. Cc splits the poles of the amplifier output and VOUT, and Cf adds a zero in the feedback path that recovers phase near the crossover.
 
-You supply VIN, a 0.9 V reference on VREF and a 2 uA bias current into IBIAS. The divider R1 and R2 sets VOUT to VREF (1 + R1/R2), which is 1.2 V with the drawn ratio of 2 to 6 units. The output error is untrimmed, because the block has no trim.
+You supply VIN, a 0.9 V reference on VREF and a 2 uA bias current into IBIAS, and you drive EN. The divider R1 and R2 sets VOUT to VREF (1 + R1/R2), which is 1.2 V with the drawn ratio of 2 to 6 units. The output error is untrimmed, because the block has no trim yet.
+
+EN low powers the regulator down. It then draws under 1 uA from VIN at typical and discharges VOUT to VSS through about 1 mA. The regulator also stays powered down while VIN is below its under-voltage threshold and while IBIAS is absent.
 
 Pins
 ----
 
-The pins are those of the cell nagel_ldo, 260.74 um by 121.5 um. Coordinates are from the cell's lower left corner.
+The pins are those of the cell nagel_ldo, 313.44 um by 163.57 um. Coordinates are from the cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -22,30 +24,54 @@ The pins are those of the cell nagel_ldo, 260.74 um by 121.5 um. Coordinates are
    * - VIN
      - Supply input, 1.5 V to 1.98 V, and the source of the pass device
      - east
-     - y 94.29 to 102.29
+     - y 126.96 to 134.96
      - metal4
    * - VSS
      - Ground, and the substrate ring around the pass array
      - east
-     - y 71.54 to 72.54
+     - y 104.21 to 105.21
      - metal2
    * - VREF
      - Reference input, 0.9 V
      - west
-     - y 89.79
+     - y 123.31 to 123.61
      - metal2
    * - IBIAS
      - Bias current input, 2 uA flowing into the pin
      - west
-     - y 88.79
+     - y 122.31 to 122.61
+     - metal2
+   * - EN
+     - Enable input referred to VIN, high for on. Tie it to VIN if you do not use it.
+     - west
+     - y 121.31 to 121.61
      - metal2
    * - VOUT
      - Regulated output, 1.2 V. The divider senses VOUT at this pin.
      - east
-     - y 73.29 to 81.29
+     - y 105.96 to 113.96
      - metal4
 
-IBIAS should be present no later than VIN. A start-up hold keeps GATE at VIN while the bias is down, so VOUT stays low until the bias has settled.
+EN is a Schmitt trigger referred to VIN. Its levels below come from the block bench of nagel_enable (``signoff sim`` of bench enable, schematic) at the four corners. Drive EN from a source on VIN, or tie it to VIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - EN level
+     - Over the four corners
+     - Note
+   * - Rising threshold
+     - 0.57 VIN to 0.63 VIN
+     - EN above it turns the regulator on
+   * - Falling threshold
+     - 0.38 VIN to 0.46 VIN
+     - EN below it powers the regulator down
+   * - Delay to PD
+     - 65 ns to 167 ns
+     - EN's crossing of VIN/2 to PD's
+
+The regulator wakes up on EN, on VIN rising past the under-voltage threshold, or on IBIAS returning. Each wake-up repeats the start-up sequence, because power-down empties the start-up hold's capacitor. IBIAS may arrive before or after VIN.
 
 Block diagram
 -------------
@@ -54,18 +80,20 @@ Block diagram
 
                                                              ┌──────── Cc ──────────┐
               ┌────────────┐               ┌────────────┐    │   ┌─────────────┐    │
-   IBIAS ────►│ nagel_bias ├──────────────►│  nagel_ea  ├────┴──►│ nagel_pass  ├────┴───► VOUT
-              └──┬───────▲─┘ BP BPC BNC BN └─┬──┬───┬─┬─┘ GATE   └──────┬──────┘    │
-                 │ bleed │      REL          │  │FB │ │ ADPT            │ SENSE     │
-                 │ sink  └───────────────────┘  │   │ └─────────────────┘           │
-                 │                       VREF ──┘   │                               │
-                 │                            ┌─────┴────────┐                      │
-                 │                            │nagel_divider │◄──────── VSENSE ─────┤
-                 │                            │ R1 ‖ Cf, R2  │                      │
-                 │                            └──────────────┘                      │
-                 └──────────────────────────────────────────────────────────────────┘
+   IBIAS ──┬─►│ nagel_bias ├──────────────►│  nagel_ea  ├────┴──►│ nagel_pass  ├────┴───► VOUT
+           │  └──┬───▲───▲─┘ BP BPC BNC BN └─┬─▲┬───┬─┬─┘ GATE   └──────┬──────┘    │
+           │     │   │   │      REL          │ ││FB │ │ ADPT            │ SENSE     │
+           │     │   │   └───────────────────┘ ││   │ └─────────────────┘           │
+           │     │   │ PD PDB            PDB   ││   │                               │
+           │     │   ├─────────────────────────┘│   │                               │
+           │     │  ┌┴─────────────┐      VREF ─┘   │                               │
+   EN ─────┼─────┼─►│ nagel_enable │         ┌──────┴───────┐                       │
+           └─────┼─►│ EN, UVLO and ├── PDB ─►│nagel_divider │◄──────── VSENSE ──────┤
+   VREF ─────────┼─►│ bias sense   │         │ R1 ‖ Cf, R2  │                       │
+                 │  └──────────────┘         └──────────────┘                       │
+                 └── bleed, sink and discharge on VOUT ─────────────────────────────┘
 
-VIN and VSS reach every block and are not drawn. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT through REL on overshoot, and it pulls the gate down on undershoot. nagel_bias, nagel_ea and nagel_divider are drawn together as the cell nagel_core, and the pass array as the cell nagel_pass.
+VIN and VSS reach every block and are not drawn. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT through REL on overshoot, and it pulls the gate down on undershoot. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. nagel_enable, nagel_bias, nagel_ea and nagel_divider are drawn together as the cell nagel_core, and the pass array as the cell nagel_pass.
 
 Operating conditions
 --------------------
@@ -95,6 +123,9 @@ Operating conditions
    * - IBIAS
      - 2 uA
      - The benches draw it from VIN, with 100 MOhm across the source.
+   * - EN
+     - 0 V to VIN
+     - The benches tie it to VIN through 1 kOhm, or drive it through 1 kOhm with 10 ns edges.
 
 Every row is judged at the four corners below, unless the row names fewer.
 
@@ -891,6 +922,40 @@ The model builds the output noise from three sources, each integrated from 10 Hz
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
 .. end noise
+
+Power-down and wake-up
+----------------------
+
+With EN low, series switches open every bias leg, the divider's foot opens, the start-up hold empties its capacitor and holds GATE at VIN, and an NMOS of about 1 mA at 1.2 V discharges VOUT. The under-voltage comparator compares a divider of VIN with VREF on a leg mirrored from IBIAS, so it powers the regulator down below its threshold and whenever IBIAS is lost. A wake-up repeats the start-up sequence with the amplifier's boost. The rows below are in the table of electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - What it judges
+   * - wake_up, wake_peak
+     - EN rising until VOUT stays within 12 mV of its final value, and the peak VOUT, with 10 uA or 120 Ohm
+   * - off_current_typical, off_current
+     - Current into the VIN pin with EN low, after 100 us, IBIAS excluded
+   * - off_vout
+     - VOUT 20 us after EN falls, 120 kOhm load
+   * - en_glitch, en_glitch_return
+     - EN low for 100 ns, 1 us or 10 us, the peak VOUT and the settling after EN returns
+   * - en_high_level, en_low_level
+     - EN thresholds as fractions of VIN
+   * - en_window_off, en_window_release
+     - EN rising while VIN is held below the rising threshold, and the release once VIN rises
+   * - uvlo_rising, uvlo_rising_mc, uvlo_falling
+     - The VIN at which the under-voltage lockout releases and asserts
+   * - brownout
+     - Peak VOUT after VIN dips to 0.8 V or 1.2 V for 10 us
+   * - bias_loss, bias_return
+     - VOUT with IBIAS absent and EN high, and its peak when IBIAS returns
+
+.. figure:: wake.png
+
+   VOUT, EN and the current into the VIN pin through a wake-up with 10 uA load, at typical and slow_cold, on the extracted regulator.
 
 Plots
 -----

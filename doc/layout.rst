@@ -6,7 +6,7 @@ NAGEL is drawn as two cells, the core and the pass array, each from one Magic Tc
 Core
 ----
 
-``layout/nagel_core.tcl`` draws nagel_core, 126.2 um by 121.5 um (15,338 um2). Its devices sit in six rows, from the top: PMOS bias and release mirrors, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), the long PMOS of the hold reset alone, NMOS amplifier (input pair, mirror, tail, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), and NMOS bias. The three PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider runs down the west side.
+``layout/nagel_core.tcl`` draws nagel_core, 178.94 um by 164.17 um (29,376 um2). Its devices sit in seven rows, from the top: PMOS bias and release mirrors with the enable block's PMOS switches, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), a row of long and small PMOS (the hold-reset stack, the power-down clamps, and the enable block's comparator load, leaker and inverters), NMOS amplifier (input pair, mirror, tail, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), NMOS bias with its series switches and the VOUT discharge, and the enable block's NMOS (comparator pair and tail, Schmitt trigger, hysteresis switch and gates). The three PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider and the 32 units of the under-voltage string run in one row down the west side.
 
 The matching is drawn as follows.
 
@@ -49,14 +49,14 @@ Every cell has its ports labelled on metal in its top cell. Coordinates are from
      - Place (um)
      - Layer
    * - nagel_core
-     - VREF, IBIAS
+     - VREF, IBIAS, EN
      - west
-     - y 89.8, 88.8
+     - y 123.46, 122.46, 121.46
      - metal2
    * - nagel_core
      - GATE, VOUT, ADPT, VSENSE, VIN, VSS
      - east
-     - y 87.8, 86.8, 85.8, 84.8, 83.8, 82.8
+     - y 120.46, 119.46, 118.46, 117.46, 116.46, 115.46
      - metal2
    * - nagel_pass
      - VIN
@@ -79,30 +79,30 @@ Every cell has its ports labelled on metal in its top cell. Coordinates are from
      - y 7.2 to 7.6
      - metal1
    * - nagel_ldo
-     - VREF, IBIAS
+     - VREF, IBIAS, EN
      - west
-     - y 89.79, 88.79
+     - y 123.46, 122.46, 121.46
      - metal2
    * - nagel_ldo
      - VIN
      - east, at the end of the north strap
-     - y 94.29 to 102.29
+     - y 126.96 to 134.96
      - metal4
    * - nagel_ldo
      - VOUT
      - east, at the end of the south strap
-     - y 73.29 to 81.29
+     - y 105.96 to 113.96
      - metal4
    * - nagel_ldo
      - VSS
      - east
-     - y 71.54 to 72.54
+     - y 104.21 to 105.21
      - metal2
 
 Regulator
 ---------
 
-``layout/nagel_ldo.tcl`` draws nagel_ldo, 260.74 um by 121.5 um (31,680 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (133.24, 74.29), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 87.79. The regulator's VREF and IBIAS pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge.
+``layout/nagel_ldo.tcl`` draws nagel_ldo, 313.44 um by 163.57 um (51,270 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (185.94, 106.96), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 120.46. The regulator's VREF, IBIAS and EN pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge.
 
 The 10 mA runs from the VIN pin along the north strap, through the fingers, and along the south strap to the VOUT pin. Each pin is a pad of metal2, metal3 and metal4 stacked, 8 um high, which reaches 2.5 um past the east end of its 6 um strap. The pins are labelled on metal4. The kit has no electromigration rules, so the widths follow the estimates of the pass script, 0.65 mA/um for metal2 and 1.5 mA/um for metal3 and metal4. A pin on metal4 then carries 12 mA, the pad's stack 29 mA and a strap 21 mA.
 

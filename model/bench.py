@@ -23,9 +23,12 @@ SEARCH_SPAN = 0.02
 GATE_SPAN = 0.8
 STEPS = 19
 GATE_STEPS = 16
+SAMPLE_GATE_SPAN = 0.05
+SAMPLE_GATE_STEPS = 12
 GATE_STEP = 1e-4
 GAIN_STEP = 2e-6
 NOISE_LOAD = 1e-3
+START_NODES = ("adpt", "ibias", "en", "ref")
 
 
 # Simulator runs
@@ -132,7 +135,19 @@ let {name} = {center} + ($low + $high) / 2 * 1e-6
 """
 
 
-def core_deck(head, vin):
+def gate_bracket(vin, gates, load_name):
+    """Centre, half span and steps of the GATE search for one load.
+
+    A mismatch sample searches 50 mV either side of the nominal gate, in
+    steps as fine as the first search's. Ops far out on the wide bracket need
+    gmin stepping and took most of the bench's time.
+    """
+    if gates is None:
+        return vin - GATE_SPAN, GATE_SPAN, GATE_STEPS
+    return gates[load_name], SAMPLE_GATE_SPAN, SAMPLE_GATE_STEPS
+
+
+def core_deck(head, vin, nodeset="", control=None, gates=None):
     """Extracted core and pass, VOUT held at 1.2 V and GATE held for each load.
 
     GATE is held first where the pass array delivers the load, then the sense
@@ -140,6 +155,8 @@ def core_deck(head, vin):
     the adaptive bias at its closed-loop value. With GATE free, the sense
     current's feedback into the amplifier folds the output current over at
     fast, and a search on VSENSE alone finds the fold instead of the load.
+    The nodeset, the core's nominal operating point, lets each op converge
+    without gmin stepping, which the enable block's logic otherwise needs.
     """
     searches = [f"""op
 let center = {VREF} / (v(xcore.fb) / 1.2)
@@ -148,7 +165,8 @@ echo "search_center = $center"
 """]
     for load_name, load in model.LOADS.items():
         searches.append("alter vsense dc = $center\n")
-        searches.append(bisection("vgate", vin - GATE_SPAN, GATE_SPAN, GATE_STEPS,
+        center, span, steps = gate_bracket(vin, gates, load_name)
+        searches.append(bisection("vgate", f"{center:.9g}", span, steps,
                                   "i(vhold) + i(vsense)", load, f"gate_{load_name}"))
         searches.append(bisection("vsense", "$center", SEARCH_SPAN, STEPS, "-i(vgate)", 0,
                                   f"sense_{load_name}"))
@@ -187,11 +205,11 @@ vgate gate 0 dc {vin - 0.5}
 ren vin en 1k
 xcore vin 0 ref ibias en gate out sense adpt nagel_core
 xpass vin gate out adpt nagel_pass
-
+{nodeset}
 .control
 set num_threads=1
 set numdgt = 12
-{"".join(searches)}.endc
+{control if control is not None else "".join(searches)}.endc
 .end
 """
 
@@ -325,11 +343,50 @@ print total
 
 # Block results
 
-def core_operating_points(folder, name, head, vin):
-    """beta, divider resistance, input offset and gain at each load."""
-    output = run_deck(folder, name, core_deck(head, vin))
+def read_start_point(path):
+    """Nodeset lines from an ngspice 'print all' file of node voltages.
+
+    Only the core's and the pass array's own nodes and the undriven top nodes
+    are kept, so no nodeset fights a source that the searches move.
+    """
+    if not os.path.exists(path):
+        raise ValueError(f"{path}: simulator output is missing")
+    lines = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise ValueError(f"{path}:{number}: unreadable line '{line.strip()}'")
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unreadable value '{text}'") from None
+            if not np.isfinite(value):
+                raise ValueError(f"{path}:{number}: value is not finite")
+            if "#" in name:
+                continue
+            if name.startswith(("xcore.", "xpass.")) or name in START_NODES:
+                lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise ValueError(f"{path}: no node of the core")
+    return "\n".join(lines) + "\n"
+
+
+def start_point(folder, name, head, vin):
+    """The core's nominal operating point, as nodeset lines for its searches."""
+    control = f"op\nset numdgt = 12\nprint all > {name}.txt\n"
+    run_deck(folder, name, core_deck(head, vin, control=control))
+    return read_start_point(os.path.join(folder, name + ".txt"))
+
+
+def core_operating_points(folder, name, head, vin, nodeset="", gates=None):
+    """beta, divider resistance, input offset and gain at each load, and the gates."""
+    output = run_deck(folder, name, core_deck(head, vin, nodeset, gates=gates))
     center = read_values(output, ["search_center"], name + ".log")["search_center"]
-    result = {"offset": {}, "gain": {}, "beta": {}, "r_total": {}}
+    result = {"offset": {}, "gain": {}, "beta": {}, "r_total": {}, "gate": {}}
     quantities = ("sense", "fb", "gate", "divider", "delivered", "output",
                   "fb_upper", "output_upper", "output_gate")
     for load_name, load in model.LOADS.items():
@@ -337,7 +394,8 @@ def core_operating_points(folder, name, head, vin):
                              name + ".log")
         value = {quantity: values[f"{quantity}_{load_name}"] for quantity in quantities}
         where = f"{name}, {load_name} load"
-        model.check_bracket(value["gate"] - (vin - GATE_SPAN), (-GATE_SPAN, GATE_SPAN), where)
+        gate_center, gate_span, _ = gate_bracket(vin, gates, load_name)
+        model.check_bracket(value["gate"] - gate_center, (-gate_span, gate_span), where)
         model.check_bracket(value["sense"] - center, (-SEARCH_SPAN, SEARCH_SPAN), where)
         if abs(value["delivered"] - load) > 0.01 * load:
             raise ValueError(f"{where}: delivers {value['delivered']:g} A, not {load:g} A")
@@ -347,6 +405,7 @@ def core_operating_points(folder, name, head, vin):
         result["gain"][load_name] = transconductance / conductance
         result["beta"][load_name] = value["fb"] / value["sense"]
         result["r_total"][load_name] = value["sense"] / value["divider"]
+        result["gate"][load_name] = value["gate"]
     result["beta"] = result["beta"]["1m"]
     result["r_total"] = result["r_total"]["1m"]
     return result
@@ -421,11 +480,16 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     head = header()
 
+    say(f"core start point at VIN {vin} V")
+    nodeset = start_point(folder, "start_point", head, vin)
     say(f"core sweep at VIN {vin} V")
-    corner = core_operating_points(folder, "core_sweep", head, vin)
+    corner = core_operating_points(folder, "core_sweep", head, vin, nodeset)
     if abs(vin - NOMINAL_VIN) > 1e-9:
+        say(f"core start point at VIN {NOMINAL_VIN} V")
+        nominal_nodeset = start_point(folder, "start_point_nominal", head, NOMINAL_VIN)
         say(f"core sweep at VIN {NOMINAL_VIN} V")
-        nominal = core_operating_points(folder, "core_sweep_nominal", head, NOMINAL_VIN)
+        nominal = core_operating_points(folder, "core_sweep_nominal", head, NOMINAL_VIN,
+                                        nominal_nodeset)
     else:
         nominal = corner
     beta = corner["beta"]
@@ -440,7 +504,8 @@ def main():
     beta_samples = []
     offset_samples = {load: [] for load in model.LOADS}
     for seed in range(1, SAMPLES + 1):
-        sample = core_operating_points(folder, f"core_sweep_sample_{seed}", header(seed), vin)
+        sample = core_operating_points(folder, f"core_sweep_sample_{seed}", header(seed), vin,
+                                       nodeset, corner["gate"])
         beta_samples.append(sample["beta"])
         for load in model.LOADS:
             offset_samples[load].append(sample["offset"][load])

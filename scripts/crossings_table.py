@@ -6,7 +6,7 @@ import sys
 import tomllib
 
 RUNS = pathlib.Path("build/crossings")
-BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr"]
+BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr", "wake", "glitch", "uvlo", "brownout", "bias_loss", "en_window"]
 CONFIG = pathlib.Path("crossings/nagel_crossings.toml")
 ROWS = [pathlib.Path("signoff/nagel.limits.toml"), pathlib.Path("signoff/nagel.toml")]
 OUT = pathlib.Path("doc/crossings.rst")

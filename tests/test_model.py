@@ -354,6 +354,36 @@ def test_read_values_missing_name(bench, name):
         bench.read_values(output, ["fb_10u", name], "core.log")
 
 
+def test_read_start_point_keeps_core_nodes(bench):
+    text = bench.read_start_point(str(CASES / "model_start_point.txt"))
+    assert text.splitlines() == [
+        ".nodeset v(adpt)=0.427534962",
+        ".nodeset v(en)=1.8",
+        ".nodeset v(ibias)=0.632151534",
+        ".nodeset v(xcore.pd)=2.776894e-08",
+        ".nodeset v(xcore.xen_uv)=7.185169e-08",
+        ".nodeset v(xpass.net_3)=1.7",
+    ]
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("xcore.pd = 0.1\nxcore.pdb\n", r"start\.txt:2: unreadable line"),
+    ("xcore.pd = abc\n", r"start\.txt:1: unreadable value"),
+    ("xcore.pd = nan\n", "not finite"),
+    ("gate = 1.3\nvsup#branch = 1e-5\n", "no node of the core"),
+    ("", "no node of the core"),
+])
+def test_read_start_point_rejects(bench, tmp_path, text, problem):
+    (tmp_path / "start.txt").write_text(text)
+    with pytest.raises(ValueError, match=problem):
+        bench.read_start_point(str(tmp_path / "start.txt"))
+
+
+def test_read_start_point_missing(bench, tmp_path):
+    with pytest.raises(ValueError, match="simulator output is missing"):
+        bench.read_start_point(str(tmp_path / "none.txt"))
+
+
 # Corner header
 
 def test_header_without_seed_unchanged(bench, monkeypatch):

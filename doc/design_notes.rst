@@ -95,3 +95,9 @@ Hold-reset pull-up outside its model at ss
 
 Device names clashed in the core layout
    The core script names each group of fingers after its schematic devices, and a name may appear only once. XDN was taken by the amplifier's hold reset and XNB by the bias block, so the enable block's XDN1 and XDN2 are drawn as XDNS and its XNA and XNB as XNORA and XNORB. LVS matches devices by their nets, not their names.
+
+Model bench slowed by the enable block's logic
+   After the enable block was added, every operating point of the extracted core needed ngspice's true gmin stepping, about 0.5 s a point, so one mismatch sample took about 60 s. In ``signoff run signoff/nagel.toml`` the model bench ran out of time at typical, fast and slow_hot. The bench now stores an operating point of the core at each supply and passes it as a nodeset to every sweep, and each sample searches GATE only within 50 mV of the nominal sample's value. A full nodeset cut a sample to 23 s with the same figures within 1e-12 V.
+
+Planted divider fault lost its header
+   The patch of the divider_unit fault lost its first two lines, which say that it is a deliberate test bug, when it was rebased onto the new core, and the fault check failed on it. The two lines are back.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Load release overshoots and recovers too slowly. At the 10 mA to 10 uA edge the gate must rise about 0.4 V late in the edge, and the amplifier gives only a few uA.
      - high
      - A large-error detector in nagel_ea lifts GATE in proportion to its excess current and drives the overshoot sink on VOUT through REL. A comparator chattered, so the release is proportional.
-     - Row recovery_fall, 1.41 to 1.60 us. Row overshoot, 54 to 75 mV. Row dip_fall, at most 7.9 mV. Rows release_sink, release_pullup and release_rest.
+     - Row recovery_fall, 1.42 to 1.62 us. Row overshoot, 51 to 74 mV. Row dip_fall, at most 6.9 mV. Rows release_sink, release_pullup and release_rest.
    * - Rising step settles too slowly at slow_cold, where the pass is in triode at 10 mA.
      - high
      - A 1:250 sense finger feeds a quarter of its current, 12 to 14 uA at 10 mA, into the tail and into each folding node. The pass is sized at the cold slow corner.
-     - Row recovery_rise, 1.02 to 1.13 us. Rows phase_margin_1m and phase_margin_10m, 86 to 90 degrees.
+     - Row recovery_rise, 1.02 to 1.13 us. Rows phase_margin_1m and phase_margin_10m, 86 to 91 degrees.
    * - Pass device sized at the wrong temperature. The short pfet's threshold rises about 0.16 V at -40 C.
      - high
      - The pass is 250 fingers of 10 um at L 0.18 um, sized at ss, -40 C and VIN 1.49 V. The plan's 1000 to 1400 um would give about 5 mA there.
@@ -26,10 +26,10 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Degeneration multiplies the current-source mismatch and noise.
      - high
      - No degeneration. The pair runs in weak inversion on a 4 uA tail, with 40 um2 inputs, 100 um2 folding sources and 64 um2 mirror devices.
-     - Row ea_offset, worst of 40 samples 3.7 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.72 % on the extracted regulator. Row output_noise, 29 to 39 uVrms. The model refers the amplifier's noise, the divider's and the reference's to VOUT and agrees with the regulator's .noise within 1 % at every corner (bench model).
+     - Row ea_offset, worst of 40 samples 3.4 mV against 10 mV, on the schematic amplifier. Row output_error_mc, worst 0.67 % on the extracted regulator. Row output_noise, 29 to 39 uVrms. The model refers the amplifier's noise, the divider's and the reference's to VOUT and agrees with the regulator's .noise within 1 % at every corner (bench model).
    * - No room at the top of the gate swing when fast and hot, so the amplifier gain collapses at light load.
      - medium
-     - L of 0.18 um and a 50 uA bleed. The light-load gate still sits only 0.27 V below VIN at fast, and the output cascode leaves saturation there. This stays open, and the loss is recorded in the injector row below. The regulation error at fast is 0.055 %.
+     - L of 0.18 um and a 50 uA bleed. The light-load gate still sits only 0.27 V below VIN at fast, and the output cascode leaves saturation there. This stays open, and the loss is recorded in the injector row below. The regulation error at fast is 0.050 %.
      - Bench regulation prints vin_gate_0_v (0.27 V at fast, 0.41 to 0.84 V elsewhere). Bench headroom prints margin_10u_mv, negative at fast only.
    * - The corners miss slow and hot, where RC is highest and light-load gm lowest.
      - medium
@@ -38,7 +38,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Breaking the loop at GATE measures the Miller loop and hides an amplifier pole.
      - medium
      - nagel_core has a VSENSE port, and the loop bench breaks in series with VSENSE and again on GATE, taking the lower margin.
-     - Bench loop prints both breaks and the row takes the lower. Row phase_margin_10u, 55.9 to 60.9 degrees. The planted fault cc_to_ground, Cc tied to VSS in the schematic and the layout, gave 8 to 12 degrees at 10 uA and is caught by phase_margin_10u.
+     - Bench loop prints both breaks and the row takes the lower. Row phase_margin_10u, 56.0 to 61.0 degrees. The planted fault cc_to_ground, Cc tied to VSS in the schematic and the layout, gave 8 to 12 degrees at 10 uA and is caught by phase_margin_10u.
    * - Locked rows of kind models run no DRC or LVS, so extracted rows could be judged on the schematic.
      - high
      - The core and the pass array each have a configuration of kind analog, and signoff/nagel.toml lists them with their layout and parasitics = "c", so every locked row runs on their extraction.
@@ -46,56 +46,108 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - PSRR at 1 MHz cannot reach 20 dB, since Cc ties the gate to VOUT.
      - low
      - No fix in this architecture. It is a stretch row.
-     - Row psrr_1m, 0.6 to 1.6 dB on the extracted regulator, printed and gating nothing.
+     - Row psrr_1m, 0.62 dB (slow_hot) to 1.63 dB (slow_cold) on the extracted regulator, printed and gating nothing.
    * - The whole regulator is never laid out, only two separate cells, so no check sees a wrong connection, a spacing fault between the cells or coupling from the VOUT route to GATE.
      - high
      - layout/nagel_ldo.tcl places the pass array 7 um east of the core with the GATE pins level, and wires GATE, SENSE to ADPT, VIN and VOUT from the ends of the 6 um straps, and VSENSE on its own wire from the VOUT pin. A p-tap ring around the pass array ties its substrate to VSS. Every bench that places nagel_ldo simulates its extraction. The loop and headroom benches keep the two cells for the breaks, with the wiring capacitance taken from the regulator's extraction.
-     - signoff/nagel_ldo.toml passes DRC, LVS, extraction and the LEF check, and row top_function is 0.011 to 0.034 %. Every row of signoff/nagel.toml runs on the regulator's extraction. The wiring adds 24 fF in all, and phase_margin_10u is 55.9 degrees at its worst.
+     - signoff/nagel_ldo.toml passes DRC, LVS, extraction and the LEF check, and row top_function is 0.011 to 0.034 %. Every row of signoff/nagel.toml runs on the regulator's extraction. The wiring adds 24 fF in all, and phase_margin_10u is 56.0 degrees at its worst.
    * - The model's block runs with VOUT held and GATE free found a fold instead of the operating point at fast, because the sense current feeds the amplifier's tail. The search returned one point for every load, 0.4 to 1.1 mV from the regulator.
      - medium
      - The model bench holds GATE where the pass array delivers the load and searches VSENSE for zero amplifier output current, so the adaptive bias sits at its closed-loop value.
-     - Rows model_dc_10u, model_dc_1m and model_dc_10m, at most 6 uV at every corner against 2 mV.
+     - Rows model_dc_10u, model_dc_1m and model_dc_10m, at most 7 uV at every corner against 2 mV.
    * - The overshoot sink sits in a block that cannot tell when VOUT is too high. Its bias voltages follow thresholds, and a slope detector would also fire on the way back from an undershoot.
      - high
      - The detector is in nagel_ea and compares FB with REF. It drives the GATE pull-up and, through a new port REL from nagel_ea to nagel_bias, the sink. It acts on level, not slope, and it is off at rest.
-     - Bench release holds VOUT at 1.17, 1.20, 1.23 and 1.30 V. The sink is at most 2 nA at rest and 0.32 to 0.42 mA at 1.30 V, and the pull-up 23 to 29 uA. The sink is still small at 1.23 V, so the plan's 0.3 mA at 30 mV is not met statically. The step rows are met because Cf passes the whole VOUT edge to FB.
+     - Bench release holds VOUT at 1.17, 1.20, 1.23 and 1.30 V. The sink is at most 2 nA at rest and 0.31 to 0.42 mA at 1.30 V, and the pull-up 23 to 28 uA. The sink is still small at 1.23 V, so the plan's 0.3 mA at 30 mV is not met statically. The step rows are met because Cf passes the whole VOUT edge to FB.
    * - The release and boost mirrors copied 0.06 um2 diodes at 20 to 100 times. Over 40 samples at typical the sink spread 21 times, 13 samples recovered in more than 2 us and two never settled. One sample oscillated at 1.7 MHz after power-up with no load step.
      - high
      - The detector tail is 14 uA, every release and boost mirror copies unit fingers inside one model bin, and the diodes are 1 um2 or more.
-     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner on the extracted regulator. Worst recovery 1.77 us, worst start-up 11.1 us. Review runs at the four corners with 40 samples found no sink or boost current at rest above 1.7 nA.
+     - Rows recovery_fall_mc and startup_mc, 40 samples at every corner on the extracted regulator. Worst recovery 1.74 us, worst start-up 12.1 us. Review runs at the four corners with 40 samples found no sink or boost current at rest above 1.7 nA.
    * - The release over-corrects. At fast, mismatch sample 29, VOUT peaked at 1.319 V after the falling edge and dipped 12.3 mV under its final value at 1.93 us, so recovery_fall was 1.993 us. REL let go slowly, with a 0.35 uA pull-down at slow_cold, and 50 fF more on REL, FB and X gave 2.057 us.
      - high
      - The mirrors were rebuilt from unit fingers, which showed that the detector had really tripped near 57% of its tail. The trip is now 8 of 14 uA (57%) by design. REL has a 2 uA pull-down and is fed at 4 times the excess, so the sink starts at 0.5 uA of excess and stops at once below it. The pull-up copies the detector diode 8 times, and the bleed is 50 uA.
-     - Row recovery_fall, 1.41 to 1.60 us. Row recovery_fall_mc, worst 1.72 us of 160 samples. ``make wire-margin``, run once outside CI on the schematic with 50 fF more on REL, FB and X: worst 1.71 us over 160 samples.
+     - Row recovery_fall, 1.42 to 1.62 us. Row recovery_fall_mc, worst 1.74 us of 160 samples. ``make wire-margin``, run once outside CI on the schematic with 50 fF more on REL, FB and X: worst 1.71 us over 160 samples.
    * - Mirrors cross model bins. The w=4 unit set a w=8 tail, a w=24 detector tail and a w=80 bleed in another bin (2.37, 7.3 and 24 times against 2, 6 and 20 at slow_cold), and the w=2.5 sense finger tracked the w=10 array from 1:256 to 1:692.
      - medium
      - Every ratio is a count of whole unit fingers of one width and length, NMOS w=4 l=2 at 2 uA and PMOS w=8 l=2.5 at 1 uA. The sense finger is one full finger of the array, 1:250, into a diode of four w=4 l=1 fingers with one-finger copies. Fingers whose mismatch sets an offset or a threshold are repeated instances, because copies made with m share one mismatch draw.
-     - Row quiescent_current, 89.3 uA at typical. Row ea_offset, worst 3.7 mV of 40 samples. The layout draws every finger at its schematic width, so the extraction keeps the bins (LVS of signoff/nagel_core.toml). Review runs found the sense ratio at 1:179 to 1:205 at 10 mA, since the sense drain sits at ADPT, about 0.6 V, rather than at VOUT. No row moves, and the ratio stays the same across the bins.
+     - Row quiescent_current, 93.2 uA at typical, with the enable block's leg. Row ea_offset, worst 3.4 mV of 40 samples. The layout draws every finger at its schematic width, so the extraction keeps the bins (LVS of signoff/nagel_core.toml). Review runs found the sense ratio at 1:179 to 1:205 at 10 mA, since the sense drain sits at ADPT, about 0.6 V, rather than at VOUT. No row moves, and the ratio stays the same across the bins.
    * - The adaptive-bias injectors were in triode at 10 mA at every corner, and the folding sources sat 49 mV above saturation at slow_cold.
      - medium
      - The injectors now carry a quarter of the sense current at W/L 64. The cascodes are w=40 l=0.5 and the NMOS mirror w=16 l=4. At 10 uA and fast the gate sits 0.27 V below VIN and the output cascode is out of saturation by 55 mV. There the loop gain at 10 Hz is 57 dB against 87 to 92 dB elsewhere, the regulation error stays under 0.1 %, and PSRR at 1 kHz is judged at 1 mA, where the stack is saturated.
-     - Rows headroom_1m and headroom_10m, 94 and 940 mV at the least, on the schematic of the amplifier and bias. The bench prints margin_10u_mv, which is negative at fast only.
+     - Rows headroom_1m and headroom_10m, 94.3 and 66.1 mV at the least (slow_cold), on the schematic of the amplifier and bias with the extracted pass. The bench prints margin_10u_mv, which is negative at fast only.
    * - A fast supply ramp carried VOUT to 1.8 V at fast. On a 1 us ramp the NMOS bias needed 1.5 us to charge its gates and GATE lagged VIN through Cc.
      - high
      - A start-up hold in nagel_ea keeps GATE at VIN until one PMOS unit has charged a 1.5 pF MIM node, CT, to within a threshold of VIN. The hold device is a pfet_01v8_lvt, w=8 l=1.
-     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.241 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI on the extracted regulator, worst 1.217 V, and 1.272 V for the power cycle after a 1 ms ramp.
+     - Row startup_peak, 1 us and 100 us ramps with the reference present or ramping, worst 1.209 V against 1.32 V. ``make startup-slow``, 1 ms ramps run once outside CI on the extracted regulator, worst 1.217 V, and 1.272 V for the power cycle after a 1 ms ramp.
    * - The start-up hold does not act again after VIN is switched off and on, since CT keeps a PMOS threshold. With 2 us off, VOUT peaked at 1.40 V at typical and 1.54 V at ff, 1.98 V, -40 C.
      - high
      - CT is emptied while the NMOS bias is down, by an NMOS whose gate a long PMOS lifts from VIN against one NMOS unit on BN. The low-threshold hold device engages at the start of the return, while CT still holds about 0.55 V.
-     - Row restart_peak, VIN off for 2 us with 1 us edges, worst 1.274 V against 1.32 V.
+     - Row restart_peak, VIN off for 2 us with 1 us edges, worst 1.205 V against 1.32 V.
    * - A brown-out below the specification's range that returns within 1 us overshoots. A dip to 0.8 V or 1.0 V for 10 us gave 1.24 to 1.52 V at typical and fast.
      - medium
-     - Not fixed. CT follows VIN down and BN stays up, so the hold does not act. VIN below 1.5 V is outside the specification's range, and no row covers it.
-     - Run once outside CI on the schematic from copies of the start-up bench. Listed as brownout_return in signoff/pending.
+     - The under-voltage lockout in nagel_enable asserts PD when VIN falls below about 1.3 V. PD empties CT, so the return repeats the start-up sequence.
+     - Row brownout, dips to 0.8 V and 1.2 V for 10 us with 1 us edges at 10 uA and 120 Ohm, worst 1.205 V against 1.32 V.
    * - Recovery after partial load steps and the release at sf, 1.5 V, -40 C. A 1 mA step recovered in 2.12 us at fast, and at sf and -40 C the detector's FB side had no headroom, so the sink and the pull-up fell below their rows.
      - medium
      - The detector pair is nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage. A low-threshold PMOS diode was tried for the same headroom and leaked 60 uA into the sink at rest at fast.
-     - Row recovery_fall_partial, worst 1.91 us for a 1 mA step at typical, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted regulator: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.83 us.
+     - Row recovery_fall_partial, worst 1.55 us for a 3 mA step at slow_hot, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted regulator: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.83 us.
    * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up. VOUT reached 1.7 V at fast on the first cut.
      - low
      - The start-up hold keeps GATE at VIN while the NMOS bias is down. The README asks for IBIAS no later than VIN.
      - Review runs outside CI on the hold before its reset was added: IBIAS 5 to 100 us late peaked at 1.21 V, and with IBIAS open VOUT stayed under 0.60 V.
-   * - The power cycle at ss, 1.98 V and -40 C, a crossing that CI does not run, peaks at 1.343 V against 1.32 V.
+   * - The power cycle at ss, 1.98 V and -40 C, a crossing that CI does not run, peaked at 1.343 V against 1.32 V.
      - medium
-     - Not fixed yet. At cold and high supply the NMOS bias holds its charge longest through the 2 us off time, so the hold reset acts latest.
-     - ``make crossings``, restart_peak at ss_cold_high_supply. Listed as crossing_restart_cold in signoff/pending.
+     - At cold and high supply the NMOS bias held its charge longest through the 2 us off time, so the hold reset acted latest. The under-voltage lockout now asserts PD as VIN falls, and PD empties CT, so the hold acts on every return.
+     - The restart bench at ss_cold_high_supply, run once outside CI on the extracted regulator, gives restart_peak 1.200 V.
+   * - The model's DC agreement is built in. Its VOUT is a DC search of the same closed-loop transistors, so the divider_unit fault moved VOUT to 1.2601 V and the model still agreed within 1 uV.
+     - high
+     - Not fixed yet. The model is to be rebuilt from block runs that hold no closed loop, together with the output trim.
+     - None yet. Listed as model_prediction in signoff/pending. Rows model_dc_10u, model_dc_1m and model_dc_10m still run and pass, but they cannot see this fault.
+   * - The main command failed on a fresh clone, since ``make typical`` did not build the extracted netlists that it simulates, and its banner called the run schematic.
+     - medium
+     - ``make typical`` builds the layout and the extractions first and names the netlist that it ran.
+     - ``.ci/run`` runs ``make typical`` in its clean clone before ``make test``.
+   * - A short at the output is not limited. 1 Ohm from VOUT to VSS draws 227 mA at typical and 339 mA at fast.
+     - high
+     - Not fixed yet. The current limit of the plan comes later.
+     - None yet. Listed as current_limit in signoff/pending.
+   * - The hold-reset pull-up XUP, w=0.42 l=20, failed the BSIM4 parameter check at ss (Pclm negative), and the benches ran only because the kit's settings skip that check.
+     - medium
+     - XUP is four w=0.42 l=5 devices in series. The adaptive-bias fingers and the detector pair, 1 um long, fell into the bin below under the check and are now 1.01 um long. signoff/nagel.toml turns the check on again for every bench.
+     - ``make model-check``, an operating point of the schematic core at ss at -40 C and 125 C with the check on, passes with no parameter report. Every bench of ``signoff run signoff/nagel.toml`` runs with the check on.
+   * - The release still over-corrected on partial steps. After a 0.2 mA step, recovery_fall was 1.933 us at typical.
+     - medium
+     - The release mirror unit is w=2 l=0.5, 1 um2 a finger, so RD follows the error and the pull-up lets go as the overshoot passes.
+     - Row recovery_fall_partial, steps to 0.15, 0.2, 0.3, 1, 2 and 3 mA at every corner, worst 1.55 us (slow_hot, 3 mA) against 2 us.
+   * - Three records disagreed with their runs: the headroom figures, the best figure of psrr_1m_stretch, and output_error_mc, which runs on the extracted regulator where the specification names schematic transistors.
+     - low
+     - The headroom row above gives 94.3 and 66.1 mV, signoff/pending gives 1.63 dB at slow_cold, and the README states that output_error_mc runs on the extracted regulator.
+     - The records against the report of ``signoff run signoff/nagel.toml``.
+   * - An under-voltage window from device thresholds would move with the pfet threshold over the corners, and PD was blind to bias loss. With IBIAS lost the pass leaks 1 to 3 uA at fast into an unloaded VOUT.
+     - high
+     - nagel_enable compares a 32-unit res_high_po divider of VIN with VREF on a tail mirrored from the IBIAS diode. A leaker of six long PMOS pulls the comparator to the fault state whenever the tail carries nothing, so PD asserts with IBIAS absent. PD opens every bias leg and discharges VOUT.
+     - Rows uvlo_rising, 1.410 to 1.414 V against 1.49 V, uvlo_rising_mc, worst 1.425 V of 40 samples at fast, where the threshold is highest, and uvlo_falling, 1.308 to 1.312 V against at least 1.1 V. Row brownout, worst 1.205 V. Rows bias_loss, VOUT at most 3.9 mV (fast) with IBIAS absent and 120 kOhm, and bias_return, peak 1.204 V against 1.32 V.
+   * - Power-down would still draw 4 uA through the bias mirrors, since XN1 and XN2 mirror 2 uA each from the IBIAS diode.
+     - medium
+     - Series switches open the drains of every bias leg, XN1 and XN2 among them, and the divider's foot.
+     - Row off_current_typical, 4.2 nA against 1 uA. Row off_current, 3.34 uA (fast) at the worst corner against 10 uA.
+   * - The wake-up budget assumed a slew that the amplifier does not have. With the boost held off the gate slews at 0.35 V/us and the wake-up takes about 10 to 11 us.
+     - medium
+     - The wake-up repeats the start-up sequence with the boost in use, since power-down empties CT.
+     - Rows wake_up, at most 4.89 us (slow_cold) against 10 us, and wake_peak, at most 1.205 V against 1.32 V, at 10 uA and 120 Ohm. Rows en_glitch and en_glitch_return, EN low for 100 ns, 1 us and 10 us, peak at most 1.210 V and return within 4.86 us. Row off_vout, at most 3.9 mV 20 us after EN falls with 120 kOhm.
+   * - A trim at 1 mA would not remove the offset at 10 mA, since the injectors' mismatch moves the offset by about 1.5 mV sigma between the loads. The trim tree of the plan would not conduct at slow_cold with pfet_01v8 switches.
+     - medium and high
+     - Not built yet. The trim comes later with low-threshold switches and a 0.2 % step.
+     - None yet. Listed as trim in signoff/pending.
+   * - Plan review of nagel_enable: the bias-loss leaker must beat the current that the tail copies with the IBIAS source absent, 10 to 18 nA through the 100 MOhm across the source.
+     - high
+     - The leaker of six pfet_01v8 w=0.42 l=8 carries 0.08 uA at slow_cold to 0.36 uA at fast, four times or more the copied current.
+     - Row bias_loss at every corner, 3.9 mV (fast) at most.
+   * - Plan review of nagel_enable: with the divider opened at its foot, TAP rested at VIN, and an EN edge while VIN sat inside the hysteresis window could latch the comparator released.
+     - medium
+     - The divider opens at its top, XTOP, so TAP rests at VSS and always approaches the threshold from below.
+     - Rows en_window_off, VOUT at most 25.2 mV (slow_hot) while EN rises with VIN held at 1.25 V and 1.35 V, and en_window_release, VOUT 1.200 V at every corner once VIN rises to the corner's supply.
+   * - Plan review of the ports: PD and PDB, which every block now takes, were missing from the port tables.
+     - low
+     - The README's port table lists PD and PDB on nagel_enable, nagel_bias, nagel_ea and nagel_divider.
+     - The README's Ports section, read against spice/.

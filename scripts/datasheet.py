@@ -36,6 +36,7 @@ BENCH_SOURCES = {
 SCHEMATIC_SOURCES = {
     "ea_offset": "schematic amplifier and bias, extracted pass array",
     "headroom": "schematic amplifier, bias and divider, extracted pass array",
+    "enable": "schematic enable block",
 }
 CONFIG_SOURCES = {
     "nagel": "extracted regulator",

@@ -17,6 +17,9 @@ SOURCES = {"layout": "extracted", "configured": "extracted", "schematic": "schem
 # with the extracted pass array.
 SCHEMATIC_BLOCKS = {"ea_offset", "headroom_1m", "headroom_10m"}
 
+# These rows come from the enable block alone, which its bench includes from the schematic.
+SCHEMATIC_ENABLE = {"en_high_level", "en_low_level"}
+
 # These rows compare the model with the extracted regulator.
 MODEL_ROWS = {"model_dc_10u", "model_dc_1m", "model_dc_10m"}
 
@@ -84,6 +87,8 @@ def table():
         source = SOURCES.get(netlist, netlist)
         if name in SCHEMATIC_BLOCKS and source == "extracted":
             source = "schematic amplifier and bias, extracted pass"
+        if name in SCHEMATIC_ENABLE:
+            source = "schematic enable block"
         if name in MODEL_ROWS:
             source = "model against extracted"
         lines.append(f"| {name} | {limit(row)} | {typical_text} | {value:.4g} | {where} | {source} | {status} |")

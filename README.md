@@ -32,43 +32,60 @@ Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | Typical | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 3 % | 0.01083 | 0.01083 | typical | extracted | met |
-| function | at most 3 % | 0.01083 | 0.034 | fast | extracted | met |
-| startup | at most 20 us | 9.718 | 10.78 | slow_cold | extracted | met |
-| phase_margin_10u | at least 45 deg | 55.94 | 55.94 | typical | extracted | met |
-| phase_margin_1m | at least 45 deg | 89.38 | 89.22 | fast | extracted | met |
-| phase_margin_10m | at least 45 deg | 86.37 | 86.28 | slow_cold | extracted | met |
+| function_typical | at most 3 % | 0.0075 | 0.0075 | typical | extracted | met |
+| function | at most 3 % | 0.0075 | 0.05042 | fast | extracted | met |
+| startup | at most 20 us | 10.15 | 11.6 | slow_cold | extracted | met |
+| phase_margin_10u | at least 45 deg | 56 | 56 | typical | extracted | met |
+| phase_margin_1m | at least 45 deg | 89.41 | 89.23 | fast | extracted | met |
+| phase_margin_10m | at least 45 deg | 86.51 | 86.42 | slow_cold | extracted | met |
 | recovery_rise | at most 2 us | 1.022 | 1.127 | slow_hot | extracted | met |
-| recovery_fall | at most 2 us | 1.442 | 1.597 | slow_hot | extracted | met |
-| undershoot | at most 250 mV | 154.6 | 180.8 | slow_hot | extracted | met |
-| overshoot | at most 250 mV | 56.36 | 74.93 | slow_hot | extracted | met |
-| output_error_mc | at most 3 % |  | 0.722 | slow_cold sample 19 | extracted | met |
-| psrr_1k | at least 40 dB | 55.79 | 52.6 | slow_hot | extracted | met |
-| psrr_1m | at least 20 dB | 1.596 | 0.6119 | slow_hot | extracted | missed (stretch) |
-| quiescent_current | at most 100 uA | 89.32 | 89.32 | typical | extracted | met |
-| output_noise | at most 60 uVrms | 32.08 | 39.38 | slow_hot | extracted | met (stretch) |
-| model_dc_10u | at most 2 mV | 0.000186 | 0.001086 | fast | model against extracted | met |
-| model_dc_1m | at most 2 mV | 3.57e-05 | 0.0006949 | slow_cold | model against extracted | met |
-| model_dc_10m | at most 2 mV | 0.003684 | 0.005415 | slow_cold | model against extracted | met |
+| recovery_fall | at most 2 us | 1.458 | 1.617 | slow_hot | extracted | met |
+| undershoot | at most 250 mV | 153.2 | 178.4 | slow_hot | extracted | met |
+| overshoot | at most 250 mV | 56.04 | 74.26 | slow_hot | extracted | met |
+| output_error_mc | at most 3 % |  | 0.6687 | slow_cold sample 13 | extracted | met |
+| psrr_1k | at least 40 dB | 55.75 | 52.51 | slow_hot | extracted | met |
+| psrr_1m | at least 20 dB | 1.596 | 0.6202 | slow_hot | extracted | missed (stretch) |
+| quiescent_current | at most 100 uA | 93.16 | 93.16 | typical | extracted | met |
+| output_noise | at most 60 uVrms | 32.07 | 39.38 | slow_hot | extracted | met (stretch) |
+| model_dc_10u | at most 2 mV | 0.0004855 | 0.0004877 | slow_cold | model against extracted | met |
+| model_dc_1m | at most 2 mV | 0.0006346 | 0.0006346 | typical | model against extracted | met |
+| model_dc_10m | at most 2 mV | 0.004354 | 0.006771 | slow_cold | model against extracted | met |
 | pass_drive | at least 10.04 mA |  | 10.89 | slow_cold | extracted | met |
-| ea_offset | at most 10 mV |  | 3.75 | slow_cold sample 10 | schematic amplifier and bias, extracted pass | met |
-| rebound_rise | at most 250 mV | 0 | 0.0002779 | fast | extracted | met |
-| dip_fall | at most 250 mV | 7.415 | 7.888 | fast | extracted | met |
-| release_sink | at least 0.05 mA | 0.4217 | 0.3163 | slow_hot | extracted | met |
-| release_pullup | at least 10 uA | 28.47 | 23.14 | slow_hot | extracted | met |
+| ea_offset | at most 10 mV |  | 3.44 | slow_cold sample 30 | schematic amplifier and bias, extracted pass | met |
+| rebound_rise | at most 250 mV | 0.000461 | 0.000461 | typical | extracted | met |
+| dip_fall | at most 250 mV | 6.43 | 6.933 | fast | extracted | met |
+| release_sink | at least 0.05 mA | 0.4151 | 0.3075 | slow_hot | extracted | met |
+| release_pullup | at least 10 uA | 28.31 | 22.73 | slow_hot | extracted | met |
 | release_rest | at most 3 uA | 0.0014 | 0.0016 | slow_cold | extracted | met |
-| recovery_fall_mc | at most 2 us |  | 1.772 | slow_hot sample 24 | extracted | met |
-| startup_mc | at most 20 us |  | 11.06 | slow_cold sample 2 | extracted | met |
-| recovery_fall_partial | at most 2 us |  | 1.927 | typical step_high=1m | extracted | met |
-| startup_peak | at most 1.32 V |  | 1.241 | fast ramp=100u ref_ramp=0 | extracted | met |
-| restart_peak | at most 1.32 V |  | 1.273 | slow_cold restart=1 | extracted | met |
+| recovery_fall_mc | at most 2 us |  | 1.742 | slow_hot sample 34 | extracted | met |
+| startup_mc | at most 20 us |  | 12.13 | slow_cold sample 10 | extracted | met |
+| recovery_fall_partial | at most 2 us |  | 1.552 | slow_hot step_high=3m | extracted | met |
+| startup_peak | at most 1.32 V |  | 1.209 | fast ramp=100u ref_ramp=0 | extracted | met |
+| restart_peak | at most 1.32 V |  | 1.205 | fast restart=1 | extracted | met |
 | headroom_1m | at least 50 mV | 121.4 | 94.29 | slow_cold | schematic amplifier and bias, extracted pass | met |
-| headroom_10m | at least 50 mV | 85.4 | 66.14 | slow_cold | schematic amplifier and bias, extracted pass | met |
+| headroom_10m | at least 50 mV | 85.42 | 66.11 | slow_cold | schematic amplifier and bias, extracted pass | met |
+| wake_up | at most 10 us |  | 4.89 | slow_cold load_ohms=0 | extracted | met |
+| wake_peak | at most 1.32 V |  | 1.205 | fast load_ohms=0 | extracted | met |
+| off_current_typical | at most 1 uA | 0.004235 | 0.004235 | typical | extracted | met |
+| off_current | at most 10 uA | 0.004235 | 3.336 | fast | extracted | met |
+| off_vout | at most 50 mV |  | 3.946 | fast load_ohms=120k low_time=30u | extracted | met |
+| en_glitch | at most 1.32 V |  | 1.21 | typical load_ohms=0 low_time=100n | extracted | met |
+| en_glitch_return | at most 12 us |  | 4.856 | slow_cold load_ohms=0 low_time=10u | extracted | met |
+| uvlo_rising | at most 1.49 V | 1.41 | 1.414 | fast | extracted | met |
+| uvlo_rising_mc | at most 1.49 V |  | 1.425 | fast sample 4 | extracted | met |
+| uvlo_falling | at least 1.1 V | 1.312 | 1.308 | slow_cold | extracted | met |
+| en_high_level | at most 0.7 VIN | 0.5904 | 0.6323 | slow_cold | schematic enable block | met |
+| en_low_level | at least 0.3 VIN | 0.4283 | 0.3841 | slow_cold | schematic enable block | met |
+| en_window_off | at most 50 mV |  | 25.15 | slow_hot hold_v=1.25 | extracted | met |
+| en_window_release | at least 1.188 and at most 1.212 V |  | 1.2 | slow_cold hold_v=1.25 | extracted | met |
+| brownout | at most 1.32 V |  | 1.205 | fast dip_v=0.8 load_ohms=0 | extracted | met |
+| bias_loss | at most 50 mV | 0.001319 | 3.943 | fast | extracted | met |
+| bias_return | at most 1.32 V | 1.2 | 1.204 | fast | extracted | met |
 
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
 
-The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.3, 1 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation.
+The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.15, 0.2, 0.3, 1, 2 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation. The rows from wake_up on hold power-down and its modes, with EN driven from a source through 1 kOhm with 10 ns edges. wake_up and wake_peak time the wake-up from EN crossing VIN/2 until VOUT stays within 12 mV of its final value, at 10 uA and into 120 Ohm. off_current_typical and off_current take the VIN pin current with EN low, IBIAS excluded, and off_vout holds VOUT 20 us after EN falls. en_glitch and en_glitch_return pulse EN low for 100 ns, 1 us and 10 us. uvlo_rising, uvlo_rising_mc and uvlo_falling find where PD releases and asserts on a 100 us VIN ramp, brownout dips VIN to 0.8 V and 1.2 V for 10 us, and bias_loss and bias_return take IBIAS away and bring it back. en_high_level and en_low_level give EN's switching levels as fractions of VIN, from the enable block alone on its schematic, and en_window_off and en_window_release raise EN while VIN sits in the under-voltage window.
 
 The drawn cells have configurations of their own, which run DRC, LVS and extraction on each cell, and the LEF check on the regulator.
 
@@ -142,13 +159,15 @@ make test
 
 The pytest tests check the project's own measurement code. `tests/test_benches.py` runs every committed bench deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. `tests/test_model.py` checks the model's budget and noise terms against hand-computed answers, its worst-case picks with unequal inputs in both orders, and the model bench's readers on missing, empty and garbled simulator output. `tests/test_netlists.py` checks the finger merge and the wiring script on small netlists. None of them tests the checks that `signoff` makes.
 
-Three planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. Run once outside CI on a patched copy, with a two-sample copy of the model bench at typical, it moved the model's ratio term from 0 to +60.0 mV and VOUT to 1.2601 V, and the model still agreed with the extracted regulator within 1 uV. cf_flipped draws the Cf array turned over, and must fail the core's LVS.
+Four planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. Run once outside CI on a patched copy, with a two-sample copy of the model bench at typical, it moved the model's ratio term from 0 to +60.0 mV and VOUT to 1.2601 V, and the model still agreed with the extracted regulator within 1 uV. cf_flipped draws the Cf array turned over, and must fail the core's LVS. discharge_on_pdb gates the output discharge from PDB instead of PD in the schematic and the layout, so VOUT stays charged in power-down and the discharge loads VOUT while the regulator runs, and must fail off_vout.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom and PSRR benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom, PSRR, wake-up, EN glitch, under-voltage, brown-out, bias-loss and EN window benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. It holds two design misses that CI does not run. A power cycle at ss, 1.98 V and -40 C lifts VOUT to 1.343 V against 1.32 V, and a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V, because the start-up hold does not act again in a brown-out. The PSRR at 1 MHz stretch row is missed at every corner (0.6 dB to 1.6 dB on the extracted regulator, against 20 dB), as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Three parts of the later work are not built yet. The output trim (trim) and the current limit (current_limit) come later, and a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast until the limit is built. The model's VOUT is still a DC search of the same closed-loop transistors as the regulator (model_prediction), so the model rows cannot see a fault that moves VOUT. It is to be rebuilt from open-loop block runs. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+
+The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
 These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there.
 

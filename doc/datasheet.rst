@@ -187,54 +187,54 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - function_typical
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, typical corner
      - at most 3 %
-     - 0.01083
-     - 0.01083
-     - 0.01083
+     - 0.0075
+     - 0.0075
+     - 0.0075
      - extracted regulator
      - nagel.toml
      - met
    * - function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up
      - at most 3 %
-     - 0.01083
-     - 0.01083
-     - 0.034
+     - 0.0075
+     - 0.0075
+     - 0.05042
      - extracted regulator
      - nagel.toml
      - met
    * - startup
      - Start of the 10 us VIN ramp until VOUT stays within 3% of 1.2 V, 10 uA load
      - at most 20 us
-     - 9.546
-     - 9.718
-     - 10.78
+     - 9.644
+     - 10.15
+     - 11.6
      - extracted regulator
      - nagel.toml
      - met
    * - phase_margin_10u
      - Loop phase margin at 10 uA load
      - at least 45 deg
-     - 55.94
-     - 55.94
-     - 60.93
+     - 56
+     - 56
+     - 61
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
    * - phase_margin_1m
      - Loop phase margin at 1 mA load
      - at least 45 deg
-     - 89.22
-     - 89.38
-     - 90.86
+     - 89.23
+     - 89.41
+     - 90.87
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
    * - phase_margin_10m
      - Loop phase margin at 10 mA load
      - at least 45 deg
-     - 86.28
-     - 86.37
-     - 87.97
+     - 86.42
+     - 86.51
+     - 88.08
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
@@ -250,63 +250,63 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - recovery_fall
      - Start of the falling load edge until VOUT stays within 12 mV of its final value
      - at most 2 us
-     - 1.407
-     - 1.442
-     - 1.597
+     - 1.423
+     - 1.458
+     - 1.617
      - extracted regulator
      - nagel.toml
      - met
    * - undershoot
      - Peak VOUT drop below its value before the rising load edge
      - at most 250 mV
-     - 137.1
-     - 154.6
-     - 180.8
+     - 136.1
+     - 153.2
+     - 178.4
      - extracted regulator
      - nagel.toml
      - met
    * - overshoot
      - Peak VOUT rise above its value before the falling load edge
      - at most 250 mV
-     - 54.6
-     - 56.36
-     - 74.93
+     - 51.27
+     - 56.04
+     - 74.26
      - extracted regulator
      - nagel.toml
      - met
    * - output_error_mc
      - Untrimmed VOUT error from 1.2 V at 10 mA, worst of 40 mismatch samples
      - at most 3 %
-     - 0.005417
+     - 0.00275
      -
-     - 0.722
+     - 0.6687
      - extracted regulator
      - nagel.toml
      - met
    * - psrr_1k
      - PSRR at 1 kHz, 1 mA load
      - at least 40 dB
-     - 52.6
-     - 55.79
-     - 55.79
+     - 52.51
+     - 55.75
+     - 55.75
      - extracted regulator
      - nagel.toml
      - met
    * - psrr_1m
      - PSRR at 1 MHz, 1 mA load
      - at least 20 dB
-     - 0.6119
+     - 0.6202
      - 1.596
-     - 1.63
+     - 1.629
      - extracted regulator
      - nagel.toml
      - missed (stretch)
    * - quiescent_current
      - Current from VIN at no load, the 2 uA bias input included
      - at most 100 uA
-     - 89.32
-     - 89.32
-     - 89.32
+     - 93.16
+     - 93.16
+     - 93.16
      - extracted regulator
      - nagel.toml
      - met
@@ -314,7 +314,7 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Output noise from 10 Hz to 100 kHz at 1 mA load
      - at most 60 uVrms
      - 28.67
-     - 32.08
+     - 32.07
      - 39.38
      - extracted regulator
      - nagel.toml
@@ -322,27 +322,27 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - model_dc_10u
      - Model DC output against the transistors at 10 uA load
      - at most 2 mV
-     - 5.451e-05
-     - 0.000186
-     - 0.001086
+     - 9.196e-05
+     - 0.0004855
+     - 0.0004877
      - model, against the extracted regulator
      - nagel.toml
      - met
    * - model_dc_1m
      - Model DC output against the transistors at 1 mA load
      - at most 2 mV
-     - 3.57e-05
-     - 3.57e-05
-     - 0.0006949
+     - 5.195e-05
+     - 0.0006346
+     - 0.0006346
      - model, against the extracted regulator
      - nagel.toml
      - met
    * - model_dc_10m
      - Model DC output against the transistors at 10 mA load
      - at most 2 mV
-     - 0.003621
-     - 0.003684
-     - 0.005415
+     - 0.004292
+     - 0.004354
+     - 0.006771
      - model, against the extracted regulator
      - nagel.toml
      - met
@@ -358,9 +358,9 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - ea_offset
      - nagel_ea with nagel_bias in unity gain through the pass gate, magnitude of v(FB) - v(REF)
      - at most 10 mV
-     - 0.0098
+     - 0.0009
      -
-     - 3.75
+     - 3.44
      - schematic amplifier and bias, extracted pass array
      - nagel.toml
      - met
@@ -368,42 +368,42 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT rise above its value before the rising load edge, within that window
      - at most 250 mV
      - 0
-     - 0
-     - 0.0002779
+     - 0.000461
+     - 0.000461
      - extracted regulator
      - nagel.toml
      - met
    * - dip_fall
      - Peak VOUT drop below its value before the falling load edge, within that window
      - at most 250 mV
-     - 4.915
-     - 7.415
-     - 7.888
+     - 4.317
+     - 6.43
+     - 6.933
      - extracted regulator
      - nagel.toml
      - met
    * - release_sink
      - Overshoot sink current out of VOUT with VOUT held 100 mV above 1.2 V
      - at least 0.05 mA
-     - 0.3163
-     - 0.4217
-     - 0.4217
+     - 0.3075
+     - 0.4151
+     - 0.4151
      - extracted core
      - nagel.toml
      - met
    * - release_pullup
      - Current into GATE from the amplifier and its release pull-up with VOUT held 100 mV above 1.2 V
      - at least 10 uA
-     - 23.14
-     - 28.47
-     - 28.51
+     - 22.73
+     - 28.31
+     - 28.31
      - extracted core
      - nagel.toml
      - met
    * - release_rest
      - Overshoot sink current out of VOUT at 1.2 V, above what flows at 1.17 V
      - at most 3 uA
-     - 0.0011
+     - 0.001
      - 0.0014
      - 0.0016
      - extracted core
@@ -412,27 +412,27 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - recovery_fall_mc
      - Falling-edge recovery to within 12 mV, every one of 40 mismatch samples
      - at most 2 us
-     - 1.298
+     - 1.292
      -
-     - 1.772
+     - 1.742
      - extracted regulator
      - nagel.toml
      - met
    * - startup_mc
      - Start-up within 3% at 10 uA, every one of 40 mismatch samples
      - at most 20 us
-     - 9.466
+     - 9.57
      -
-     - 11.06
+     - 12.13
      - extracted regulator
      - nagel.toml
      - met
    * - recovery_fall_partial
-     - Falling-edge recovery to within 12 mV after steps from 10 uA to 0.3, 1 and 3 mA
+     - Falling-edge recovery to within 12 mV after steps from 10 uA to 0.15, 0.2, 0.3, 1, 2 and 3 mA
      - at most 2 us
-     - 1.262
-     - 1.927
-     - 1.927
+     - 1.238
+     - 1.407
+     - 1.552
      - extracted regulator
      - nagel.toml
      - met
@@ -440,8 +440,8 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT while VIN ramps to its corner value in 1 us or 100 us, with the reference present from the start or ramping with VIN, 10 uA load
      - at most 1.32 V
      - 1.2
-     - 1.239
-     - 1.241
+     - 1.207
+     - 1.209
      - extracted regulator
      - nagel.toml
      - met
@@ -449,8 +449,8 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT when VIN, up for 30 us after a 1 us ramp, falls to 0 in 1 us, stays off 2 us and returns in 1 us, reference present, 10 uA load
      - at most 1.32 V
      - 1.2
-     - 1.215
-     - 1.273
+     - 1.2
+     - 1.205
      - extracted regulator
      - nagel.toml
      - met
@@ -466,27 +466,180 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - headroom_10m
      - Least drain-source voltage above saturation of the folding sources, injectors, cascodes and NMOS mirror at 10 mA load
      - at least 50 mV
-     - 66.14
-     - 85.4
-     - 105.3
+     - 66.11
+     - 85.42
+     - 105.4
      - schematic amplifier, bias and divider, extracted pass array
+     - nagel.toml
+     - met
+   * - wake_up
+     - EN crossing VIN/2 until VOUT stays within 12 mV of its final value, 10 uA (load_ohms 0) and 120 Ohm loads
+     - at most 10 us
+     - 4.167
+     - 4.754
+     - 4.89
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - wake_peak
+     - Peak VOUT after EN rises, 10 uA (load_ohms 0) and 120 Ohm loads
+     - at most 1.32 V
+     - 1.2
+     - 1.2
+     - 1.205
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - off_current_typical
+     - Current into the VIN pin with EN low, 100 to 105 us after power-up, the IBIAS input excluded, 10 uA load
+     - at most 1 uA
+     - 0.004235
+     - 0.004235
+     - 0.004235
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - off_current
+     - Current into the VIN pin with EN low, 100 to 105 us after power-up, the IBIAS input excluded, 10 uA load
+     - at most 10 uA
+     - 0.002355
+     - 0.004235
+     - 3.336
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - off_vout
+     - VOUT 20 us after EN falls from regulation, 120 kOhm load
+     - at most 50 mV
+     - 0.0002395
+     - 0.0009253
+     - 3.946
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - en_glitch
+     - Peak VOUT when EN falls from regulation for 100 ns, 1 us or 10 us and returns, 10 uA (load_ohms 0) and 120 Ohm loads
+     - at most 1.32 V
+     - 1.2
+     - 1.21
+     - 1.21
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - en_glitch_return
+     - EN's return crossing VIN/2 until VOUT stays within 12 mV of its final value, after EN low for 100 ns, 1 us or 10 us
+     - at most 12 us
+     - 3.553
+     - 4.729
+     - 4.856
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - uvlo_rising
+     - VIN at which PD releases on a 100 us ramp from 1.1 V to 1.5 V
+     - at most 1.49 V
+     - 1.407
+     - 1.41
+     - 1.414
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - uvlo_rising_mc
+     - VIN at which PD releases on a 100 us ramp from 1.1 V to 1.5 V, every one of 40 mismatch samples
+     - at most 1.49 V
+     - 1.4
+     -
+     - 1.425
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - uvlo_falling
+     - VIN at which PD asserts on a 100 us ramp from 1.5 V to 1.1 V
+     - at least 1.1 V
+     - 1.308
+     - 1.312
+     - 1.317
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - en_high_level
+     - EN rising threshold as a fraction of VIN, on the schematic of nagel_enable, so that a CMOS driver on VIN turns the regulator on
+     - at most 0.7 VIN
+     - 0.5689
+     - 0.5904
+     - 0.6323
+     - schematic enable block
+     - nagel.toml
+     - met
+   * - en_low_level
+     - EN falling threshold as a fraction of VIN, on the schematic of nagel_enable, so that a CMOS driver on VIN turns the regulator off
+     - at least 0.3 VIN
+     - 0.3841
+     - 0.4283
+     - 0.4561
+     - schematic enable block
+     - nagel.toml
+     - met
+   * - en_window_off
+     - Largest VOUT magnitude while EN rises and VIN is held at 1.25 V or 1.35 V, below the rising threshold, 10 uA load
+     - at most 50 mV
+     - 11.96
+     - 17.08
+     - 25.15
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - en_window_release
+     - VOUT once VIN rises past the window after such a hold
+     - at least 1.188 and at most 1.212 V
+     - 1.2
+     - 1.2
+     - 1.2
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - brownout
+     - Peak VOUT when VIN dips to 0.8 V or 1.2 V for 10 us with 1 us edges and returns, 10 uA (load_ohms 0) and 120 Ohm loads
+     - at most 1.32 V
+     - 1.2
+     - 1.2
+     - 1.205
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - bias_loss
+     - Largest VOUT magnitude from 20 us to 60 us with IBIAS absent, EN high, 120 kOhm load
+     - at most 50 mV
+     - 0.0003975
+     - 0.001319
+     - 3.943
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - bias_return
+     - Peak VOUT when IBIAS returns in 1 us at 60 us, EN high, 120 kOhm load
+     - at most 1.32 V
+     - 1.2
+     - 1.2
+     - 1.204
+     - extracted regulator
      - nagel.toml
      - met
    * - top_function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with the whole regulator drawn and extracted
      - at most 3 %
-     - 0.01083
-     - 0.01083
-     - 0.034
+     - 0.0075
+     - 0.0075
+     - 0.05042
      - extracted regulator
      - nagel_ldo.toml
      - met
    * - core_function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with nagel_core drawn and extracted
      - at most 3 %
-     - 0.023
-     - 0.03608
-     - 0.05483
+     - 0.01158
+     - 0.02375
+     - 0.03842
      - extracted core, schematic pass array
      - nagel_core.toml
      - met
@@ -526,7 +679,7 @@ The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF +
      - Gain at 1 mA (dB)
      - Gain at 10 mA (dB)
    * - typical
-     - 0.75
+     - 0.7501
      - 59.45
      - 178.4
      - 5.897
@@ -534,39 +687,39 @@ The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF +
      - 0.06972
      - 0.04626
      - 75.03
-     - 77.08
+     - 77.12
      - 75.55
    * - slow_cold
-     - 0.75
+     - 0.7501
      - 64.74
-     - 194.2
+     - 194.3
      - 6.621
-     - -0.001459
-     - -0.03173
-     - -0.09719
+     - -0.001416
+     - -0.03175
+     - -0.09721
      - 74.38
-     - 71.5
+     - 69.79
      - 60.5
    * - slow_hot
-     - 0.75
+     - 0.7501
      - 70.65
-     - 212
+     - 212.1
      - 6.621
-     - 0.1127
-     - 0.05095
-     - -0.001516
+     - 0.1128
+     - 0.05101
+     - -0.001525
      - 65.05
-     - 74.04
+     - 74.03
      - 67.51
    * - fast
-     - 0.75
+     - 0.7501
      - 54.63
-     - 163.9
+     - 164
      - 5.212
      - 0.2476
-     - -0.3055
-     - -0.004034
-     - 37.53
+     - -0.3056
+     - -0.004144
+     - 37.52
      - 57.88
      - 57.75
 
@@ -619,33 +772,33 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
    * - typical
      - 10 uA
      - 1.2000
-     - 0
+     - -0.1473
      - 0.1298
      - 0
      - 0
-     - 1.607
-     - -6.737
-     - 8.475
+     - 2.192
+     - 6.458
+     - 8.667
    * - typical
      - 1 mA
      - 1.2000
-     - 0
+     - -0.1473
      - 0.1298
      - -0.03685
      - 0
-     - 1.607
-     - -5.475
-     - 7.175
+     - 2.192
+     - -5.78
+     - 8.026
    * - typical
      - 10 mA
      - 1.2000
-     - 0
+     - -0.1473
      - 0.1298
      - -0.06813
      - 0
-     - 1.607
-     - 8.64
-     - 10.31
+     - 2.192
+     - -7.938
+     - 10.22
    * - typical
      - worst of the three
      -
@@ -655,77 +808,77 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8591 %
+     - 0.8513 %
    * - slow_cold
      - 10 uA
      - 1.2000
+     - -0.1366
+     - 0.06882
      - 0
-     - 0.06886
-     - 0
-     - -0.0708
-     - 1.608
-     - -6.867
-     - 8.477
+     - -0.07071
+     - 2.207
+     - 6.534
+     - 8.88
    * - slow_cold
      - 1 mA
      - 1.2000
-     - 0
-     - 0.06886
-     - -0.03189
-     - -0.07927
-     - 1.608
-     - -5.658
-     - 7.308
+     - -0.1366
+     - 0.06882
+     - -0.03181
+     - -0.07933
+     - 2.207
+     - -5.759
+     - 8.145
    * - slow_cold
      - 10 mA
      - 1.2000
-     - 0
-     - 0.06886
-     - -0.07774
-     - -0.1207
-     - 1.608
-     - 8.687
-     - 10.42
-   * - slow_cold
-     - worst of the three
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     - 0.8687 %
-   * - slow_hot
-     - 10 uA
-     - 1.2000
-     - 0
-     - 0.2211
-     - 0
-     - -0.07088
-     - 1.605
-     - -6.85
-     - 8.605
-   * - slow_hot
-     - 1 mA
-     - 1.2000
-     - 0
-     - 0.2211
-     - -0.07553
+     - -0.1366
+     - 0.06882
      - -0.07767
-     - 1.605
-     - 5.568
-     - 7.241
+     - -0.1208
+     - 2.207
+     - -8.051
+     - 10.52
+   * - slow_cold
+     - worst of the three
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.8771 %
+   * - slow_hot
+     - 10 uA
+     - 1.2000
+     - -0.2216
+     - 0.2212
+     - 0
+     - -0.07083
+     - 2.141
+     - 6.528
+     - 8.74
+   * - slow_hot
+     - 1 mA
+     - 1.2000
+     - -0.2216
+     - 0.2212
+     - -0.07553
+     - -0.0777
+     - 2.141
+     - -6.047
+     - 8.341
    * - slow_hot
      - 10 mA
      - 1.2000
-     - 0
-     - 0.2211
-     - -0.1036
+     - -0.2216
+     - 0.2212
+     - -0.1037
      - -0.1196
-     - 1.605
-     - 8.788
-     - 10.39
+     - 2.141
+     - -8.068
+     - 10.43
    * - slow_hot
      - worst of the three
      -
@@ -735,37 +888,37 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8662 %
+     - 0.8694 %
    * - fast
      - 10 uA
      - 1.2000
-     - 0
-     - 0.07168
+     - -0.1972
+     - 0.07172
      - 0
      - 0.2584
-     - 1.606
-     - -6.737
-     - 8.673
+     - 2.164
+     - 6.457
+     - 8.754
    * - fast
      - 1 mA
      - 1.2000
-     - 0
-     - 0.07168
-     - -0.5272
-     - 0.04814
-     - 1.606
-     - 6.009
-     - 8.022
+     - -0.1972
+     - 0.07172
+     - -0.5273
+     - 0.04812
+     - 2.164
+     - -6.346
+     - 9.114
    * - fast
      - 10 mA
      - 1.2000
-     - 0
-     - 0.07168
-     - -0.1443
-     - 0.06721
-     - 1.606
-     - 9.025
-     - 10.64
+     - -0.1972
+     - 0.07172
+     - -0.1444
+     - 0.06711
+     - 2.164
+     - -8.26
+     - 10.63
    * - fast
      - worst of the three
      -
@@ -775,7 +928,7 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8863 %
+     - 0.8855 %
 
 The worst untrimmed error over the four corners and the 40 samples is 0.886 % at fast.
 
@@ -800,73 +953,73 @@ The model's VOUT is held against the extracted regulator's VOUT at the same corn
      - 10 uA
      - 1.2
      - 1.2
-     - 0.000186
+     - 0.0004855
      - met
    * - typical
      - 1 mA
      - 1.2
      - 1.2
-     - 3.57e-05
+     - 0.0006346
      - met
    * - typical
      - 10 mA
      - 1.2
      - 1.2
-     - 0.003684
+     - 0.004354
      - met
    * - slow_cold
      - 10 uA
      - 1.2
      - 1.2
-     - 5.451e-05
+     - 0.0004877
      - met
    * - slow_cold
      - 1 mA
      - 1.2
      - 1.2
-     - 0.0006949
+     - 5.195e-05
      - met
    * - slow_cold
      - 10 mA
      - 1.2
      - 1.2
-     - 0.005415
+     - 0.006771
      - met
    * - slow_hot
      - 10 uA
      - 1.2
      - 1.2
-     - 0.00026
+     - 0.000189
      - met
    * - slow_hot
      - 1 mA
      - 1.2
      - 1.2
-     - 6.025e-05
+     - 0.000414
      - met
    * - slow_hot
      - 10 mA
      - 1.2
      - 1.2
-     - 0.004978
+     - 0.006376
      - met
    * - fast
      - 10 uA
      - 1.2
      - 1.2
-     - 0.001086
+     - 9.196e-05
      - met
    * - fast
      - 1 mA
-     - 1.2
-     - 1.2
-     - 0.000628
+     - 1.199
+     - 1.199
+     - 0.000375
      - met
    * - fast
      - 10 mA
      - 1.2
      - 1.2
-     - 0.003621
+     - 0.004292
      - met
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
@@ -891,33 +1044,33 @@ The model builds the output noise from three sources, each integrated from 10 Hz
      - Regulator .noise (model bench)
      - Regulator .noise (row output_noise)
    * - typical
-     - 29.6
-     - 5.41
+     - 29.59
+     - 5.409
      - 11.37
-     - 32.17
-     - 32.08
-     - 32.08
+     - 32.16
+     - 32.07
+     - 32.07
    * - slow_cold
-     - 26.36
-     - 4.76
+     - 26.35
+     - 4.759
      - 10.42
      - 28.74
      - 28.67
      - 28.67
    * - slow_hot
-     - 36.51
-     - 6.214
+     - 36.5
+     - 6.213
      - 14.19
-     - 39.66
+     - 39.65
      - 39.38
      - 39.38
    * - fast
-     - 35.42
-     - 6.238
+     - 35.41
+     - 6.237
      - 12.59
-     - 38.1
-     - 37.97
-     - 37.97
+     - 38.09
+     - 37.96
+     - 37.96
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
@@ -1010,10 +1163,10 @@ A stretch row is printed and gates nothing. Every other row that is not met is l
      - Reason
    * - psrr_1m
      - at least 20 dB
-     - 1.63
-     - 0.6119
+     - 1.629
+     - 0.6202
      - missed (stretch)
-     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+     - stretch row psrr_1m is missed at every corner, best 1.63 dB at slow_cold and worst 0.62 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
    * - output_noise
      - at most 60 uVrms
      - 28.67
@@ -1036,11 +1189,13 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
    * - Item
      - Reason
    * - psrr_1m_stretch
-     - stretch row psrr_1m is missed at every corner, best 1.6 dB at typical and worst 0.6 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
-   * - brownout_return
-     - a VIN dip below the specification's 1.5 V that returns within 1 us lifts VOUT to 1.24 to 1.52 V (dips to 0.8 V and 1.0 V for 10 us at typical and fast, schematic, run once outside CI from scratch copies of the start-up bench); the hold cannot act because CT follows VIN down and BN stays up, and no row covers it
-   * - crossing_restart_cold
-     - restart_peak misses at ss, 1.98 V, -40 C, a crossing run once outside CI (doc/crossings.rst): 1.343 V against 1.32 V on the extracted regulator; BN holds its charge longest through the 2 us power cycle there, so the hold reset acts late; every other crossing meets every row
+     - stretch row psrr_1m is missed at every corner, best 1.63 dB at slow_cold and worst 0.62 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
+   * - trim
+     - the output trim of the specification's later work (TRIM0 to TRIM4, the fine string and its switch tree) is not built yet; design-review findings 23 and 26 wait on it
+   * - model_prediction
+     - design-review finding 16 is open: the model's VOUT is a DC search of the same closed-loop transistors, so the model rows cannot see a fault that moves VOUT; the model is to be rebuilt from open-loop block runs
+   * - current_limit
+     - the current limit of the specification's later work is not built yet; design-review finding 18 is open: a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast
 
 Written by ``scripts/datasheet.py`` from ``signoff/pending``.
 

@@ -50,7 +50,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - The whole regulator is never laid out, only two separate cells, so no check sees a wrong connection, a spacing fault between the cells or coupling from the VOUT route to GATE.
      - high
      - layout/nagel_ldo.tcl places the pass array 7 um east of the core with the GATE pins level, and wires GATE, SENSE to ADPT, VIN and VOUT from the ends of the 6 um straps, and VSENSE on its own wire from the VOUT pin. A p-tap ring around the pass array ties its substrate to VSS. Every bench that places nagel_ldo simulates its extraction. The loop and headroom benches keep the two cells for the breaks, with the wiring capacitance taken from the regulator's extraction.
-     - signoff/nagel_ldo.toml passes DRC, LVS, extraction and the LEF check, and row top_function is 0.011 to 0.034 %. Every row of signoff/nagel.toml runs on the regulator's extraction. The wiring adds 24 fF in all, and phase_margin_10u is 56.0 degrees at its worst.
+     - signoff/nagel_ldo.toml passes DRC, LVS, extraction and the LEF check, and row top_function is 0.0075 to 0.050 %. Every row of signoff/nagel.toml runs on the regulator's extraction. The wiring adds 24 fF in all, and phase_margin_10u is 56.0 degrees at its worst.
    * - The model's block runs with VOUT held and GATE free found a fold instead of the operating point at fast, because the sense current feeds the amplifier's tail. The search returned one point for every load, 0.4 to 1.1 mV from the regulator.
      - medium
      - The model bench holds GATE where the pass array delivers the load and searches VSENSE for zero amplifier output current, so the adaptive bias sits at its closed-loop value.

@@ -163,16 +163,16 @@ The VOUT strap lies inside the loop, since the divider senses VOUT at the pin. T
      - VOUT error (%)
      - Limit (%)
    * - typical
-     - 0.011
+     - 0.0075
      - at most 3
    * - slow_cold
-     - 0.011
+     - 0.023
      - at most 3
    * - slow_hot
-     - 0.013
+     - 0.019
      - at most 3
    * - fast
-     - 0.034
+     - 0.050
      - at most 3
 
 .. image:: nagel_core.png

@@ -199,7 +199,7 @@ def source(config, row, netlist):
     if kind != "extracted":
         return kind
     bench = row["figure"].split(".")[0]
-    if row["name"] in results_table.SCHEMATIC_BLOCKS:
+    if row["name"] in results_table.SCHEMATIC_BLOCKS | results_table.SCHEMATIC_ENABLE:
         return SCHEMATIC_SOURCES.get(bench, "schematic amplifier and bias, extracted pass array")
     if config == "nagel":
         return BENCH_SOURCES.get(bench, CONFIG_SOURCES[config])

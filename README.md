@@ -91,8 +91,8 @@ The drawn cells have configurations of their own, which run DRC, LVS and extract
 
 | Configuration | Row | Limit | Figures, extracted |
 |---|---|---|---|
-| signoff/nagel_ldo.toml | top_function, the regulation error of the drawn regulator | at most 3 % | 0.011 % typical, 0.011 to 0.034 % over the corners, `signoff run signoff/nagel_ldo.toml` |
-| signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | 0.036 % typical, 0.023 to 0.055 % over the corners, `signoff run signoff/nagel_core.toml` |
+| signoff/nagel_ldo.toml | top_function, the regulation error of the drawn regulator | at most 3 % | 0.0075 % typical, 0.0075 to 0.050 % over the corners, `signoff run signoff/nagel_ldo.toml` |
+| signoff/nagel_core.toml | core_function, the regulation error with the core drawn and the pass array schematic | at most 3 % | 0.024 % typical, 0.012 to 0.038 % over the corners, `signoff run signoff/nagel_core.toml` |
 | signoff/nagel_pass.toml | pass_drive, the drain current at VIN 1.49 V, GATE 0.35 V, VOUT 1.2 V | at least 10.04 mA | 10.89 mA at slow_cold, 42.26 mA at slow_hot, `signoff run signoff/nagel_pass.toml` |
 
 The model's budget at the worst corner gives an untrimmed error of at most 0.89 % (fast), with 40 mismatch samples of the divider and the amplifier added in magnitude to the systematic error. This figure comes from the model, bench model of `signoff run signoff/nagel.toml`, with its parameters from the extracted core and pass array. The datasheet gives every term.
@@ -128,7 +128,7 @@ Every current ratio is a count of whole unit fingers of one width and length, so
 
 `model/nagel_model.py` holds the model's equations, one function a term, with the symbols of the datasheet. The output is VOUT = (VREF + Vos) / beta, where beta is the divider ratio FB/VSENSE and Vos the amplifier's input offset at the operating point. Vos is split into the offset at 10 uA and VIN 1.8 V, the load regulation from 10 uA to the load, and the line regulation from VIN 1.8 V to the corner's VIN. The random part takes the worst of 40 mismatch samples of beta and of Vos. The output noise adds the amplifier's noise referred to its input and the 10 kOhm reference source's noise, each with the noise gain |1 + Z1/R2|, and both divider resistors' noise currents through Z1, where Z1 is R1 in parallel with Cf.
 
-The bench `model` (`model/bench.py`) runs once at each corner under `signoff`. It holds VOUT at 1.2 V and GATE where the drawn pass array delivers each load, searches VSENSE for zero amplifier output current on the extracted core, and reads beta, Vos and the amplifier's DC gain there. It repeats this for 40 mismatch samples, measures Cf, and runs `.noise` on the schematic amplifier and bias at 1 mA. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m), and the model's noise beside the regulator's. The datasheet shows the budget term by term.
+The bench `model` (`model/bench.py`) runs once at each corner under `signoff`. It holds VOUT at 1.2 V and GATE where the drawn pass array delivers each load, searches VSENSE for zero amplifier output current on the extracted core, and reads beta, Vos and the amplifier's DC gain there. Every search starts from a stored operating point of the core, passed to ngspice as a nodeset, and a mismatch sample searches GATE only within 50 mV of the nominal value, since the enable block's logic otherwise sends each operating point through gmin stepping. It repeats this for 40 mismatch samples, measures Cf, and runs `.noise` on the schematic amplifier and bias at 1 mA. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m), and the model's noise beside the regulator's. The datasheet shows the budget term by term.
 
 ## Running it
 

@@ -32,7 +32,7 @@ meas tran lost_max max v(out) from=20u to=60u
 meas tran lost_min min v(out) from=20u to=60u
 meas tran peak max v(out) from=60u to=100u
 meas tran final avg v(out) from=99u to=100u
-let lost = lost_max
+let lost = abs(lost_max)
 if abs(lost_min) gt abs(lost_max)
   let lost = abs(lost_min)
 end

@@ -40,6 +40,9 @@ meas tran final avg v(out) from=89u to=90u
 let vout = v(out)
 let outside = (abs(vout - final) gt 0.012) * (time ge 52u)
 let settle = (vecmax(outside * time) - 52u) * 1e6
+if settle lt 0
+  let settle = 0
+end
 echo "vout_final_v = $&final"
 echo "return_settle_us = $&settle"
 

@@ -56,6 +56,9 @@ let vout = v(out)
 let after = time ge t_en
 let outside = (abs(vout - final) gt 0.012) * after
 let wake_up = (vecmax(outside * time) - t_en) * 1e6
+if wake_up lt 0
+  let wake_up = 0
+end
 let peak = vecmax(vout * after)
 echo "vout_final_v = $&final"
 

@@ -101,3 +101,6 @@ Model bench slowed by the enable block's logic
 
 Planted divider fault lost its header
    The patch of the divider_unit fault lost its first two lines, which say that it is a deliberate test bug, when it was rebased onto the new core, and the fault check failed on it. The two lines are back.
+
+Three power-down benches misread a quiet output
+   The stand-in tests of the new benches found three measurement faults. The wake-up and brown-out settling times had no floor, so a VOUT that never left its 12 mV band printed minus the edge time, -110 us on the wake-up bench. The bias-loss bench kept the signed maximum when VOUT sat at a steady negative level, so -40 mV printed as -40 rather than 40. Both settling times now floor at zero, as the glitch bench did, and the bias-loss figure is the larger magnitude. No figure of the regulator moved, since its VOUT leaves the band on every wake-up and is not flat in bias loss.

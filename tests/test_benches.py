@@ -621,3 +621,357 @@ def test_headroom_missing_device_fails(tmp_path):
 def test_headroom_missing_device_prints_no_margin(tmp_path):
     run = simulate(tmp_path, "headroom", [without_device(tmp_path, "XM9"), HEADROOM_CASES[1]], clean=False)
     check_stopped(run, [f"margin_{load}_mv" for load in LOADS])
+
+
+# Wake bench
+
+def lag(times, edges, tau_up, tau_down):
+    # follow a 0/1 step through a first-order lag, exactly on each segment
+    # Each edge is a time and the level from then on, and the lag starts at 0.
+    values = np.zeros_like(times)
+    state = 0.0
+    stops = [time for time, _ in edges[1:]] + [np.inf]
+    for (start, level), stop in zip(edges, stops):
+        tau = tau_up if level else tau_down
+        inside = (times >= start) & (times < stop)
+        values[inside] = level + (state - level) * np.exp(-(times[inside] - start) / tau)
+        if np.isfinite(stop):
+            state = level + (state - level) * np.exp(-(stop - start) / tau)
+    return values
+
+
+def lag_output(times, edges, off, final, bump=1.5):
+    # compute VOUT of the stand-ins built on two lags
+    slow = lag(times, edges, 2e-6, 10e-6)
+    fast = lag(times, edges, 0.5e-6, 10e-6)
+    return off * (1 - slow) + final * slow + bump * (fast - slow)
+
+
+WAKE_PARAMS = {"vout_off": 0.02, "vout_final": 1.2, "bump": 1.5}
+
+
+def test_wake_known_waveform(tmp_path):
+    vdd = 1.8
+    run = simulate(tmp_path, "wake", ["wake_known_waveform.spice"], vdd=vdd, params=WAKE_PARAMS)
+
+    # check 2.5 uA and 20 mV with EN low
+    # The 60 uA drawn while on shows that the window sits before EN rises.
+    run.check("off_current_ua", vdd / 720e3 * 1e6, 0.005)
+    run.check("vout_off_v", 0.02, 1e-5)
+
+    # EN rises from 110 us in 10 ns, so it crosses VIN/2 halfway up
+    rise = 110e-6 + 5e-9
+    times = np.linspace(rise, 140e-6, 600001)
+    vout = lag_output(times, [(0, 0), (rise, 1)], 0.02, 1.2)
+
+    # VOUT - 1.2 V is 0.32 exp(-t / 2 us) - 1.5 exp(-t / 0.5 us), so it last
+    # leaves 12 mV at 2 us x ln(0.32 / 0.012) = 6.57 us and peaks at 1.290 V.
+    # The 1.4 V kick during the supply ramp must not count. The last sample
+    # outside the band may come one 10 ns step before the crossing.
+    run.check("wake_up_us", (last_outside(times, vout, 1.2, 0.012, rise, 140e-6) - rise) * 1e6, 0.03)
+    run.check("wake_peak_v", vout.max(), 2e-4)
+    run.check("vout_final_v", 1.2, 1e-5)
+
+
+def test_wake_never_settling_prints_no_figure(tmp_path):
+    params = dict(WAKE_PARAMS, vout_final=1.1)
+    run = simulate(tmp_path, "wake", ["wake_known_waveform.spice"], params=params)
+    run.check("vout_final_v", 1.1, 1e-5)
+    run.check("off_current_ua", 1.8 / 720e3 * 1e6, 0.005)
+    assert "outside the 3% band, so no figure is printed" in run.text
+    assert not run.printed("wake_up_us"), "wake_up_us printed with VOUT never settled"
+    assert not run.printed("wake_peak_v"), "wake_peak_v printed with VOUT never settled"
+
+
+def test_wake_output_already_settled_prints_zero(tmp_path):
+    # VOUT sits at 1.2 V with EN low and high alike, so the wake-up takes no time
+    params = dict(WAKE_PARAMS, vout_off=1.2, bump=0)
+    run = simulate(tmp_path, "wake", ["wake_known_waveform.spice"], params=params)
+    run.check("vout_off_v", 1.2, 1e-5)
+    run.check("wake_peak_v", 1.2, 1e-5)
+    run.check("wake_up_us", 0, 0.03)
+
+
+# Glitch bench
+
+GLITCH_LOW_US = {"1u": 1, "10u": 10, "30u": 30}
+
+
+@pytest.mark.parametrize("low_time", ["1u", "10u", "30u"])
+def test_glitch_known_waveform(tmp_path, low_time):
+    params = {"low_time": low_time, "vout_final": 1.2}
+    run = simulate(tmp_path, "glitch", ["glitch_known_waveform.spice"], params=params)
+
+    # EN crosses VIN/2 halfway along each 10 ns edge
+    fall = 40e-6 + 5e-9
+    back = fall + GLITCH_LOW_US[low_time] * 1e-6
+    stop = 70e-6 + GLITCH_LOW_US[low_time] * 1e-6
+    times = np.linspace(fall, stop, 800001)
+    vout = lag_output(times, [(0, 1), (fall, 0), (back, 1)], 0, 1.2)
+
+    # VOUT decays with 10 us while EN is low
+    # Only EN low for 30 us reaches 60 us, where VOUT is 1.2 V x exp(-2) = 162.4 mV.
+    if low_time == "30u":
+        run.check("off_vout_mv", np.interp(60e-6, times, vout) * 1e3, 0.3)
+    else:
+        assert not run.printed("off_vout_mv"), f"off_vout_mv printed with EN low for {low_time}"
+
+    # check the overshoot after EN returns
+    # The peaks are 1.208, 1.252 and 1.279 V. The start-up peak of 1.283 V comes
+    # before EN falls and must not count.
+    settle = last_outside(times, vout, 1.2, 0.012, back, stop) - back
+    run.check("glitch_settle_us", settle * 1e6, 0.03)
+    run.check("glitch_peak_v", vout.max(), 2e-4)
+    run.check("vout_final_v", 1.2, 1e-5)
+
+
+def test_glitch_never_settling_prints_no_figure(tmp_path):
+    params = {"low_time": "30u", "vout_final": 1.1}
+    run = simulate(tmp_path, "glitch", ["glitch_known_waveform.spice"], params=params)
+    run.check("vout_final_v", 1.1, 1e-5)
+    run.check("off_vout_mv", 1.1 * np.exp(-(60e-6 - 40.005e-6) / 10e-6) * 1e3, 0.3)
+    assert "outside the 3% band, so no figure is printed" in run.text
+    assert not run.printed("glitch_settle_us"), "glitch_settle_us printed with VOUT never settled"
+    assert not run.printed("glitch_peak_v"), "glitch_peak_v printed with VOUT never settled"
+
+
+# Under-voltage lockout bench
+
+def test_uvlo_known_thresholds(tmp_path):
+    params = {"uvlo_rise": 1.4, "uvlo_fall": 1.3}
+    run = simulate(tmp_path, "uvlo", ["uvlo_known_thresholds.spice"], params=params)
+
+    # VIN moves 4 mV a microsecond, 0.2 mV in one 50 ns step
+    run.check("uvlo_rising_v", 1.4, 1e-3)
+    run.check("uvlo_falling_v", 1.3, 1e-3)
+
+
+def test_uvlo_never_releasing_prints_no_figure(tmp_path):
+    # PD waits for 1.9 V, above the 1.8 V supply, so it never releases
+    params = {"uvlo_rise": 1.9, "uvlo_fall": 1.3}
+    run = simulate(tmp_path, "uvlo", ["uvlo_known_thresholds.spice"], params=params, clean=False)
+    check_stopped(run, ["uvlo_rising_v", "uvlo_falling_v"])
+
+
+# Enable window bench
+
+# hold_v and uvlo_rise of each case, with uvlo_fall at 1.3 V
+EN_WINDOW_CASES = {
+    "held_1v25": (1.25, 1.4),
+    "held_1v35": (1.35, 1.4),
+    "released_1v45": (1.45, 1.4),
+    "never_released": (1.35, 1.9),
+}
+
+
+@pytest.mark.parametrize("case", list(EN_WINDOW_CASES))
+def test_en_window_known_levels(tmp_path, case):
+    vdd = 1.8
+    hold, rise = EN_WINDOW_CASES[case]
+    params = {"hold_v": hold, "uvlo_rise": rise, "uvlo_fall": 1.3, "vout_final": 1.2}
+    run = simulate(tmp_path, "en_window", ["en_window_known_levels.spice"], vdd=vdd, params=params)
+
+    # find where PD releases
+    # EN crosses VIN/2 halfway up its 10 ns edge at 30 us. A lockout under
+    # hold_v has released by then, one above it releases on the ramp from 80 us,
+    # and one above the supply never does.
+    edges = [(0, 0)]
+    if hold > rise:
+        edges.append((30e-6 + 5e-9, 1))
+    elif rise < vdd:
+        edges.append((80e-6 + (rise - hold) / (vdd - hold) * 10e-6, 1))
+    times = np.linspace(0, 140e-6, 1400001)
+    vout = lag_output(times, edges, -0.015, 1.2)
+
+    # VOUT is -15 mV while PD is high, and overshoots to 1.277 V once it releases.
+    # The 100 mV kick before EN rises must not count. The 50 ns steps of the
+    # deck on the 0.5 us lag leave about 0.06 mV of error in the overshoot.
+    window = (times >= 30e-6) & (times <= 80e-6)
+    run.check("window_vout_mv", np.abs(vout[window]).max() * 1e3, 0.3)
+    run.check("window_pd_ratio", 0 if hold > rise else 1, 1e-4)
+    run.check("window_final_v", vout[times >= 130e-6].mean(), 1e-4)
+
+
+def test_en_window_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "en_window", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["window_vout_mv", "window_pd_ratio", "window_final_v"])
+
+
+# Brown-out bench
+
+def test_brownout_known_waveform(tmp_path):
+    vdd = 1.8
+    params = {"dip_v": 0.8, "vout_final": 1.2, "bump": 1.5}
+    run = simulate(tmp_path, "brownout", ["brownout_known_waveform.spice"], vdd=vdd, params=params)
+
+    # VIN crosses 1 V at 40.8 us on the way down and at 51.2 us on the way up
+    down = 40e-6 + (vdd - 1) / (vdd - 0.8) * 1e-6
+    up = 51e-6 + (1 - 0.8) / (vdd - 0.8) * 1e-6
+    times = np.linspace(40e-6, 90e-6, 1000001)
+    vout = lag_output(times, [(0, 1), (down, 0), (up, 1)], 0, 1.2)
+
+    # VOUT sags to 0.42 V and overshoots to 1.254 V, last leaving 12 mV at 56.8 us.
+    # The start-up peak of 1.283 V comes before the dip and must not count.
+    settle = last_outside(times, vout, 1.2, 0.012, 52e-6, 90e-6) - 52e-6
+    run.check("brownout_peak_v", vout.max(), 2e-4)
+    run.check("return_settle_us", settle * 1e6, 0.03)
+    run.check("vout_final_v", 1.2, 1e-5)
+
+
+def test_brownout_never_settling_prints_no_peak(tmp_path):
+    params = {"dip_v": 0.8, "vout_final": 1.1, "bump": 1.5}
+    run = simulate(tmp_path, "brownout", ["brownout_known_waveform.spice"], params=params)
+    run.check("vout_final_v", 1.1, 1e-5)
+    assert "outside the 3% band, so no figure is printed" in run.text
+    assert not run.printed("brownout_peak_v"), "brownout_peak_v printed with VOUT never settled"
+
+
+def test_brownout_riding_through_prints_zero_settle(tmp_path):
+    # VIN dips only to 1.2 V, above the stand-in's 1 V, so VOUT stays at 1.2 V
+    params = {"dip_v": 1.2, "vout_final": 1.2, "bump": 1.5}
+    run = simulate(tmp_path, "brownout", ["brownout_known_waveform.spice"], params=params)
+    run.check("brownout_peak_v", 1.2, 1e-5)
+    run.check("vout_final_v", 1.2, 1e-5)
+    run.check("return_settle_us", 0, 0.03)
+
+
+# Bias loss bench
+
+# bias_level and wobble of each case, and the magnitude printed in mV
+# The wobble takes VOUT to 25 to -35 mV, and to -30 to -40 mV, so the figure
+# must come from the minimum in the last two.
+BIAS_LOSS_CASES = {
+    "level_above": (0.025, 0, 25),
+    "dip_below": (0.025, -0.06, 35),
+    "level_below": (-0.04, 0.01, 40),
+}
+
+
+def bias_loss_expected(vdd, level):
+    # IBIAS reaches 0.3 V with 0.985 uA from the source, the 100 MOhm leak from VIN giving the rest
+    threshold = 0.3 / 300e3 - (vdd - 0.3) / 100e6
+    back = 60e-6 + threshold / 2e-6 * 1e-6
+    times = np.linspace(60e-6, 100e-6, 800001)
+    return times, lag_output(times, [(0, 0), (back, 1)], level, 1.2)
+
+
+@pytest.mark.parametrize("case", list(BIAS_LOSS_CASES))
+def test_bias_loss_known_waveform(tmp_path, case):
+    vdd = 1.8
+    level, wobble, magnitude = BIAS_LOSS_CASES[case]
+    params = {"bias_level": level, "wobble": wobble, "vout_final": 1.2}
+    run = simulate(tmp_path, "bias_loss", ["bias_loss_known_waveform.spice"], vdd=vdd, params=params)
+
+    # The 200 mV kick before 20 us must not count
+    run.check("bias_loss_vout_mv", magnitude, 0.01)
+
+    # check the overshoot once bias returns at 60.49 us, 1.268 to 1.292 V
+    times, vout = bias_loss_expected(vdd, level)
+    run.check("bias_return_peak_v", vout.max(), 2e-4)
+    run.check("vout_final_v", 1.2, 1e-5)
+
+
+def test_bias_loss_steady_negative_level_prints_magnitude(tmp_path):
+    params = {"bias_level": -0.04, "wobble": 0, "vout_final": 1.2}
+    run = simulate(tmp_path, "bias_loss", ["bias_loss_known_waveform.spice"], params=params)
+    run.check("vout_final_v", 1.2, 1e-5)
+    run.check("bias_loss_vout_mv", 40, 0.01)
+
+
+def test_bias_loss_never_settling_prints_no_peak(tmp_path):
+    params = {"bias_level": 0.025, "wobble": 0, "vout_final": 1.1}
+    run = simulate(tmp_path, "bias_loss", ["bias_loss_known_waveform.spice"], params=params)
+    run.check("vout_final_v", 1.1, 1e-5)
+    run.check("bias_loss_vout_mv", 25, 0.01)
+    assert "outside the 3% band, so no figure is printed" in run.text
+    assert not run.printed("bias_return_peak_v"), "bias_return_peak_v printed with VOUT never settled"
+
+
+# Enable block bench
+
+ENABLE_CASES = ["enable_known_thresholds.spice", "enable_bias_diode.spice"]
+ENABLE_FIGURES = [
+    "uvlo_rising_v", "uvlo_falling_v", "uvlo_hyst_mv", "en_rise_frac", "en_fall_frac",
+    "en_on_delay_ns", "en_off_delay_ns", "en_delay_ns", "off_current_ua", "on_current_ua",
+    "pd_enabled_v", "nobias_pd_v", "bias_pd_v", "lostbias_pd_v", "bias_release_us",
+    "bias_assert_us", "brownout_assert_v", "brownout_release_v", "brownout_pd_margin_v",
+    "brownout12_assert_v", "brownout12_release_v", "pd_rail_error_mv",
+    "powerup_pd_margin_v", "powerup_release_v", "powerup1_pd_margin_v", "powerup1_release_us",
+]
+
+
+def check_every(run, name, expected, tolerance):
+    # check each value printed under the name
+    # The deck's measures of the two lockout thresholds carry the figures' own
+    # names, so ngspice prints each twice, once from meas and once from echo.
+    raw = run.values.get(name, [])
+    assert raw and all(NUMBER.match(value) for value in raw), f"{run.bench}: {name} = {raw}"
+    for value in map(float, raw):
+        assert abs(value - expected) <= tolerance, (
+            f"{run.bench}: {name} = {value:.6g}, expected {expected:.6g} within {tolerance:g}")
+
+
+def test_enable_known_thresholds(tmp_path):
+    vdd = 1.8
+    run = simulate(tmp_path, "enable", ENABLE_CASES, vdd=vdd)
+    en_on, en_off = 100e-9 * np.log(2), 200e-9 * np.log(2)
+    bias_on, bias_off = 1e-6 * np.log(2), 4e-6 * np.log(2)
+
+    # A: lockout at 1.40 V rising and 1.30 V falling
+    # VIN moves 4 mV a microsecond, so a 2 ns step moves it 8 uV.
+    check_every(run, "uvlo_rising_v", 1.4, 1e-3)
+    check_every(run, "uvlo_falling_v", 1.3, 1e-3)
+    run.check("uvlo_hyst_mv", 100, 1)
+
+    # B: EN at 0.6 and 0.4 VIN, read once the EN lag has passed
+    # EN moves one VIN in 20 us on the triangle, and crosses 0.6 and 0.4 VIN
+    # 1 ns after VIN/2 on the 10 ns edges.
+    run.check("en_rise_frac", 0.6 + en_on / 20e-6, 5e-4)
+    run.check("en_fall_frac", 0.4 - en_off / 20e-6, 5e-4)
+    run.check("en_on_delay_ns", 1 + en_on * 1e9, 3)
+    run.check("en_off_delay_ns", 1 + en_off * 1e9, 3)
+    run.check("en_delay_ns", 1 + en_off * 1e9, 3)
+
+    # C: 0.5 uA with EN low and 20.5 uA with EN high, IBIAS outside
+    # PDB sits 7 mV under VIN, which sits 22.5 uV under the supply, and that is
+    # the largest rail error.
+    run.check("off_current_ua", vdd / 3.6e6 * 1e6, 0.005)
+    run.check("on_current_ua", (20e-6 + vdd / 3.6e6) * 1e6, 0.005)
+    run.check("pd_enabled_v", 3e-3, 1e-5)
+    drop = 20e-6 + vdd / 3.6e6 + 2e-6
+    run.check("pd_rail_error_mv", (7e-3 + drop) * 1e3, 0.002)
+
+    # D: PD high without bias, and the bias lags
+    # IBIAS reaches 0.3 V with 0.985 uA from the source, the 100 MOhm leak giving
+    # the rest, on 100 ns edges of 2 uA.
+    threshold = 0.3 / 300e3 - (vdd - 0.3) / 100e6
+    run.check("nobias_pd_v", vdd, 1e-4)
+    run.check("bias_pd_v", 3e-3, 1e-5)
+    run.check("lostbias_pd_v", vdd, 1e-4)
+    run.check("bias_release_us", (threshold / 2e-6 * 100e-9 + bias_on) * 1e6, 0.01)
+    run.check("bias_assert_us", ((2e-6 - threshold) / 2e-6 * 100e-9 + bias_off) * 1e6, 0.01)
+
+    # E: lockout on both dips, and PD at VIN through the 0.8 V dip
+    # VIN moves 1 V a microsecond on the edges, 2 mV in one 2 ns step.
+    run.check("brownout_assert_v", 1.3, 3e-3)
+    run.check("brownout_release_v", 1.4, 3e-3)
+    run.check("brownout_pd_margin_v", 0.8 / 2, 1e-4)
+    run.check("brownout12_assert_v", 1.3, 3e-3)
+    run.check("brownout12_release_v", 1.4, 3e-3)
+
+    # F: the 10 us ramp releases at the lockout
+    run.check("powerup_pd_margin_v", 0.9 / 2, 5e-4)
+    run.check("powerup_release_v", 1.4, 1e-3)
+
+    # G: the 1 us ramp passes 1.40 V at 0.78 us, before the bias lag ends at 1.19 us
+    # VIN moves 3.6 mV in one 2 ns step on this ramp.
+    ramp = (0.3 / 300e3 + 0.3 / 100e6) / (2e-6 + vdd / 100e6) * 1e-6
+    run.check("powerup1_pd_margin_v", 0.9 / 2, 2e-3)
+    run.check("powerup1_release_us", (ramp + bias_on) * 1e6, 0.01)
+
+
+def test_enable_wrong_ports_fails(tmp_path):
+    # The diode stand-in is there, so the block's missing port is the only fault
+    run = simulate(tmp_path, "enable", ["enable_wrong_ports.spice", ENABLE_CASES[1]], clean=False)
+    assert 'Too many parameters for subcircuit type "nagel_enable"' in run.text, run.tail()
+    check_stopped(run, ENABLE_FIGURES)

@@ -3,7 +3,7 @@ Crossings
 
 This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs
 ``signoff sim crossings/nagel_crossings.toml BENCH --samples 0`` once, outside CI, for the
-benches regulation, loop, step, release, startup, headroom, psrr, on the extracted regulator. Each
+benches regulation, loop, step, release, startup, headroom, psrr, wake, glitch, uvlo, brownout, bias_loss, en_window, on the extracted regulator. Each
 crossing below is a corner of the specification's ranges that CI does not run. A figure
 marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst
 value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive
@@ -29,299 +29,299 @@ benches are not run at the crossings.
      - ff_hot_high_passives
    * - function
      - max 3 %
-     - 0.009917
-     - 0.02308
-     - 0.04533
-     - 0.008083
-     - 0.01067
-     - 0.0095
-     - 0.02042
-     - 0.01192
+     - 0.00375
+     - 0.009
+     - 0.06675
+     - 0.0205
+     - 0.001417
+     - 0.02133
      - 0.007667
-     - 0.1492
-     - 0.01125
-     - 0.01242
-     - 0.034
+     - 0.02325
+     - 0.02
+     - 0.1647
+     - 0.02658
+     - 0.02542
+     - 0.04633
    * - startup
      - max 20 us
-     - 9.905
-     - 9.566
-     - 9.686
-     - 10.04
-     - 9.665
-     - 10.34
-     - 9.566
-     - 10.36
-     - 10.56
-     - 9.566
-     - 10.09
-     - 9.686
-     - 9.626
+     - 11.08
+     - 9.763
+     - 9.808
+     - 11.01
+     - 10.37
+     - 11.28
+     - 9.718
+     - 11.45
+     - 11.14
+     - 9.763
+     - 11.2
+     - 9.776
+     - 9.983
    * - phase_margin_10u
      - min 45 deg
-     - 57.26
-     - 60.38
-     - 58.51
-     - 56.47
-     - 55.46
-     - 57.1
-     - 58.84
-     - 57.05
-     - 57.17
-     - 59.07
-     - 55.36
-     - 57.98
-     - 60.97
+     - 57.33
+     - 60.46
+     - 58.56
+     - 56.51
+     - 55.5
+     - 57.15
+     - 58.91
+     - 57.09
+     - 57.23
+     - 59.14
+     - 55.39
+     - 58.04
+     - 61.05
    * - phase_margin_1m
      - min 45 deg
-     - 89.41
-     - 90.27
-     - 89.39
-     - 88.21
-     - 87.93
-     - 89.16
-     - 90.04
-     - 89.05
-     - 89.28
-     - 90.1
-     - 88.99
+     - 89.46
+     - 90.2
+     - 89.4
+     - 88.25
+     - 87.98
+     - 89.21
+     - 90.06
+     - 89.1
+     - 89.32
+     - 90.12
+     - 89.01
      - 89.65
-     - 90.24
+     - 90.27
    * - phase_margin_10m
      - min 45 deg
-     - 86.39
-     - 87.95
-     - 86.85
-     - 84.56
-     - 84.71
-     - 85.55
-     - 87.47
-     - 85.34
-     - 85.76
-     - 87.6
-     - 85.49
-     - 87.55
-     - 87.37
+     - 86.54
+     - 88.06
+     - 86.99
+     - 84.73
+     - 84.89
+     - 85.71
+     - 87.59
+     - 85.51
+     - 85.91
+     - 87.72
+     - 85.65
+     - 87.66
+     - 87.49
    * - recovery_rise
      - max 2 us
      - 1.012
-     - 1.123
+     - 1.117
      - 1.048
-     - 0.8172
-     - 0.7914
-     - 0.991
+     - 0.8125
+     - 0.7856
+     - 0.981
      - 1.083
-     - 0.9775
-     - 1.002
+     - 0.9663
+     - 1
      - 1.087
-     - 0.9625
+     - 0.9574
      - 1.073
      - 1.087
    * - recovery_fall
      - max 2 us
-     - 1.387
-     - 1.587
-     - 1.518
+     - 1.403
+     - 1.603
+     - 1.538
      - 1.347
      - 1.333
-     - 1.373
-     - 1.548
      - 1.383
-     - 1.367
      - 1.562
+     - 1.393
+     - 1.377
+     - 1.583
      - 1.357
-     - 1.498
-     - 1.613
+     - 1.518
+     - 1.627
    * - undershoot
      - max 250 mV
-     - 134.1
-     - 175.2
-     - 173.4
-     - 129.7
-     - 126.2
-     - 134.4
-     - 172.8
-     - 135.8
-     - 133.3
-     - 170.8
-     - 137.7
-     - 178.9
-     - 170.9
+     - 132.9
+     - 173.5
+     - 171.2
+     - 128.1
+     - 125.3
+     - 133.5
+     - 170.6
+     - 135
+     - 131.9
+     - 168.4
+     - 137
+     - 177.3
+     - 168.6
    * - overshoot
      - max 250 mV
-     - 51.22
-     - 72.45
-     - 69.6
-     - 52
-     - 50.01
-     - 53.82
-     - 70.45
-     - 54.19
-     - 53.11
-     - 71.16
-     - 54.1
-     - 71.52
-     - 70.17
+     - 48.12
+     - 71.54
+     - 69.49
+     - 48.94
+     - 45.28
+     - 49.49
+     - 69.33
+     - 57.3
+     - 48.05
+     - 70.09
+     - 52.26
+     - 71.74
+     - 69.19
    * - psrr_1k
      - min 40 dB
-     - 55.91
-     - 52.78
-     - 54.98
-     - 58.28
-     - 58.73
-     - 56.78
-     - 53.97
-     - 56.82
-     - 56.72
-     - 53.92
-     - 57.42
-     - 54.48
+     - 55.88
+     - 52.75
+     - 54.78
+     - 58.05
+     - 58.69
+     - 56.62
+     - 53.96
+     - 56.67
+     - 56.55
+     - 53.88
+     - 57.13
+     - 54.27
      - 53.36
    * - psrr_1m
      - min 20 dB
-     - 1.792 MISS
-     - 0.6673 MISS
-     - 1.238 MISS
-     - 2.772 MISS
-     - 2.956 MISS
-     - 2.096 MISS
-     - 0.9317 MISS
-     - 2.124 MISS
-     - 2.064 MISS
-     - 0.967 MISS
-     - 2.315 MISS
-     - 1.043 MISS
-     - 0.81 MISS
+     - 1.79 MISS
+     - 0.6745 MISS
+     - 1.242 MISS
+     - 2.766 MISS
+     - 2.949 MISS
+     - 2.093 MISS
+     - 0.9369 MISS
+     - 2.121 MISS
+     - 2.061 MISS
+     - 0.9718 MISS
+     - 2.312 MISS
+     - 1.049 MISS
+     - 0.8158 MISS
    * - rebound_rise
      - max 250 mV
-     - 0.0004885
-     - 7.628e-05
-     - 0.09949
-     - 0.0004771
-     - 0.0004741
-     - 3.35e-05
-     - 0.0003501
-     - 2.19e-05
-     - 3.502e-05
-     - 0.5441
+     - 0.0002353
+     - 9.395e-05
+     - 0.09691
      - 0
-     - 7.04e-05
-     - 0.0002903
+     - 0.0003648
+     - 0
+     - 0.0001635
+     - 0
+     - 0.0001011
+     - 0.544
+     - 0.0003177
+     - 0.0003535
+     - 0
    * - dip_fall
      - max 250 mV
-     - 4.771
-     - 4.572
-     - 8.927
-     - 5.881
-     - 6.307
-     - 6.428
-     - 6.35
-     - 6
-     - 6.446
-     - 6.818
-     - 6.612
-     - 9.492
-     - 4.055
+     - 4.132
+     - 4.1
+     - 7.894
+     - 6.469
+     - 6.174
+     - 5.47
+     - 5.723
+     - 5.41
+     - 5.404
+     - 6.192
+     - 7.169
+     - 8.353
+     - 3.505
    * - release_sink
      - min 0.05 mA
-     - 0.472
-     - 0.348
-     - 0.3372
-     - 0.4309
-     - 0.5007
-     - 0.4182
-     - 0.3592
-     - 0.3453
-     - 0.4248
-     - 0.3568
-     - 0.4055
-     - 0.3163
-     - 0.3712
+     - 0.4666
+     - 0.3386
+     - 0.3284
+     - 0.3935
+     - 0.4947
+     - 0.3761
+     - 0.35
+     - 0.1982
+     - 0.4203
+     - 0.3479
+     - 0.3587
+     - 0.3078
+     - 0.3619
    * - release_pullup
      - min 10 uA
-     - 31.04
-     - 24.14
-     - 24.07
-     - 29.58
-     - 32.07
-     - 29.06
-     - 24.59
-     - 24.9
-     - 29.66
-     - 24.69
-     - 28.51
-     - 23.14
-     - 25.07
+     - 31.19
+     - 23.85
+     - 23.64
+     - 27.67
+     - 32.14
+     - 26.88
+     - 24.28
+     - 17.12
+     - 29.51
+     - 24.37
+     - 26.06
+     - 22.75
+     - 24.72
    * - release_rest
      - max 3 uA
      - 0.0016
      - 0.001
      - 0.0013
      - 0.0021
-     - 0.0022
-     - 0.0017
+     - 0.0021
+     - 0.0018
      - 0.0012
      - 0.0018
      - 0.0018
-     - 0.0011
+     - 0.0012
      - 0.0016
-     - 0.0011
-     - 0.0013
+     - 0.001
+     - 0.0014
    * - recovery_fall_partial
      - max 2 us
-     - 1.837
-     - 1.518
-     - 1.468
-     - 1.302
-     - 1.302
-     - 1.847
-     - 1.492
-     - 1.833
-     - 1.847
-     - 1.508
-     - 1.337
-     - 1.448
+     - 1.397
      - 1.532
+     - 1.482
+     - 1.397
+     - 1.367
+     - 1.397
+     - 1.498
+     - 1.417
+     - 1.393
+     - 1.518
+     - 1.417
+     - 1.468
+     - 1.562
    * - startup_peak
      - max 1.32 V
-     - 1.21
-     - 1.245
-     - 1.237
-     - 1.213
-     - 1.213
-     - 1.21
-     - 1.243
-     - 1.206
-     - 1.223
-     - 1.243
+     - 1.208
+     - 1.211
+     - 1.205
+     - 1.204
      - 1.209
-     - 1.239
-     - 1.243
+     - 1.204
+     - 1.21
+     - 1.204
+     - 1.204
+     - 1.208
+     - 1.204
+     - 1.206
+     - 1.21
    * - restart_peak
      - max 1.32 V
-     - 1.343 MISS
      - 1.2
      - 1.2
-     - 1.218
-     - 1.273
-     - 1.252
      - 1.2
-     - 1.26
-     - 1.206
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
      - 1.199
-     - 1.293
-     - 1.205
+     - 1.2
+     - 1.2
      - 1.2
    * - headroom_1m
      - min 50 mV
-     - 95.49
+     - 95.51
      - 145
      - 150.8
      - 97.62
-     - 97.82
+     - 97.84
      - 96.53
      - 146
-     - 90.28
+     - 90.27
      - 102.7
      - 149.2
      - 94.28
@@ -329,20 +329,215 @@ benches are not run at the crossings.
      - 148.5
    * - headroom_10m
      - min 50 mV
-     - 68.14
+     - 68.16
      - 104.2
-     - 101
-     - 67.78
-     - 68.83
-     - 67.69
-     - 105.6
-     - 61.8
-     - 73.54
+     - 102.6
+     - 66.92
+     - 68.86
+     - 67.68
+     - 105.7
+     - 61.81
+     - 73.52
      - 111.5
-     - 66.14
+     - 65.79
      - 103.5
-     - 105.3
+     - 105.4
+   * - wake_up
+     - max 10 us
+     - 5.454
+     - 5.356
+     - 4.041
+     - 3.904
+     - 4.576
+     - 4.481
+     - 4.716
+     - 4.296
+     - 4.631
+     - 4.853
+     - 3.794
+     - 3.91
+     - 5.344
+   * - wake_peak
+     - max 1.32 V
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
+   * - off_current
+     - max 10 uA
+     - 0.003561
+     - 0.1237
+     - 1.849
+     - 0.00241
+     - 0.005469
+     - 0.002349
+     - 0.4634
+     - 0.001681
+     - 0.002721
+     - 2.029
+     - 0.002355
+     - 0.09967
+     - 3.336
+   * - off_vout
+     - max 50 mV
+     - 0.0007486
+     - 0.1064
+     - 2.722
+     - 0.0003065
+     - 0.001904
+     - 0.0002854
+     - 0.5104
+     - 0.0002499
+     - 0.0002682
+     - 2.188
+     - 0.0002429
+     - 0.1046
+     - 3.946
+   * - en_glitch
+     - max 1.32 V
+     - 1.2
+     - 1.2
+     - 1.201
+     - 1.206
+     - 1.206
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.202
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
+   * - en_glitch_return
+     - max 12 us
+     - 5.416
+     - 5.344
+     - 4.041
+     - 3.873
+     - 4.542
+     - 4.458
+     - 4.711
+     - 4.292
+     - 4.607
+     - 4.835
+     - 3.759
+     - 3.905
+     - 5.334
+   * - uvlo_rising
+     - max 1.49 V
+     - 1.407
+     - 1.411
+     - 1.414
+     - 1.409
+     - 1.409
+     - 1.408
+     - 1.412
+     - 1.407
+     - 1.409
+     - 1.413
+     - 1.408
+     - 1.411
+     - 1.413
+   * - uvlo_falling
+     - min 1.1 V
+     - 1.308
+     - 1.312
+     - 1.317
+     - 1.313
+     - 1.313
+     - 1.31
+     - 1.314
+     - 1.309
+     - 1.312
+     - 1.316
+     - 1.309
+     - 1.313
+     - 1.315
+   * - en_window_off
+     - max 50 mV
+     - 13.81
+     - 25.15
+     - 19.51
+     - 11.93
+     - 11.93
+     - 12.82
+     - 23.12
+     - 12.08
+     - 13.67
+     - 22.81
+     - 13.81
+     - 25.15
+     - 19.51
+   * - en_window_release
+     - min 1.188 max 1.212 V
+     - 1.2
+     - 1.2
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
+   * - brownout
+     - max 1.32 V
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
+   * - bias_loss
+     - max 50 mV
+     - 0.0009024
+     - 0.1065
+     - 2.72
+     - 0.0004305
+     - 0.002029
+     - 0.000394
+     - 0.51
+     - 0.0003684
+     - 0.0004411
+     - 2.185
+     - 0.0003973
+     - 0.1048
+     - 3.943
+   * - bias_return
+     - max 1.32 V
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.199
+     - 1.2
+     - 1.2
+     - 1.2
 
 Misses of binding and project rows:
 
-- restart_peak at ss_cold_high_supply: 1.343
+- none

@@ -169,7 +169,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
-These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop and headroom benches reach their operating point at typical, fast and slow_cold only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V.
+These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V.
 
 `.ci/run` took 32 min 52 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Most of it is the model bench, about 21 minutes at slow_cold for its 40 mismatch samples, and the 40-sample step and start-up runs.
 

@@ -52,7 +52,7 @@ The pins are those of the cell nagel_ldo, 313.44 um by 163.57 um. Coordinates ar
      - y 105.96 to 113.96
      - metal4
 
-EN is a Schmitt trigger referred to VIN. Its levels below come from the block bench of nagel_enable (``signoff sim`` of bench enable, schematic) at the four corners. Drive EN from a source on VIN, or tie it to VIN.
+EN is a Schmitt trigger referred to VIN. Its levels below come from bench enable of ``signoff run signoff/nagel.toml``, which runs the schematic of nagel_enable alone at the four corners. Drive EN from a source on VIN, or tie it to VIN.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +67,12 @@ EN is a Schmitt trigger referred to VIN. Its levels below come from the block be
    * - Falling threshold
      - 0.38 VIN to 0.46 VIN
      - EN below it powers the regulator down
-   * - Delay to PD
-     - 65 ns to 167 ns
-     - EN's crossing of VIN/2 to PD's
+   * - Turn-on delay
+     - 66 ns to 168 ns
+     - EN's rising crossing of VIN/2 to PD's falling crossing
+   * - Power-down delay
+     - 4.8 ns to 8.0 ns
+     - EN's falling crossing of VIN/2 to PD's rising crossing
 
 The regulator wakes up on EN, on VIN rising past the under-voltage threshold, or on IBIAS returning. Each wake-up repeats the start-up sequence, because power-down empties the start-up hold's capacitor. IBIAS may arrive before or after VIN.
 
@@ -1108,7 +1111,7 @@ With EN low, series switches open every bias leg, the divider's foot opens, the 
 
 .. figure:: wake.png
 
-   VOUT, EN and the current into the VIN pin through a wake-up with 10 uA load, at typical and slow_cold, on the extracted regulator.
+   VOUT, EN and the current into the VIN pin through a wake-up with 10 uA load, at typical and slow_cold, on the extracted regulator, from bench wake of ``signoff run signoff/nagel.toml``.
 
 Plots
 -----

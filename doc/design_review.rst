@@ -98,7 +98,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - The power cycle at ss, 1.98 V and -40 C, a crossing that CI does not run, peaked at 1.343 V against 1.32 V.
      - medium
      - At cold and high supply the NMOS bias held its charge longest through the 2 us off time, so the hold reset acted latest. The under-voltage lockout now asserts PD as VIN falls, and PD empties CT, so the hold acts on every return.
-     - The restart bench at ss_cold_high_supply, run once outside CI on the extracted regulator, gives restart_peak 1.200 V.
+     - ``make crossings``, run once outside CI on the extracted regulator, gives restart_peak 1.200 V at ss_cold_high_supply (doc/crossings.rst).
    * - The model's DC agreement is built in. Its VOUT is a DC search of the same closed-loop transistors, so the divider_unit fault moved VOUT to 1.2601 V and the model still agreed within 1 uV.
      - high
      - Not fixed yet. The model is to be rebuilt from block runs that hold no closed loop, together with the output trim.
@@ -141,7 +141,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - None yet. Listed as trim in signoff/pending.
    * - Plan review of nagel_enable: the bias-loss leaker must beat the current that the tail copies with the IBIAS source absent, 10 to 18 nA through the 100 MOhm across the source.
      - high
-     - The leaker of six pfet_01v8 w=0.42 l=8 carries 0.08 uA at slow_cold to 0.36 uA at fast, four times or more the copied current.
+     - The leaker of six pfet_01v8 w=0.42 l=8 carries 0.08 uA at slow_cold to 0.36 uA at fast in operating points of the enable block's schematic, four times or more the copied current.
      - Row bias_loss at every corner, 3.9 mV (fast) at most.
    * - Plan review of nagel_enable: with the divider opened at its foot, TAP rested at VIN, and an EN edge while VIN sat inside the hysteresis window could latch the comparator released.
      - medium

@@ -155,8 +155,9 @@ def core_deck(head, vin, nodeset="", control=None, gates=None):
     the adaptive bias at its closed-loop value. With GATE free, the sense
     current's feedback into the amplifier folds the output current over at
     fast, and a search on VSENSE alone finds the fold instead of the load.
-    The nodeset, the core's nominal operating point, lets each op converge
-    without gmin stepping, which the enable block's logic otherwise needs.
+    The nodeset, the core's nominal operating point, halves the time of a
+    sample. Most ops of a mismatch sample still need gmin stepping, which the
+    enable block's latches bring on.
     """
     searches = [f"""op
 let center = {VREF} / (v(xcore.fb) / 1.2)

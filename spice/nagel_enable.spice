@@ -11,7 +11,7 @@
 * EN Schmitt trigger, six transistors, output ENB high while EN is low
 * Low-threshold PMOS, since the PMOS threshold of pfet_01v8 (1.2 V at 1 uA, ss,
 * -40 C) put the falling threshold at 0.21 VIN at 1.5 V. With them it rises at
-* 0.57 to 0.63 VIN and falls at 0.39 to 0.46 VIN over the corners.
+* 0.57 to 0.63 VIN and falls at 0.38 to 0.46 VIN over the corners.
 * XSN3 and XSP3 are the feedback devices whose ratio to XSN1 and XSP1 sets them.
 XSN1 SNX EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XSN2 ENB EN SNX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58

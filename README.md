@@ -128,7 +128,7 @@ Every current ratio is a count of whole unit fingers of one width and length, so
 
 `model/nagel_model.py` holds the model's equations, one function a term, with the symbols of the datasheet. The output is VOUT = (VREF + Vos) / beta, where beta is the divider ratio FB/VSENSE and Vos the amplifier's input offset at the operating point. Vos is split into the offset at 10 uA and VIN 1.8 V, the load regulation from 10 uA to the load, and the line regulation from VIN 1.8 V to the corner's VIN. The random part takes the worst of 40 mismatch samples of beta and of Vos. The output noise adds the amplifier's noise referred to its input and the 10 kOhm reference source's noise, each with the noise gain |1 + Z1/R2|, and both divider resistors' noise currents through Z1, where Z1 is R1 in parallel with Cf.
 
-The bench `model` (`model/bench.py`) runs once at each corner under `signoff`. It holds VOUT at 1.2 V and GATE where the drawn pass array delivers each load, searches VSENSE for zero amplifier output current on the extracted core, and reads beta, Vos and the amplifier's DC gain there. Every search starts from a stored operating point of the core, passed to ngspice as a nodeset, and a mismatch sample searches GATE only within 50 mV of the nominal value, since the enable block's logic otherwise sends each operating point through gmin stepping. It repeats this for 40 mismatch samples, measures Cf, and runs `.noise` on the schematic amplifier and bias at 1 mA. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m), and the model's noise beside the regulator's. The datasheet shows the budget term by term.
+The bench `model` (`model/bench.py`) runs once at each corner under `signoff`. It holds VOUT at 1.2 V and GATE where the drawn pass array delivers each load, searches VSENSE for zero amplifier output current on the extracted core, and reads beta, Vos and the amplifier's DC gain there. Every search starts from a stored operating point of the core, passed to ngspice as a nodeset, and a mismatch sample searches GATE only within 50 mV of the nominal value, since the enable block's latches send most operating points through gmin stepping, about 21 minutes a corner at slow_cold even so. It repeats this for 40 mismatch samples, measures Cf, and runs `.noise` on the schematic amplifier and bias at 1 mA. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m), and the model's noise beside the regulator's. The datasheet shows the budget term by term.
 
 ## Running it
 
@@ -165,13 +165,13 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Three parts of the later work are not built yet. The output trim (trim) and the current limit (current_limit) come later, and a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast until the limit is built. The model's VOUT is still a DC search of the same closed-loop transistors as the regulator (model_prediction), so the model rows cannot see a fault that moves VOUT. It is to be rebuilt from open-loop block runs. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Three parts of the later work are not built yet. The output trim (trim) and the current limit (current_limit) come later, and until the limit is built a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast. Those two figures come from the design review's runs on the extracted regulator and were not run again here. The model's VOUT is still a DC search of the same closed-loop transistors as the regulator (model_prediction), so the model rows cannot see a fault that moves VOUT. It is to be rebuilt from open-loop block runs. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
 These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V.
 
-`.ci/run` took 32 min 52 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Most of it is the model bench, about 21 minutes at slow_cold for its 40 mismatch samples, and the 40-sample step and start-up runs.
+`.ci/run` took 32 min 52 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Most of it is the model bench, about 21 minutes at slow_cold for its 40 mismatch samples, and the 40-sample step and start-up runs. signoff/nagel.toml gives the model bench a time-out of 45 minutes in place of the default 30.
 
 ## Documents
 

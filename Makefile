@@ -112,7 +112,7 @@ datasheet:
 
 # crossings of the ranges, once and outside CI, recorded with their misses
 # Each bench runs without mismatch, so the 40-sample rows do not rerun at the locked corners.
-CROSSING_BENCHES := regulation loop step release startup headroom psrr wake glitch uvlo brownout bias_loss en_window
+CROSSING_BENCHES := regulation loop step release startup headroom psrr wake glitch uvlo brownout bias_loss en_window trim_steps trimmed_error
 crossings: tools extracted
 	rm -rf build/crossings
 	-for bench in $(CROSSING_BENCHES); do \

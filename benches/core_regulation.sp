@@ -28,7 +28,14 @@ cload out 0 200p
 * enable, tied to VIN through 1 kOhm
 ren vini en 1k
 
-xcore vini 0 ref ibias en gatec vouti vsense adpt nagel_core
+* trim at code 16, TRIM4 high and the rest low, through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 vini trim4 1k
+
+xcore vini 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gatec vouti vsense adpt nagel_core
 xpass vini gate vouti sense nagel_pass
 xwire vin vini out vouti gatec gate sense adpt out vsense 0 nagel_wires
 

@@ -29,7 +29,14 @@ iload out 0 pwl(0 0 10u {load_ohms > 0 ? 0 : 10u})
 rload out 0 {load_ohms > 0 ? load_ohms : 1e12}
 cload out 0 200p
 
-xdut vin 0 ref ibias en out nagel_ldo
+* trim at code 16, TRIM4 high and the rest low, through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 vin trim4 1k
+
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
 
 .tran 1n {70u + low_time} 0 10n
 

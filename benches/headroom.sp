@@ -4,6 +4,7 @@
 .include spice/nagel_ea.spice
 .include spice/nagel_enable.spice
 .include spice/nagel_divider.spice
+.include spice/nagel_trim.spice
 .include spice/nagel_wires.spice
 
 * The blocks are placed one by one as in nagel_core, so every device keeps its
@@ -32,7 +33,14 @@ ren vin_core en 1k
 xen vin_core 0 en ref ibias pd pdb nagel_enable
 xbias vin_core 0 ibias vout_core bp bpc bnc bn rel pd pdb nagel_bias
 xea vin_core 0 ref fb gate_core adpt bp bpc bnc bn rel pdb nagel_ea
-xdiv vsense fb vout_core gate_core 0 pdb nagel_divider
+xdiv vsense top bot fb vout_core gate_core 0 pdb nagel_divider
+* trim at code 16, TRIM4 high and the rest low, through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 vin_core trim4 1k
+xtrim vin_core 0 top bot fb trim0 trim1 trim2 trim3 trim4 nagel_trim
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_core gate sense adpt out vsense 0 nagel_wires
 

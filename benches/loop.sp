@@ -24,7 +24,32 @@ cload out 0 200p
 * enable, tied to VIN through 1 kOhm
 ren vin_core en 1k
 
-xcore vin_core 0 ref ibias en gate_core vout_core vsense adpt nagel_core
+* trim code, each TRIM pin at VIN or 0 through 1 kOhm
+.param code=16
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+etrim0 trim0_drive 0 vin_core 0 {bit0}
+etrim1 trim1_drive 0 vin_core 0 {bit1}
+etrim2 trim2_drive 0 vin_core 0 {bit2}
+etrim3 trim3_drive 0 vin_core 0 {bit3}
+etrim4 trim4_drive 0 vin_core 0 {bit4}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+
+* nominal output at this code over 1.2 V
+* VOUT = VREF (R1 + R2 + 64 s) / (R2 + (64 - code) s), with R1 two units and R2
+* six. A segment s is 0.01401 of a unit in the kit's nominal res_high_po (416.6
+* Ohm against 29.73 kOhm at 27 C), and code 16 gives exactly 4/3.
+.param segment_ratio = 0.01401
+.csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
+
+xcore vin_core 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate_core vout_core vsense adpt nagel_core
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_tap gate sense adpt sense_tap vsense 0 nagel_wires
 
@@ -60,7 +85,7 @@ foreach load 10u 1m 10m
 
   * Vectors stay in their own plot, so the flags that cross runs are variables.
   set usable = 1
-  if abs(vout_op - 1.2) > 0.036
+  if abs(vout_op - 1.2 * code_scale) > 0.036
     set usable = 0
     echo "loop: VOUT is not regulated at $load load, no margins printed"
   end

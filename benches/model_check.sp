@@ -26,6 +26,7 @@
 .include ../spice/nagel_bias.spice
 .include ../spice/nagel_ea.spice
 .include ../spice/nagel_divider.spice
+.include ../spice/nagel_trim.spice
 .include ../spice/nagel_pass.spice
 
 * supply 1.5 V through 1 Ohm
@@ -45,8 +46,15 @@ ren vin en 1k
 iload out 0 1m
 cload out 0 200p
 
+* trim at code 16, TRIM4 high and the rest low, through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 vin trim4 1k
+
 * core and pass array, wired as in nagel_ldo
-xcore vin 0 ref ibias en gate out out adpt nagel_core
+xcore vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out out adpt nagel_core
 xpass vin gate out adpt nagel_pass
 
 .control

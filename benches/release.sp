@@ -15,6 +15,7 @@ vref refsrc 0 0.9
 rref refsrc ref 10k
 
 * VOUT and VSENSE held apart, so the divider current stays out of the VOUT figures
+* Every level is scaled to the nominal output at the trim code.
 vout out_drive 0 1.2
 rout out_drive out 1
 vsense sense_drive 0 1.2
@@ -30,15 +31,41 @@ iadpt vin adpt 60n
 * enable, tied to VIN through 1 kOhm
 ren vin en 1k
 
-xdut vin 0 ref ibias en gate out sense adpt nagel_core
+* trim code, each TRIM pin at VIN or 0 through 1 kOhm
+.param code=16
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+etrim0 trim0_drive 0 vin 0 {bit0}
+etrim1 trim1_drive 0 vin 0 {bit1}
+etrim2 trim2_drive 0 vin 0 {bit2}
+etrim3 trim3_drive 0 vin 0 {bit3}
+etrim4 trim4_drive 0 vin 0 {bit4}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+
+* nominal output at this code over 1.2 V
+* VOUT = VREF (R1 + R2 + 64 s) / (R2 + (64 - code) s), with R1 two units and R2
+* six. A segment s is 0.01401 of a unit in the kit's nominal res_high_po (416.6
+* Ohm against 29.73 kOhm at 27 C), and code 16 gives exactly 4/3.
+.param segment_ratio = 0.01401
+.csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
+
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out sense adpt nagel_core
 
 .control
 save i(vout) i(vgate)
 
 * operating points kept as variables, since each op starts a new plot
 foreach level 1.17 1.2 1.23 1.3
-  alter vout dc = $level
-  alter vsense dc = $level
+  let held = $level * code_scale
+  alter vout dc = held
+  alter vsense dc = held
   op
   let sink_now = i(vout)
   let gate_now = i(vgate)

@@ -23,7 +23,14 @@ cload out 0 200p
 * enable, tied to VIN through 1 kOhm
 ren vin en 1k
 
-xdut vin 0 ref ibias en out nagel_ldo
+* trim at code 16, TRIM4 high and the rest low, through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 vin trim4 1k
+
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
 
 .control
 save v(vin) v(xdut.xcore.pd)

@@ -31,7 +31,29 @@ iload out 0 pwl(0 0 10u {load_ohms > 0 ? 0 : 10u})
 rload out 0 {load_ohms > 0 ? load_ohms : 1e12}
 cload out 0 200p
 
-xdut vin_pin 0 ref ibias en out nagel_ldo
+* trim code, each TRIM pin at VIN or 0 through 1 kOhm
+.param code=16
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+etrim0 trim0_drive 0 vin_pin 0 {bit0}
+etrim1 trim1_drive 0 vin_pin 0 {bit1}
+etrim2 trim2_drive 0 vin_pin 0 {bit2}
+etrim3 trim3_drive 0 vin_pin 0 {bit3}
+etrim4 trim4_drive 0 vin_pin 0 {bit4}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+
+* nominal output at this code over 1.2 V, as in the loop bench
+.param segment_ratio = 0.01401
+.csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
+
+xdut vin_pin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
 
 .control
 save v(out) v(en) v(vin) i(vpin)
@@ -63,7 +85,7 @@ let peak = vecmax(vout * after)
 echo "vout_final_v = $&final"
 
 * leave the figures out unless VOUT ends inside the 3% band
-if abs(final - 1.2) le 0.036
+if abs(final - 1.2 * code_scale) le 0.036
   echo "wake_up_us = $&wake_up"
   echo "wake_peak_v = $&peak"
 else

@@ -3,11 +3,13 @@ Crossings
 
 This file is written by ``scripts/crossings_table.py`` from ``make crossings``, which runs
 ``signoff sim crossings/nagel_crossings.toml BENCH --samples 0`` once, outside CI, for the
-benches regulation, loop, step, release, startup, headroom, psrr, wake, glitch, uvlo, brownout, bias_loss, en_window, on the extracted regulator. Each
+benches regulation, loop, step, release, startup, headroom, psrr, wake, glitch, uvlo, brownout, bias_loss, en_window, trim_steps, trimmed_error, on the extracted regulator. Each
 crossing below is a corner of the specification's ranges that CI does not run. A figure
 marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst
 value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive
-benches are not run at the crossings.
+benches are not run at the crossings. Benches trim_steps and trimmed_error run there without
+mismatch, but rows trimmed_error (40 samples) and trim_step_min and trim_step_max (typical and
+slow_cold only) take no figure from them, so of their rows only trim_low and trim_high appear below.
 
 .. list-table::
    :header-rows: 1
@@ -29,228 +31,228 @@ benches are not run at the crossings.
      - ff_hot_high_passives
    * - function
      - max 3 %
-     - 0.00375
-     - 0.009
-     - 0.06675
-     - 0.0205
-     - 0.001417
-     - 0.02133
-     - 0.007667
-     - 0.02325
-     - 0.02
-     - 0.1647
-     - 0.02658
-     - 0.02542
-     - 0.04633
+     - 0.003167
+     - 0.01008
+     - 0.06575
+     - 0.02008
+     - 0.002333
+     - 0.02058
+     - 0.007917
+     - 0.02317
+     - 0.01883
+     - 0.1648
+     - 0.02533
+     - 0.02317
+     - 0.04725
    * - startup
      - max 20 us
-     - 11.08
-     - 9.763
-     - 9.808
-     - 11.01
-     - 10.37
-     - 11.28
-     - 9.718
-     - 11.45
-     - 11.14
-     - 9.763
-     - 11.2
-     - 9.776
-     - 9.983
+     - 11.54
+     - 9.797
+     - 9.858
+     - 11.16
+     - 10.61
+     - 11.62
+     - 9.768
+     - 12.22
+     - 11.34
+     - 9.806
+     - 11.4
+     - 9.875
+     - 10.07
    * - phase_margin_10u
      - min 45 deg
-     - 57.33
-     - 60.46
-     - 58.56
-     - 56.51
-     - 55.5
-     - 57.15
-     - 58.91
-     - 57.09
-     - 57.23
-     - 59.14
-     - 55.39
-     - 58.04
-     - 61.05
+     - 57.49
+     - 60.41
+     - 57.61
+     - 55.88
+     - 55.1
+     - 56.86
+     - 58.49
+     - 56.46
+     - 57.06
+     - 58.73
+     - 54.31
+     - 56.96
+     - 61.06
    * - phase_margin_1m
      - min 45 deg
-     - 89.46
-     - 90.2
-     - 89.4
-     - 88.25
-     - 87.98
-     - 89.21
-     - 90.06
-     - 89.1
-     - 89.32
-     - 90.12
-     - 89.01
-     - 89.65
-     - 90.27
+     - 87.19
+     - 88.02
+     - 86.68
+     - 85.77
+     - 85.46
+     - 86.82
+     - 87.33
+     - 86.63
+     - 86.94
+     - 87.42
+     - 86.31
+     - 87.02
+     - 87.79
    * - phase_margin_10m
      - min 45 deg
-     - 86.54
-     - 88.06
-     - 86.99
-     - 84.73
-     - 84.89
-     - 85.71
-     - 87.59
-     - 85.51
-     - 85.91
-     - 87.72
-     - 85.65
-     - 87.66
-     - 87.49
+     - 86.42
+     - 87.19
+     - 85.86
+     - 84.5
+     - 84.81
+     - 85.44
+     - 86.63
+     - 85.23
+     - 85.56
+     - 86.7
+     - 84.98
+     - 86.22
+     - 86.85
    * - recovery_rise
      - max 2 us
-     - 1.012
-     - 1.117
-     - 1.048
-     - 0.8125
-     - 0.7856
-     - 0.981
-     - 1.083
-     - 0.9663
-     - 1
-     - 1.087
-     - 0.9574
+     - 1.002
+     - 1.097
+     - 1.038
+     - 0.7658
+     - 0.7375
+     - 0.9165
+     - 1.067
+     - 0.8875
+     - 0.9407
      - 1.073
-     - 1.087
+     - 0.9023
+     - 1.062
+     - 1.067
    * - recovery_fall
      - max 2 us
-     - 1.403
-     - 1.603
-     - 1.538
-     - 1.347
-     - 1.333
-     - 1.383
-     - 1.562
      - 1.393
+     - 1.587
+     - 1.528
+     - 1.343
+     - 1.327
      - 1.377
-     - 1.583
-     - 1.357
-     - 1.518
-     - 1.627
+     - 1.548
+     - 1.383
+     - 1.373
+     - 1.567
+     - 1.347
+     - 1.502
+     - 1.617
    * - undershoot
      - max 250 mV
-     - 132.9
-     - 173.5
-     - 171.2
-     - 128.1
-     - 125.3
-     - 133.5
-     - 170.6
      - 135
-     - 131.9
-     - 168.4
-     - 137
-     - 177.3
-     - 168.6
+     - 176.7
+     - 176
+     - 132
+     - 127.5
+     - 135.5
+     - 175.2
+     - 136.3
+     - 134.7
+     - 173.4
+     - 138.8
+     - 181.1
+     - 173
    * - overshoot
      - max 250 mV
-     - 48.12
-     - 71.54
-     - 69.49
-     - 48.94
-     - 45.28
-     - 49.49
-     - 69.33
-     - 57.3
-     - 48.05
-     - 70.09
-     - 52.26
-     - 71.74
-     - 69.19
+     - 49.04
+     - 72.98
+     - 70.74
+     - 49.83
+     - 46.67
+     - 50.77
+     - 70.81
+     - 57.76
+     - 49.55
+     - 71.64
+     - 52.74
+     - 72.62
+     - 70.96
    * - psrr_1k
      - min 40 dB
-     - 55.88
-     - 52.75
-     - 54.78
-     - 58.05
-     - 58.69
-     - 56.62
-     - 53.96
-     - 56.67
-     - 56.55
-     - 53.88
+     - 56.74
+     - 53.24
+     - 55.13
+     - 58.55
+     - 59.49
      - 57.13
+     - 54.41
+     - 57.27
+     - 57
      - 54.27
-     - 53.36
+     - 57.65
+     - 54.61
+     - 53.8
    * - psrr_1m
      - min 20 dB
+     - 1.435 MISS
+     - 0.4316 MISS
+     - 0.9135 MISS
+     - 2.364 MISS
+     - 2.507 MISS
+     - 1.723 MISS
+     - 0.6394 MISS
      - 1.79 MISS
-     - 0.6745 MISS
-     - 1.242 MISS
-     - 2.766 MISS
-     - 2.949 MISS
-     - 2.093 MISS
-     - 0.9369 MISS
-     - 2.121 MISS
-     - 2.061 MISS
-     - 0.9718 MISS
-     - 2.312 MISS
-     - 1.049 MISS
-     - 0.8158 MISS
+     - 1.678 MISS
+     - 0.6756 MISS
+     - 1.986 MISS
+     - 0.7523 MISS
+     - 0.5576 MISS
    * - rebound_rise
      - max 250 mV
-     - 0.0002353
-     - 9.395e-05
-     - 0.09691
+     - 0.0001521
+     - 0.0002677
+     - 0.09554
      - 0
-     - 0.0003648
+     - 0.0004998
      - 0
-     - 0.0001635
      - 0
-     - 0.0001011
-     - 0.544
-     - 0.0003177
-     - 0.0003535
+     - 0.0003801
      - 0
+     - 0.524
+     - 0.000327
+     - 0
+     - 0.0001994
    * - dip_fall
      - max 250 mV
-     - 4.132
-     - 4.1
-     - 7.894
-     - 6.469
-     - 6.174
-     - 5.47
-     - 5.723
-     - 5.41
-     - 5.404
-     - 6.192
-     - 7.169
-     - 8.353
-     - 3.505
+     - 5.878
+     - 6.008
+     - 9.508
+     - 8.052
+     - 7.925
+     - 7.093
+     - 7.555
+     - 7.087
+     - 7.089
+     - 8.027
+     - 8.542
+     - 9.789
+     - 5.316
    * - release_sink
      - min 0.05 mA
      - 0.4666
-     - 0.3386
-     - 0.3284
+     - 0.3385
+     - 0.3283
      - 0.3935
-     - 0.4947
+     - 0.4946
      - 0.3761
-     - 0.35
+     - 0.3499
      - 0.1982
-     - 0.4203
-     - 0.3479
+     - 0.4202
+     - 0.3478
      - 0.3587
-     - 0.3078
+     - 0.3077
      - 0.3619
    * - release_pullup
      - min 10 uA
      - 31.19
-     - 23.85
-     - 23.64
+     - 23.84
+     - 23.63
      - 27.67
      - 32.14
      - 26.88
-     - 24.28
+     - 24.27
      - 17.12
      - 29.51
      - 24.37
      - 26.06
-     - 22.75
+     - 22.74
      - 24.72
    * - release_rest
      - max 3 uA
@@ -269,39 +271,39 @@ benches are not run at the crossings.
      - 0.0014
    * - recovery_fall_partial
      - max 2 us
-     - 1.397
-     - 1.532
-     - 1.482
-     - 1.397
-     - 1.367
-     - 1.397
-     - 1.498
+     - 1.738
+     - 1.522
+     - 1.472
+     - 1.403
+     - 1.373
+     - 1.752
+     - 1.492
      - 1.417
-     - 1.393
-     - 1.518
-     - 1.417
-     - 1.468
-     - 1.562
+     - 1.758
+     - 1.508
+     - 1.423
+     - 1.458
+     - 1.552
    * - startup_peak
      - max 1.32 V
-     - 1.208
-     - 1.211
-     - 1.205
-     - 1.204
-     - 1.209
-     - 1.204
+     - 1.207
      - 1.21
-     - 1.204
-     - 1.204
-     - 1.208
-     - 1.204
+     - 1.205
+     - 1.203
      - 1.206
+     - 1.202
+     - 1.209
+     - 1.201
+     - 1.202
+     - 1.207
+     - 1.203
+     - 1.205
      - 1.21
    * - restart_peak
      - max 1.32 V
      - 1.2
      - 1.2
-     - 1.2
+     - 1.199
      - 1.2
      - 1.2
      - 1.2
@@ -314,49 +316,49 @@ benches are not run at the crossings.
      - 1.2
    * - headroom_1m
      - min 50 mV
-     - 95.51
-     - 145
-     - 150.8
-     - 97.62
-     - 97.84
-     - 96.53
-     - 146
-     - 90.27
-     - 102.7
-     - 149.2
-     - 94.28
-     - 146.8
-     - 148.5
+     - 94.4
+     - 146.1
+     - 150
+     - 95.81
+     - 96.09
+     - 95.17
+     - 147.2
+     - 88.76
+     - 101.5
+     - 149.6
+     - 93.13
+     - 146.2
+     - 149.8
    * - headroom_10m
      - min 50 mV
-     - 68.16
-     - 104.2
-     - 102.6
-     - 66.92
-     - 68.86
-     - 67.68
-     - 105.7
-     - 61.81
-     - 73.52
-     - 111.5
-     - 65.79
-     - 103.5
-     - 105.4
+     - 63.74
+     - 101.1
+     - 93.48
+     - 62.34
+     - 63.61
+     - 62.7
+     - 102.4
+     - 56.45
+     - 68.92
+     - 108.6
+     - 61.48
+     - 100.4
+     - 97.72
    * - wake_up
      - max 10 us
-     - 5.454
-     - 5.356
-     - 4.041
-     - 3.904
-     - 4.576
-     - 4.481
-     - 4.716
-     - 4.296
-     - 4.631
-     - 4.853
-     - 3.794
-     - 3.91
-     - 5.344
+     - 6.181
+     - 5.976
+     - 4.232
+     - 4.456
+     - 4.908
+     - 4.966
+     - 5.067
+     - 5.093
+     - 4.996
+     - 5.105
+     - 4.553
+     - 4.247
+     - 5.845
    * - wake_peak
      - max 1.32 V
      - 1.2
@@ -374,71 +376,71 @@ benches are not run at the crossings.
      - 1.2
    * - off_current
      - max 10 uA
-     - 0.003561
-     - 0.1237
+     - 0.003617
+     - 0.1238
      - 1.849
-     - 0.00241
-     - 0.005469
-     - 0.002349
-     - 0.4634
-     - 0.001681
-     - 0.002721
+     - 0.002433
+     - 0.005533
+     - 0.002373
+     - 0.4632
+     - 0.001696
+     - 0.002746
      - 2.029
-     - 0.002355
-     - 0.09967
+     - 0.00238
+     - 0.09973
      - 3.336
    * - off_vout
      - max 50 mV
-     - 0.0007486
+     - 0.0007465
      - 0.1064
      - 2.722
-     - 0.0003065
-     - 0.001904
-     - 0.0002854
-     - 0.5104
-     - 0.0002499
-     - 0.0002682
+     - 0.0002974
+     - 0.001901
+     - 0.0002932
+     - 0.5102
+     - 0.0002457
+     - 0.0002504
      - 2.188
-     - 0.0002429
-     - 0.1046
+     - 0.0002674
+     - 0.1048
      - 3.946
    * - en_glitch
      - max 1.32 V
+     - 1.215
      - 1.2
      - 1.2
-     - 1.201
+     - 1.2
      - 1.206
-     - 1.206
      - 1.2
      - 1.2
+     - 1.208
      - 1.2
-     - 1.202
      - 1.199
-     - 1.2
+     - 1.21
      - 1.2
      - 1.2
    * - en_glitch_return
      - max 12 us
-     - 5.416
-     - 5.344
-     - 4.041
-     - 3.873
-     - 4.542
-     - 4.458
-     - 4.711
+     - 5.068
+     - 5.617
+     - 4.214
+     - 3.882
      - 4.292
-     - 4.607
-     - 4.835
-     - 3.759
-     - 3.905
-     - 5.334
+     - 4.574
+     - 4.781
+     - 4.302
+     - 4.831
+     - 5.085
+     - 3.808
+     - 4.234
+     - 5.797
    * - uvlo_rising
      - max 1.49 V
-     - 1.407
+     - 1.406
      - 1.411
      - 1.414
-     - 1.409
-     - 1.409
+     - 1.41
+     - 1.41
      - 1.408
      - 1.412
      - 1.407
@@ -451,30 +453,30 @@ benches are not run at the crossings.
      - min 1.1 V
      - 1.308
      - 1.312
-     - 1.317
+     - 1.316
      - 1.313
      - 1.313
      - 1.31
      - 1.314
      - 1.309
      - 1.312
-     - 1.316
+     - 1.315
      - 1.309
      - 1.313
      - 1.315
    * - en_window_off
      - max 50 mV
-     - 13.81
+     - 13.82
      - 25.15
      - 19.51
      - 11.93
      - 11.93
-     - 12.82
+     - 12.84
      - 23.12
-     - 12.08
+     - 12.1
      - 13.67
      - 22.81
-     - 13.81
+     - 13.82
      - 25.15
      - 19.51
    * - en_window_release
@@ -509,24 +511,24 @@ benches are not run at the crossings.
      - 1.2
    * - bias_loss
      - max 50 mV
-     - 0.0009024
-     - 0.1065
+     - 0.0009159
+     - 0.1064
      - 2.72
-     - 0.0004305
-     - 0.002029
-     - 0.000394
-     - 0.51
-     - 0.0003684
-     - 0.0004411
+     - 0.0004329
+     - 0.002059
+     - 0.0004017
+     - 0.5099
+     - 0.0003705
+     - 0.0004479
      - 2.185
-     - 0.0003973
-     - 0.1048
+     - 0.0003998
+     - 0.1047
      - 3.943
    * - bias_return
      - max 1.32 V
      - 1.2
      - 1.2
-     - 1.2
+     - 1.199
      - 1.2
      - 1.2
      - 1.2
@@ -537,6 +539,126 @@ benches are not run at the crossings.
      - 1.2
      - 1.2
      - 1.2
+   * - trim_low
+     - min 3 %
+     - 3.297
+     - 3.232
+     - 3.19
+     - 3.257
+     - 3.257
+     - 3.271
+     - 3.206
+     - 3.272
+     - 3.271
+     - 3.207
+     - 3.326
+     - 3.258
+     - 3.165
+   * - trim_high
+     - min 2.9 %
+     - 3.298
+     - 3.232
+     - 3.188
+     - 3.259
+     - 3.259
+     - 3.275
+     - 3.205
+     - 3.275
+     - 3.275
+     - 3.206
+     - 3.333
+     - 3.26
+     - 3.161
+   * - phase_margin_trim_10u
+     - min 45 deg
+     - 57.24
+     - 60.17
+     - 57.04
+     - 55.37
+     - 54.65
+     - 56.47
+     - 58.14
+     - 56.1
+     - 56.65
+     - 58.37
+     - 53.81
+     - 56.42
+     - 60.81
+   * - phase_margin_trim_1m
+     - min 45 deg
+     - 86.7
+     - 87.35
+     - 85.9
+     - 85.2
+     - 84.85
+     - 86.28
+     - 86.6
+     - 86.17
+     - 86.36
+     - 86.68
+     - 85.67
+     - 86.18
+     - 87.2
+   * - phase_margin_trim_10m
+     - min 45 deg
+     - 86.25
+     - 86.97
+     - 85.58
+     - 84.35
+     - 84.64
+     - 85.28
+     - 86.4
+     - 85.09
+     - 85.39
+     - 86.45
+     - 84.76
+     - 85.86
+     - 86.69
+   * - release_sink_trim
+     - min 0.05 mA
+     - 0.465
+     - 0.3362
+     - 0.3234
+     - 0.3922
+     - 0.4932
+     - 0.3755
+     - 0.3459
+     - 0.1976
+     - 0.4199
+     - 0.3438
+     - 0.357
+     - 0.3071
+     - 0.3549
+   * - release_pullup_trim
+     - min 10 uA
+     - 31.01
+     - 23.77
+     - 23.42
+     - 27.65
+     - 32.11
+     - 26.83
+     - 24.11
+     - 17.1
+     - 29.43
+     - 24.21
+     - 25.88
+     - 22.71
+     - 24.4
+   * - release_rest_trim
+     - max 3 uA
+     - 0.0017
+     - 0.0011
+     - 0.0013
+     - 0.0022
+     - 0.0022
+     - 0.0019
+     - 0.0012
+     - 0.0018
+     - 0.0018
+     - 0.0012
+     - 0.0017
+     - 0.001
+     - 0.0014
 
 Misses of binding and project rows:
 

@@ -3,14 +3,14 @@ NAGEL datasheet
 
 NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, and it needs no capacitor on VOUT beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by two capacitors together. A Miller capacitor Cc runs from the amplifier output GATE to VOUT, and a feedback capacitor Cf lies across the upper divider resistor R1. Cc splits the poles of the amplifier output and VOUT, and Cf adds a zero in the feedback path that recovers phase near the crossover.
 
-You supply VIN, a 0.9 V reference on VREF and a 2 uA bias current into IBIAS, and you drive EN. The divider R1 and R2 sets VOUT to VREF (1 + R1/R2), which is 1.2 V with the drawn ratio of 2 to 6 units. The output error is untrimmed, because the block has no trim yet.
+You supply VIN, a 0.9 V reference on VREF and a 2 uA bias current into IBIAS, and you drive EN. The divider R1 and R2 sets VOUT to VREF (1 + R1/R2), which is 1.2 V with the drawn ratio of 2 to 6 units. TRIM0 to TRIM4 move VOUT in steps of about 0.2 %, and code 16 is the untrimmed setting.
 
 EN low powers the regulator down. It then draws under 1 uA from VIN at typical and discharges VOUT to VSS through about 1 mA. The regulator also stays powered down while VIN is below its under-voltage threshold and while IBIAS is absent.
 
 Pins
 ----
 
-The pins are those of the cell nagel_ldo, 313.44 um by 163.57 um. Coordinates are from the cell's lower left corner.
+The pins are those of the cell nagel_ldo, 363.73 um by 194.59 um. Coordinates are from the cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -24,32 +24,57 @@ The pins are those of the cell nagel_ldo, 313.44 um by 163.57 um. Coordinates ar
    * - VIN
      - Supply input, 1.5 V to 1.98 V, and the source of the pass device
      - east
-     - y 126.96 to 134.96
+     - y 160.36 to 168.36
      - metal4
    * - VSS
      - Ground, and the substrate ring around the pass array
      - east
-     - y 104.21 to 105.21
+     - y 137.61 to 138.61
      - metal2
    * - VREF
      - Reference input, 0.9 V
      - west
-     - y 123.31 to 123.61
+     - y 153.71 to 154.02
      - metal2
    * - IBIAS
      - Bias current input, 2 uA flowing into the pin
      - west
-     - y 122.31 to 122.61
+     - y 152.71 to 153.02
      - metal2
    * - EN
      - Enable input referred to VIN, high for on. Tie it to VIN if you do not use it.
      - west
-     - y 121.31 to 121.61
+     - y 151.71 to 152.02
+     - metal2
+   * - TRIM0
+     - Trim input bit 0, the least significant, a static CMOS level referred to VIN
+     - west
+     - y 150.71 to 151.02
+     - metal2
+   * - TRIM1
+     - Trim input bit 1, a static CMOS level referred to VIN
+     - west
+     - y 149.71 to 150.02
+     - metal2
+   * - TRIM2
+     - Trim input bit 2, a static CMOS level referred to VIN
+     - west
+     - y 148.71 to 149.02
+     - metal2
+   * - TRIM3
+     - Trim input bit 3, a static CMOS level referred to VIN
+     - west
+     - y 147.71 to 148.02
+     - metal2
+   * - TRIM4
+     - Trim input bit 4, the most significant, a static CMOS level referred to VIN
+     - west
+     - y 146.71 to 147.02
      - metal2
    * - VOUT
      - Regulated output, 1.2 V. The divider senses VOUT at this pin.
      - east
-     - y 105.96 to 113.96
+     - y 139.36 to 147.36
      - metal4
 
 EN is a Schmitt trigger referred to VIN. Its levels below come from bench enable of ``signoff run signoff/nagel.toml``, which runs the schematic of nagel_enable alone at the four corners. Drive EN from a source on VIN, or tie it to VIN.
@@ -93,10 +118,12 @@ Block diagram
    EN ─────┼─────┼─►│ nagel_enable │         ┌──────┴───────┐                       │
            └─────┼─►│ EN, UVLO and ├── PDB ─►│nagel_divider │◄──────── VSENSE ──────┤
    VREF ─────────┼─►│ bias sense   │         │ R1 ‖ Cf, R2  │                       │
-                 │  └──────────────┘         └──────────────┘                       │
+                 │  └──────────────┘         │ nagel_trim   │                       │
+   TRIM0..4 ─────┼──────────────────────────►│ string, tree │                       │
+                 │                           └──────────────┘                       │
                  └── bleed, sink and discharge on VOUT ─────────────────────────────┘
 
-VIN and VSS reach every block and are not drawn. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT through REL on overshoot, and it pulls the gate down on undershoot. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. nagel_enable, nagel_bias, nagel_ea and nagel_divider are drawn together as the cell nagel_core, and the pass array as the cell nagel_pass.
+VIN and VSS reach every block and are not drawn. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT through REL on overshoot, and it pulls the gate down on undershoot. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. The divider's R1 ends at TOP and R2 begins at BOT, and nagel_trim's switch tree connects the tap of its fine string that TRIM0 to TRIM4 pick to FB. nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim are drawn together as the cell nagel_core, and the pass array as the cell nagel_pass.
 
 Operating conditions
 --------------------
@@ -190,162 +217,162 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - function_typical
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, typical corner
      - at most 3 %
-     - 0.0075
-     - 0.0075
-     - 0.0075
+     - 0.00675
+     - 0.00675
+     - 0.00675
      - extracted regulator
      - nagel.toml
      - met
    * - function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up
      - at most 3 %
-     - 0.0075
-     - 0.0075
-     - 0.05042
+     - 0.00675
+     - 0.00675
+     - 0.05092
      - extracted regulator
      - nagel.toml
      - met
    * - startup
      - Start of the 10 us VIN ramp until VOUT stays within 3% of 1.2 V, 10 uA load
      - at most 20 us
-     - 9.644
-     - 10.15
-     - 11.6
+     - 9.679
+     - 10.39
+     - 12.47
      - extracted regulator
      - nagel.toml
      - met
    * - phase_margin_10u
      - Loop phase margin at 10 uA load
      - at least 45 deg
-     - 56
-     - 56
-     - 61
+     - 55.5
+     - 55.5
+     - 60.78
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
    * - phase_margin_1m
      - Loop phase margin at 1 mA load
      - at least 45 deg
-     - 89.23
-     - 89.41
-     - 90.87
+     - 86.42
+     - 86.84
+     - 88.32
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
    * - phase_margin_10m
      - Loop phase margin at 10 mA load
      - at least 45 deg
-     - 86.42
-     - 86.51
-     - 88.08
+     - 85.9
+     - 85.96
+     - 87.14
      - extracted core and pass array, wiring from the extracted regulator
      - nagel.toml
      - met
    * - recovery_rise
      - Start of the rising load edge until VOUT stays within 12 mV of its final value
      - at most 2 us
+     - 1.008
      - 1.018
-     - 1.022
-     - 1.127
+     - 1.103
      - extracted regulator
      - nagel.toml
      - met
    * - recovery_fall
      - Start of the falling load edge until VOUT stays within 12 mV of its final value
      - at most 2 us
-     - 1.423
-     - 1.458
-     - 1.617
+     - 1.413
+     - 1.452
+     - 1.603
      - extracted regulator
      - nagel.toml
      - met
    * - undershoot
      - Peak VOUT drop below its value before the rising load edge
      - at most 250 mV
-     - 136.1
-     - 153.2
-     - 178.4
+     - 137.9
+     - 156.6
+     - 182.2
      - extracted regulator
      - nagel.toml
      - met
    * - overshoot
      - Peak VOUT rise above its value before the falling load edge
      - at most 250 mV
-     - 51.27
-     - 56.04
-     - 74.26
+     - 52.21
+     - 56.94
+     - 75.52
      - extracted regulator
      - nagel.toml
      - met
    * - output_error_mc
      - Untrimmed VOUT error from 1.2 V at 10 mA, worst of 40 mismatch samples
      - at most 3 %
-     - 0.00275
+     - 0.004
      -
-     - 0.6687
+     - 0.4607
      - extracted regulator
      - nagel.toml
      - met
    * - psrr_1k
      - PSRR at 1 kHz, 1 mA load
      - at least 40 dB
-     - 52.51
-     - 55.75
-     - 55.75
+     - 52.85
+     - 56.29
+     - 56.29
      - extracted regulator
      - nagel.toml
      - met
    * - psrr_1m
      - PSRR at 1 MHz, 1 mA load
      - at least 20 dB
-     - 0.6202
-     - 1.596
-     - 1.629
+     - 0.3957
+     - 1.242
+     - 1.319
      - extracted regulator
      - nagel.toml
      - missed (stretch)
    * - quiescent_current
      - Current from VIN at no load, the 2 uA bias input included
      - at most 100 uA
-     - 93.16
-     - 93.16
-     - 93.16
+     - 92.66
+     - 92.66
+     - 92.66
      - extracted regulator
      - nagel.toml
      - met
    * - output_noise
      - Output noise from 10 Hz to 100 kHz at 1 mA load
      - at most 60 uVrms
-     - 28.67
-     - 32.07
-     - 39.38
+     - 29.23
+     - 32.47
+     - 39.8
      - extracted regulator
      - nagel.toml
      - met (stretch)
    * - model_dc_10u
      - Model DC output against the transistors at 10 uA load
      - at most 2 mV
-     - 9.196e-05
-     - 0.0004855
-     - 0.0004877
+     - 0.001498
+     - 0.001498
+     - 0.02803
      - model, against the extracted regulator
      - nagel.toml
      - met
    * - model_dc_1m
      - Model DC output against the transistors at 1 mA load
      - at most 2 mV
-     - 5.195e-05
-     - 0.0006346
-     - 0.0006346
+     - 0.001197
+     - 0.001197
+     - 0.02991
      - model, against the extracted regulator
      - nagel.toml
      - met
    * - model_dc_10m
      - Model DC output against the transistors at 10 mA load
      - at most 2 mV
-     - 0.004292
-     - 0.004354
-     - 0.006771
+     - 0.0007726
+     - 0.0007726
+     - 0.4832
      - model, against the extracted regulator
      - nagel.toml
      - met
@@ -361,9 +388,9 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - ea_offset
      - nagel_ea with nagel_bias in unity gain through the pass gate, magnitude of v(FB) - v(REF)
      - at most 10 mV
-     - 0.0009
+     - 0.0283
      -
-     - 3.44
+     - 3.507
      - schematic amplifier and bias, extracted pass array
      - nagel.toml
      - met
@@ -371,33 +398,33 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT rise above its value before the rising load edge, within that window
      - at most 250 mV
      - 0
-     - 0.000461
-     - 0.000461
+     - 0.0002601
+     - 0.0003028
      - extracted regulator
      - nagel.toml
      - met
    * - dip_fall
      - Peak VOUT drop below its value before the falling load edge, within that window
      - at most 250 mV
-     - 4.317
-     - 6.43
-     - 6.933
+     - 5.901
+     - 8.212
+     - 8.603
      - extracted regulator
      - nagel.toml
      - met
    * - release_sink
      - Overshoot sink current out of VOUT with VOUT held 100 mV above 1.2 V
      - at least 0.05 mA
-     - 0.3075
-     - 0.4151
-     - 0.4151
+     - 0.3074
+     - 0.415
+     - 0.415
      - extracted core
      - nagel.toml
      - met
    * - release_pullup
      - Current into GATE from the amplifier and its release pull-up with VOUT held 100 mV above 1.2 V
      - at least 10 uA
-     - 22.73
+     - 22.72
      - 28.31
      - 28.31
      - extracted core
@@ -415,18 +442,18 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - recovery_fall_mc
      - Falling-edge recovery to within 12 mV, every one of 40 mismatch samples
      - at most 2 us
-     - 1.292
+     - 1.268
      -
-     - 1.742
+     - 1.752
      - extracted regulator
      - nagel.toml
      - met
    * - startup_mc
      - Start-up within 3% at 10 uA, every one of 40 mismatch samples
      - at most 20 us
-     - 9.57
+     - 9.61
      -
-     - 12.13
+     - 12.83
      - extracted regulator
      - nagel.toml
      - met
@@ -434,8 +461,8 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Falling-edge recovery to within 12 mV after steps from 10 uA to 0.15, 0.2, 0.3, 1, 2 and 3 mA
      - at most 2 us
      - 1.238
-     - 1.407
-     - 1.552
+     - 1.403
+     - 1.758
      - extracted regulator
      - nagel.toml
      - met
@@ -443,8 +470,8 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT while VIN ramps to its corner value in 1 us or 100 us, with the reference present from the start or ramping with VIN, 10 uA load
      - at most 1.32 V
      - 1.2
-     - 1.207
-     - 1.209
+     - 1.206
+     - 1.208
      - extracted regulator
      - nagel.toml
      - met
@@ -453,34 +480,34 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - at most 1.32 V
      - 1.2
      - 1.2
-     - 1.205
+     - 1.2
      - extracted regulator
      - nagel.toml
      - met
    * - headroom_1m
      - Least drain-source voltage above saturation of the folding sources, injectors, cascodes and NMOS mirror at 1 mA load
      - at least 50 mV
-     - 94.29
-     - 121.4
-     - 148.5
+     - 93.14
+     - 120.3
+     - 149.8
      - schematic amplifier, bias and divider, extracted pass array
      - nagel.toml
      - met
    * - headroom_10m
      - Least drain-source voltage above saturation of the folding sources, injectors, cascodes and NMOS mirror at 10 mA load
      - at least 50 mV
-     - 66.11
-     - 85.42
-     - 105.4
+     - 61.48
+     - 81.06
+     - 100.4
      - schematic amplifier, bias and divider, extracted pass array
      - nagel.toml
      - met
    * - wake_up
      - EN crossing VIN/2 until VOUT stays within 12 mV of its final value, 10 uA (load_ohms 0) and 120 Ohm loads
      - at most 10 us
-     - 4.167
-     - 4.754
-     - 4.89
+     - 4.457
+     - 5.181
+     - 5.622
      - extracted regulator
      - nagel.toml
      - met
@@ -489,24 +516,24 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - at most 1.32 V
      - 1.2
      - 1.2
-     - 1.205
+     - 1.2
      - extracted regulator
      - nagel.toml
      - met
    * - off_current_typical
      - Current into the VIN pin with EN low, 100 to 105 us after power-up, the IBIAS input excluded, 10 uA load
      - at most 1 uA
-     - 0.004235
-     - 0.004235
-     - 0.004235
+     - 0.004276
+     - 0.004276
+     - 0.004276
      - extracted regulator
      - nagel.toml
      - met
    * - off_current
      - Current into the VIN pin with EN low, 100 to 105 us after power-up, the IBIAS input excluded, 10 uA load
      - at most 10 uA
-     - 0.002355
-     - 0.004235
+     - 0.002379
+     - 0.004276
      - 3.336
      - extracted regulator
      - nagel.toml
@@ -514,8 +541,8 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - off_vout
      - VOUT 20 us after EN falls from regulation, 120 kOhm load
      - at most 50 mV
-     - 0.0002395
-     - 0.0009253
+     - 0.0002696
+     - 0.0009124
      - 3.946
      - extracted regulator
      - nagel.toml
@@ -524,24 +551,24 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - Peak VOUT when EN falls from regulation for 100 ns, 1 us or 10 us and returns, 10 uA (load_ohms 0) and 120 Ohm loads
      - at most 1.32 V
      - 1.2
-     - 1.21
-     - 1.21
+     - 1.216
+     - 1.216
      - extracted regulator
      - nagel.toml
      - met
    * - en_glitch_return
      - EN's return crossing VIN/2 until VOUT stays within 12 mV of its final value, after EN low for 100 ns, 1 us or 10 us
      - at most 12 us
-     - 3.553
-     - 4.729
-     - 4.856
+     - 2.754
+     - 5.101
+     - 5.249
      - extracted regulator
      - nagel.toml
      - met
    * - uvlo_rising
      - VIN at which PD releases on a 100 us ramp from 1.1 V to 1.5 V
      - at most 1.49 V
-     - 1.407
+     - 1.406
      - 1.41
      - 1.414
      - extracted regulator
@@ -550,9 +577,9 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - uvlo_rising_mc
      - VIN at which PD releases on a 100 us ramp from 1.1 V to 1.5 V, every one of 40 mismatch samples
      - at most 1.49 V
-     - 1.4
+     - 1.397
      -
-     - 1.425
+     - 1.428
      - extracted regulator
      - nagel.toml
      - met
@@ -561,7 +588,7 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - at least 1.1 V
      - 1.308
      - 1.312
-     - 1.317
+     - 1.316
      - extracted regulator
      - nagel.toml
      - met
@@ -586,7 +613,7 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
    * - en_window_off
      - Largest VOUT magnitude while EN rises and VIN is held at 1.25 V or 1.35 V, below the rising threshold, 10 uA load
      - at most 50 mV
-     - 11.96
+     - 11.97
      - 17.08
      - 25.15
      - extracted regulator
@@ -606,15 +633,15 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - at most 1.32 V
      - 1.2
      - 1.2
-     - 1.205
+     - 1.2
      - extracted regulator
      - nagel.toml
      - met
    * - bias_loss
      - Largest VOUT magnitude from 20 us to 60 us with IBIAS absent, EN high, 120 kOhm load
      - at most 50 mV
-     - 0.0003975
-     - 0.001319
+     - 0.0004001
+     - 0.001304
      - 3.943
      - extracted regulator
      - nagel.toml
@@ -624,25 +651,160 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - at most 1.32 V
      - 1.2
      - 1.2
-     - 1.204
+     - 1.2
      - extracted regulator
+     - nagel.toml
+     - met
+   * - trimmed_error
+     - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA with the code found at 27 C, VIN 1.8 V and 1 mA, every one of 40 mismatch samples
+     - at most 0.5 %
+     - 0.007079
+     -
+     - 0.2295
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - trim_step_min
+     - Smallest of the 31 steps of VOUT between neighbouring codes at 1 mA, in % of VOUT at code 16, negative where a step goes the wrong way
+     - at least 0.1 %
+     - 0.1969
+     - 0.1969
+     - 0.1997
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - trim_step_max
+     - Largest of the 31 steps of VOUT between neighbouring codes at 1 mA, in % of VOUT at code 16
+     - at most 0.3 %
+     - 0.2246
+     - 0.2246
+     - 0.2269
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - trim_low
+     - VOUT at code 0 below VOUT at code 16, 1 mA, in % of VOUT at code 16
+     - at least 3 %
+     - 3.191
+     - 3.252
+     - 3.297
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - trim_high
+     - VOUT at code 31 above VOUT at code 16, 1 mA, in % of VOUT at code 16
+     - at least 2.9 %
+     - 3.189
+     - 3.251
+     - 3.302
+     - extracted regulator
+     - nagel.toml
+     - met
+   * - model_trimmed_10u
+     - Model DC output against the extracted regulator at 10 uA load, both trimmed at 27 C, VIN 1.8 V and 1 mA
+     - at most 2 mV
+     - 0.001498
+     - 0.001498
+     - 0.02803
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - model_trimmed_1m
+     - Model DC output against the extracted regulator at 1 mA load, both trimmed at 27 C, VIN 1.8 V and 1 mA
+     - at most 2 mV
+     - 0.001197
+     - 0.001197
+     - 0.02991
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - model_trimmed_10m
+     - Model DC output against the extracted regulator at 10 mA load, both trimmed at 27 C, VIN 1.8 V and 1 mA
+     - at most 2 mV
+     - 0.0007726
+     - 0.0007726
+     - 0.4832
+     - model, against the extracted regulator
+     - nagel.toml
+     - met
+   * - model_trimmed_worst
+     - Model's worst trimmed error over 40 mismatch samples of its block runs and the three loads, half a step included, beside row trimmed_error
+     - at most 0.5 %
+     - 0.3291
+     - 0.3435
+     - 0.3745
+     - model, from block runs
+     - nagel.toml
+     - met
+   * - phase_margin_trim_10u
+     - Phase margin at 10 uA load with the trim at codes 0 and 31, the lower of the two breaks
+     - at least 45 deg
+     - 55.1
+     - 55.1
+     - 61.07
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - phase_margin_trim_1m
+     - Phase margin at 1 mA load with the trim at codes 0 and 31, the lower of the two breaks
+     - at least 45 deg
+     - 85.64
+     - 86.2
+     - 88.96
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - phase_margin_trim_10m
+     - Phase margin at 10 mA load with the trim at codes 0 and 31, the lower of the two breaks
+     - at least 45 deg
+     - 85.65
+     - 85.78
+     - 87.48
+     - extracted core and pass array, wiring from the extracted regulator
+     - nagel.toml
+     - met
+   * - release_sink_trim
+     - Overshoot sink current out of VOUT with VOUT held at 1.3 V times the code's nominal output over 1.2 V, trim at codes 0 and 31
+     - at least 0.05 mA
+     - 0.3052
+     - 0.4135
+     - 0.4164
+     - extracted core
+     - nagel.toml
+     - met
+   * - release_pullup_trim
+     - Current into GATE from the amplifier and its release pull-up with VOUT held at 1.3 V times the code's nominal output over 1.2 V, trim at codes 0 and 31
+     - at least 10 uA
+     - 22.65
+     - 28.31
+     - 28.31
+     - extracted core
+     - nagel.toml
+     - met
+   * - release_rest_trim
+     - Overshoot sink current out of VOUT at the code's nominal output, above what flows 2.5 % below it, trim at codes 0 and 31
+     - at most 3 uA
+     - 0.001
+     - 0.0014
+     - 0.0016
+     - extracted core
      - nagel.toml
      - met
    * - top_function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with the whole regulator drawn and extracted
      - at most 3 %
-     - 0.0075
-     - 0.0075
-     - 0.05042
+     - 0.00675
+     - 0.00675
+     - 0.05092
      - extracted regulator
      - nagel_ldo.toml
      - met
    * - core_function
      - Worst VOUT error from 1.2 V at 10 uA, 1 mA and 10 mA after power-up, with nagel_core drawn and extracted
      - at most 3 %
-     - 0.01158
-     - 0.02375
-     - 0.03842
+     - 0.01042
+     - 0.02233
+     - 0.03625
      - extracted core, schematic pass array
      - nagel_core.toml
      - met
@@ -660,10 +822,219 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
 
 .. end characteristics
 
+Output trim
+-----------
+
+The trim moves the FB tap along a fine string of 64 equal res_high_po segments between R1 and R2. A binary tree of pfet_01v8_lvt switches, one level a bit, connects the tap that TRIM0 to TRIM4 pick to FB. The switches sit in an n-well tied to the top of the string, so they conduct at slow_cold where the tap is at 0.9 V. No divider current flows through a switch, since the tree carries only the gate current of the amplifier's inputs. Cf runs from VSENSE to FB, across R1, the string above the tap and the tree, so FB follows a fast VOUT edge whatever the code. TRIM0 to TRIM4 are static CMOS inputs referred to VIN, and TRIM0 is the least significant bit. Code 0 gives the lowest VOUT and code 31 the highest. Code 16 puts 48 of the 64 segments above R2, so VOUT is 4/3 VREF there whatever the segments' value.
+
+You trim each part once, at 27 C, VIN 1.8 V and 1 mA of load, to the code whose VOUT is nearest 1.2 V, and hold that code over temperature, supply and load. The table gives VOUT at each code at typical and 1 mA, from bench trim_steps.
+
+.. begin trim codes, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM4 to TRIM0
+     - VOUT (V)
+     - From code 16 (%)
+   * - 0
+     - 0 0 0 0 0
+     - 1.16096
+     - -3.252
+   * - 1
+     - 0 0 0 0 1
+     - 1.16332
+     - -3.055
+   * - 2
+     - 0 0 0 1 0
+     - 1.16569
+     - -2.858
+   * - 3
+     - 0 0 0 1 1
+     - 1.16808
+     - -2.658
+   * - 4
+     - 0 0 1 0 0
+     - 1.17047
+     - -2.459
+   * - 5
+     - 0 0 1 0 1
+     - 1.17287
+     - -2.259
+   * - 6
+     - 0 0 1 1 0
+     - 1.17528
+     - -2.058
+   * - 7
+     - 0 0 1 1 1
+     - 1.17773
+     - -1.854
+   * - 8
+     - 0 1 0 0 0
+     - 1.18013
+     - -1.654
+   * - 9
+     - 0 1 0 0 1
+     - 1.18258
+     - -1.450
+   * - 10
+     - 0 1 0 1 0
+     - 1.18503
+     - -1.246
+   * - 11
+     - 0 1 0 1 1
+     - 1.18749
+     - -1.041
+   * - 12
+     - 0 1 1 0 0
+     - 1.18996
+     - -0.835
+   * - 13
+     - 0 1 1 0 1
+     - 1.19244
+     - -0.628
+   * - 14
+     - 0 1 1 1 0
+     - 1.19496
+     - -0.418
+   * - 15
+     - 0 1 1 1 1
+     - 1.19744
+     - -0.212
+   * - 16
+     - 1 0 0 0 0
+     - 1.19998
+     - +0.000
+   * - 17
+     - 1 0 0 0 1
+     - 1.20248
+     - +0.208
+   * - 18
+     - 1 0 0 1 0
+     - 1.20501
+     - +0.419
+   * - 19
+     - 1 0 0 1 1
+     - 1.20759
+     - +0.634
+   * - 20
+     - 1 0 1 0 0
+     - 1.21011
+     - +0.844
+   * - 21
+     - 1 0 1 0 1
+     - 1.21268
+     - +1.058
+   * - 22
+     - 1 0 1 1 0
+     - 1.21526
+     - +1.273
+   * - 23
+     - 1 0 1 1 1
+     - 1.21785
+     - +1.489
+   * - 24
+     - 1 1 0 0 0
+     - 1.22048
+     - +1.708
+   * - 25
+     - 1 1 0 0 1
+     - 1.22306
+     - +1.923
+   * - 26
+     - 1 1 0 1 0
+     - 1.22568
+     - +2.142
+   * - 27
+     - 1 1 0 1 1
+     - 1.22832
+     - +2.362
+   * - 28
+     - 1 1 1 0 0
+     - 1.23096
+     - +2.582
+   * - 29
+     - 1 1 1 0 1
+     - 1.23362
+     - +2.803
+   * - 30
+     - 1 1 1 1 0
+     - 1.23631
+     - +3.028
+   * - 31
+     - 1 1 1 1 1
+     - 1.23899
+     - +3.251
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end trim codes
+
+Bench trimmed_error repeats the trim on each of 40 mismatch samples at every corner. It finds the code by bisection at 27 C, VIN 1.8 V and 1 mA, then judges the error at the corner's temperature and supply at 10 uA, 1 mA and 10 mA. The table sets the worst trimmed error of the 40 samples beside the worst untrimmed error of row output_error_mc, which runs at slow_cold only, and beside the model's trimmed budget. The model's budget adds the worst of its own 40 samples' load-dependent offset to a whole half step, so it bounds the error from above, and its samples are not the same parts as the bench's. The last column is the largest difference at the three loads between the model's trimmed VOUT and the extracted regulator's, both for the part without mismatch (rows model_trimmed_10u, model_trimmed_1m and model_trimmed_10m).
+
+.. begin trimmed, written by scripts/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, row output_error_mc
+     - Trimmed, row trimmed_error
+     - Trimmed, model budget
+     - Model against the trimmed regulator, nominal part (mV)
+   * - typical
+     -
+     - 0.2143 %
+     - 0.3435 %
+     - 0.001498
+   * - slow_cold
+     - 0.4607 %
+     - 0.2295 %
+     - 0.3745 %
+     - 0.0199
+   * - slow_hot
+     -
+     - 0.2186 %
+     - 0.3556 %
+     - 0.008857
+   * - fast
+     -
+     - 0.2262 %
+     - 0.3291 %
+     - 0.4832
+
+Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
+
+.. end trimmed
+
+.. figure:: trim.png
+
+   VOUT against code at 1 mA, bench trim_steps on the extracted regulator at typical and slow_cold.
+
 DC error budget
 ---------------
 
-The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF + Vos) / beta, where beta = R2 / (R1 + R2) is the divider ratio and Vos the amplifier's input error. The model bench ``model/bench.py`` takes beta, R1, R2 and Vos at each load from operating points of the extracted core and pass array, at each corner. It holds VOUT at 1.2 V and GATE where the pass array delivers the load, and searches VSENSE for zero amplifier output current, so the adaptive bias sits at its closed-loop value. It reads Cf from the extracted core's capacitors between FB and VSENSE. Its parameters are these.
+The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF + Vos) / beta, where beta = R2 / (R1 + R2) is the divider ratio at the code in use and Vos the amplifier's input error. The model bench ``model/bench.py`` builds every term from block runs that hold no closed regulation loop, at each corner. The table names the run behind each quantity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Quantity
+     - Block run
+   * - beta, R1, R2, trim step
+     - Schematic divider and trim alone, VSENSE held at 1.2 V, foot switch on, at all 32 codes, at the corner's temperature and at 27 C.
+   * - Gate, gm, gds and sense current at each load
+     - Extracted pass array alone, VOUT held at 1.2 V, GATE searched for the load plus the divider's and the bias block's current, at the corner's VIN and at 1.8 V.
+   * - Vos and gain at each load
+     - Schematic amplifier and bias with PD and PDB from sources, VOUT and GATE held, ADPT fed by the pass array's sense finger at the load's gate, FB searched for zero output current. The gain is the ratio of the output current's slopes against FB and GATE.
+   * - Random ratio and offset
+     - The divider and amplifier runs on 40 mismatch samples, seeds 1 to 40.
+   * - Cf
+     - Capacitors between FB and VSENSE in the extracted core.
+
+Its parameters are these.
 
 .. begin model parameters, written by scripts/datasheet.py
 
@@ -683,48 +1054,48 @@ The Python model in ``model/nagel_model.py`` writes the output as VOUT = (VREF +
      - Gain at 10 mA (dB)
    * - typical
      - 0.7501
-     - 59.45
-     - 178.4
+     - 66.12
+     - 198.4
      - 5.897
-     - 0.09736
-     - 0.06972
-     - 0.04626
-     - 75.03
-     - 77.12
-     - 75.55
+     - 0.09773
+     - 0.06534
+     - 0.03999
+     - 74.42
+     - 75.19
+     - 72.26
    * - slow_cold
      - 0.7501
-     - 64.74
-     - 194.3
+     - 72.12
+     - 216.4
      - 6.621
-     - -0.001416
-     - -0.03175
-     - -0.09721
-     - 74.38
-     - 69.79
-     - 60.5
+     - -0.001226
+     - -0.03132
+     - -0.1062
+     - 75.32
+     - 75.2
+     - 71.24
    * - slow_hot
      - 0.7501
-     - 70.65
-     - 212.1
+     - 78.52
+     - 235.7
      - 6.621
-     - 0.1128
-     - 0.05101
-     - -0.001525
-     - 65.05
-     - 74.03
-     - 67.51
+     - 0.1093
+     - 0.04401
+     - -0.007106
+     - 63.7
+     - 72.62
+     - 71.63
    * - fast
      - 0.7501
-     - 54.63
-     - 164
+     - 60.63
+     - 182
      - 5.212
-     - 0.2476
-     - -0.3056
-     - -0.004144
-     - 37.52
-     - 57.88
-     - 57.75
+     - 0.2001
+     - -0.3255
+     - -0.02736
+     - 39.03
+     - 66.62
+     - 68.57
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
@@ -743,11 +1114,11 @@ The budget splits VOUT into these terms, each in mV at VOUT.
    * - Ratio
      - VREF / beta less the ideal output, the divider's ratio away from its drawn 3/4.
    * - Offset
-     - Vos at 10 uA and VIN 1.8 V, divided by beta.
+     - Vos at 1 mA and VIN 1.8 V, divided by beta.
    * - Load
-     - The change of Vos from 10 uA to the load, at VIN 1.8 V, divided by beta.
+     - The gate swing from 1 mA to the load, from the pass array's gm, divided by the amplifier's gain along the swing, plus the adaptive bias's offset at the load, all divided by beta.
    * - Line
-     - The change of Vos from VIN 1.8 V to the corner's VIN, at the load, divided by beta.
+     - The gate swing beyond the supply step from VIN 1.8 V to the corner's VIN, from gm and gds, divided by the gain, plus the amplifier's offset per volt of supply, all divided by beta.
    * - Random ratio
      - The largest change of VREF / beta over 40 mismatch samples.
    * - Random offset
@@ -755,7 +1126,7 @@ The budget splits VOUT into these terms, each in mV at VOUT.
    * - Worst untrimmed
      - The magnitude of the systematic error (the sum of the first five terms less 1.2 V), plus the magnitudes of both random terms.
 
-The output error is untrimmed, because the block has no trim. The worst untrimmed error is therefore the error that you must allow for.
+The worst untrimmed error is the error that you must allow for at code 16. The trimmed error is in the section on the output trim.
 
 .. begin budget, written by scripts/datasheet.py
 
@@ -775,33 +1146,33 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
    * - typical
      - 10 uA
      - 1.2000
-     - -0.1473
-     - 0.1298
+     - -0.1325
+     - 0.08711
+     - 0.04313
      - 0
-     - 0
-     - 2.192
-     - 6.458
-     - 8.667
+     - -1.483
+     - -5.485
+     - 6.97
    * - typical
      - 1 mA
      - 1.2000
-     - -0.1473
-     - 0.1298
-     - -0.03685
+     - -0.1325
+     - 0.08711
      - 0
-     - 2.192
-     - -5.78
-     - 8.026
+     - 0
+     - -1.483
+     - 5.274
+     - 6.803
    * - typical
      - 10 mA
      - 1.2000
-     - -0.1473
-     - 0.1298
-     - -0.06813
+     - -0.1325
+     - 0.08711
+     - -0.03668
      - 0
-     - 2.192
-     - -7.938
-     - 10.22
+     - -1.483
+     - 4.752
+     - 6.317
    * - typical
      - worst of the three
      -
@@ -811,37 +1182,37 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8513 %
+     - 0.5809 %
    * - slow_cold
      - 10 uA
      - 1.2000
-     - -0.1366
-     - 0.06882
-     - 0
-     - -0.07071
-     - 2.207
-     - 6.534
-     - 8.88
+     - -0.1227
+     - 0.03579
+     - 0.03458
+     - -0.07562
+     - -1.48
+     - -5.566
+     - 7.173
    * - slow_cold
      - 1 mA
      - 1.2000
-     - -0.1366
-     - 0.06882
-     - -0.03181
-     - -0.07933
-     - 2.207
-     - -5.759
-     - 8.145
+     - -0.1227
+     - 0.03579
+     - 0
+     - -0.08134
+     - -1.48
+     - 5.359
+     - 7.007
    * - slow_cold
      - 10 mA
      - 1.2000
-     - -0.1366
-     - 0.06882
-     - -0.07767
-     - -0.1208
-     - 2.207
-     - -8.051
-     - 10.52
+     - -0.1227
+     - 0.03579
+     - -0.05318
+     - -0.129
+     - -1.48
+     - 4.869
+     - 6.618
    * - slow_cold
      - worst of the three
      -
@@ -851,37 +1222,37 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8771 %
+     - 0.5978 %
    * - slow_hot
      - 10 uA
      - 1.2000
-     - -0.2216
-     - 0.2212
-     - 0
-     - -0.07083
-     - 2.141
-     - 6.528
-     - 8.74
+     - -0.2019
+     - 0.1308
+     - 0.08649
+     - -0.07502
+     - -1.488
+     - -5.61
+     - 7.157
    * - slow_hot
      - 1 mA
      - 1.2000
-     - -0.2216
-     - 0.2212
-     - -0.07553
-     - -0.0777
-     - 2.141
-     - -6.047
-     - 8.341
+     - -0.2019
+     - 0.1308
+     - 0
+     - -0.07654
+     - -1.488
+     - 5.395
+     - 7.03
    * - slow_hot
      - 10 mA
      - 1.2000
-     - -0.2216
-     - 0.2212
-     - -0.1037
-     - -0.1196
-     - 2.141
-     - -8.068
-     - 10.43
+     - -0.2019
+     - 0.1308
+     - -0.03768
+     - -0.1114
+     - -1.488
+     - 4.828
+     - 6.536
    * - slow_hot
      - worst of the three
      -
@@ -891,37 +1262,37 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8694 %
+     - 0.5964 %
    * - fast
      - 10 uA
      - 1.2000
-     - -0.1972
-     - 0.07172
-     - 0
-     - 0.2584
-     - 2.164
-     - 6.457
-     - 8.754
+     - -0.1796
+     - -0.4777
+     - 0.4974
+     - 0.2705
+     - -1.488
+     - -5.524
+     - 7.122
    * - fast
      - 1 mA
      - 1.2000
-     - -0.1972
-     - 0.07172
-     - -0.5273
-     - 0.04812
-     - 2.164
-     - -6.346
-     - 9.114
+     - -0.1796
+     - -0.4777
+     - 0
+     - 0.07564
+     - -1.488
+     - 5.313
+     - 7.382
    * - fast
      - 10 mA
      - 1.2000
-     - -0.1972
-     - 0.07172
-     - -0.1444
-     - 0.06711
-     - 2.164
-     - -8.26
-     - 10.63
+     - -0.1796
+     - -0.4777
+     - 0.3923
+     - 0.09356
+     - -1.488
+     - 4.737
+     - 6.396
    * - fast
      - worst of the three
      -
@@ -931,15 +1302,15 @@ The output error is untrimmed, because the block has no trim. The worst untrimme
      -
      -
      -
-     - 0.8855 %
+     - 0.6152 %
 
-The worst untrimmed error over the four corners and the 40 samples is 0.886 % at fast.
+The worst untrimmed error over the four corners and the 40 samples is 0.615 % at fast.
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
 .. end budget
 
-The model's VOUT is held against the extracted regulator's VOUT at the same corner and load, after a power-up with the load stepped from 10 uA to 1 mA and 10 mA. The specification holds the difference, dc_error, to at most 2 mV.
+The model's VOUT is held against the extracted regulator's VOUT at the same corner and load, from operating points at code 16. The specification holds the difference, dc_error, to at most 2 mV.
 
 .. begin agreement, written by scripts/datasheet.py
 
@@ -956,73 +1327,73 @@ The model's VOUT is held against the extracted regulator's VOUT at the same corn
      - 10 uA
      - 1.2
      - 1.2
-     - 0.0004855
+     - 0.001498
      - met
    * - typical
      - 1 mA
      - 1.2
      - 1.2
-     - 0.0006346
+     - 0.001197
      - met
    * - typical
      - 10 mA
      - 1.2
      - 1.2
-     - 0.004354
+     - 0.0007726
      - met
    * - slow_cold
      - 10 uA
      - 1.2
      - 1.2
-     - 0.0004877
+     - 0.003383
      - met
    * - slow_cold
      - 1 mA
      - 1.2
      - 1.2
-     - 5.195e-05
+     - 0.004078
      - met
    * - slow_cold
      - 10 mA
      - 1.2
      - 1.2
-     - 0.006771
+     - 0.0199
      - met
    * - slow_hot
      - 10 uA
      - 1.2
      - 1.2
-     - 0.000189
+     - 0.007879
      - met
    * - slow_hot
      - 1 mA
      - 1.2
      - 1.2
-     - 0.000414
+     - 0.007347
      - met
    * - slow_hot
      - 10 mA
      - 1.2
      - 1.2
-     - 0.006376
+     - 0.008857
      - met
    * - fast
      - 10 uA
      - 1.2
      - 1.2
-     - 9.196e-05
+     - 0.02803
      - met
    * - fast
      - 1 mA
      - 1.199
      - 1.199
-     - 0.000375
+     - 0.02991
      - met
    * - fast
      - 10 mA
      - 1.2
      - 1.2
-     - 0.004292
+     - 0.4832
      - met
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
@@ -1047,33 +1418,33 @@ The model builds the output noise from three sources, each integrated from 10 Hz
      - Regulator .noise (model bench)
      - Regulator .noise (row output_noise)
    * - typical
-     - 29.59
-     - 5.409
-     - 11.37
-     - 32.16
-     - 32.07
-     - 32.07
+     - 29.77
+     - 5.405
+     - 11.97
+     - 32.54
+     - 32.47
+     - 32.47
    * - slow_cold
-     - 26.35
-     - 4.759
-     - 10.42
-     - 28.74
-     - 28.67
-     - 28.67
+     - 26.75
+     - 4.754
+     - 10.97
+     - 29.3
+     - 29.23
+     - 29.23
    * - slow_hot
-     - 36.5
-     - 6.213
-     - 14.19
-     - 39.65
-     - 39.38
-     - 39.38
+     - 36.74
+     - 6.205
+     - 14.91
+     - 40.14
+     - 39.8
+     - 39.8
    * - fast
-     - 35.41
-     - 6.237
-     - 12.59
+     - 35.21
+     - 6.233
+     - 13.24
+     - 38.13
      - 38.09
-     - 37.96
-     - 37.96
+     - 38.09
 
 Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (verdict PASS).
 
@@ -1166,14 +1537,14 @@ A stretch row is printed and gates nothing. Every other row that is not met is l
      - Reason
    * - psrr_1m
      - at least 20 dB
-     - 1.629
-     - 0.6202
+     - 1.319
+     - 0.3957
      - missed (stretch)
      - stretch row psrr_1m is missed at every corner, best 1.63 dB at slow_cold and worst 0.62 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
    * - output_noise
      - at most 60 uVrms
-     - 28.67
-     - 39.38
+     - 29.23
+     - 39.8
      - met (stretch)
      - a stretch row is printed and gates nothing
 
@@ -1193,12 +1564,8 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
      - Reason
    * - psrr_1m_stretch
      - stretch row psrr_1m is missed at every corner, best 1.63 dB at slow_cold and worst 0.62 dB at slow_hot on the extracted regulator, against 20 dB; Cc ties the gate to VOUT at 1 MHz, so this architecture cannot reach it
-   * - trim
-     - the output trim of the specification's later work (TRIM0 to TRIM4, the fine string and its switch tree) is not built yet; design-review findings 23 and 26 wait on it
-   * - model_prediction
-     - design-review finding 16 is open: the model's VOUT is a DC search of the same closed-loop transistors, so the model rows cannot see a fault that moves VOUT; the model is to be rebuilt from open-loop block runs
    * - current_limit
-     - the current limit of the specification's later work is not built yet; design-review finding 18 is open: a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast
+     - the current limit of the specification's later work is not built yet; design-review finding 18 is open: a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast in the review's runs on the extracted regulator
 
 Written by ``scripts/datasheet.py`` from ``signoff/pending``.
 

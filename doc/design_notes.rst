@@ -104,3 +104,15 @@ Planted divider fault lost its header
 
 Three power-down benches misread a quiet output
    The stand-in tests of the new benches found three measurement faults. The wake-up and brown-out settling times had no floor, so a VOUT that never left its 12 mV band printed minus the edge time, -110 us on the wake-up bench. The bias-loss bench kept the signed maximum when VOUT sat at a steady negative level, so -40 mV printed as -40 rather than 40. Both settling times now floor at zero, as the glitch bench did, and the bias-loss figure is the larger magnitude. No figure of the regulator moved, since its VOUT leaves the band on every wake-up and is not flat in bias loss.
+
+First trim tree would not conduct at slow_cold
+   The plan's tree of pfet_01v8 switches with their wells at VIN would have seen its tap at 0.9 V with VIN at 1.5 V, below threshold at -40 C, and a tree of NMOS switches had 0.6 V of gate drive there. Five pfet_01v8_lvt of w=2 in series still measured about 43 kOhm at ss and -40 C in a DC run. The switches are now pfet_01v8_lvt of w=4 l=0.35 with their n-well on TOP, about 4 kOhm each there.
+
+Benches held the untrimmed output at the end codes
+   The release bench holds VOUT at 1.17, 1.2, 1.23 and 1.3 V, and the loop bench accepts its operating point only within a few mV of 1.2 V. At codes 0 and 31 the regulator sits 39 mV away, so the loop bench would print no margin and the release bench would judge its rest current 39 mV off the regulation point. Both benches now scale these levels by the code's nominal output, (6 + 48 x) / (6 + (64 - code) x) with x the segment over the divider unit, 0.01401.
+
+Trimmed budget missed with 16 um2 injectors
+   A trim at 1 mA leaves the mismatch of the adaptive-bias injectors XMA3 and XMA4, which carry about 12.5 uA a side at 10 mA. With four w=8 l=0.5 fingers a side, the model's worst load-dependent offset over 40 samples was 5.2 mV at VOUT at slow_cold, and its trimmed bound 0.491 % to 0.563 % against 0.5 %. The injectors and their diode XMAP are now eight w=8 l=1 fingers a side, four times the area at the same W/L of 64, so they stay saturated with 0.2 V across them. The load-dependent offset fell to 3.0 mV and the bound to 0.33 % to 0.37 % on the schematic at every corner. headroom_10m fell by 4.7 mV at slow_cold, and the other locked rows moved by less than 1 %.
+
+Trim string and tree halved Cf's lead at FB
+   With Cf from VSENSE to TOP, as first planned, FB reached Cf only through 16 segments of the string and five switches. The release after a 10 mA to 10 uA step then over-corrected into a dip of 10.3 mV on the schematic at typical, against 6.4 mV before the trim, and 12.4 mV after a 0.2 mA step, so VOUT left the 12 mV band a second time. On the extracted regulator 25 of 160 samples of recovery_fall_mc took longer than 2 us, worst 2.18 us at fast. Switch widths of 1, 2, 8 and 16 um gave dips of 17.9, 13.8, 13.1 and 16.0 mV after the 0.2 mA step against 12.4 mV at 4 um. Bypassing the tree with 1 Ohm still left 9.4 mV after the full step, and a 1.47 pF unit from TOP to FB 11.5 mV after the 0.2 mA step. Cf now runs from VSENSE to FB, so FB follows a fast edge without the tree. The dip is 7.7 mV at typical and 5.6 mV at slow_cold on the schematic. In ``signoff run signoff/nagel.toml`` on the extracted regulator, recovery_fall_mc is at most 1.75 us (slow_hot) and dip_fall at most 8.6 mV (fast).

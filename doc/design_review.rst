@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. The move of Cf to FB in the output trim was reviewed before it was built, by one reviewer with the specification and the changed plan only, on small decks of the divider, string and tree at every corner. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
    * - Recovery after partial load steps and the release at sf, 1.5 V, -40 C. A 1 mA step recovered in 2.12 us at fast, and at sf and -40 C the detector's FB side had no headroom, so the sink and the pull-up fell below their rows.
      - medium
      - The detector pair is nfet_01v8 instead of the low-threshold device, so its common source sits lower and the pair keeps its drain-source voltage. A low-threshold PMOS diode was tried for the same headroom and leaked 60 uA into the sink at rest at fast.
-     - Row recovery_fall_partial, worst 1.55 us for a 3 mA step at slow_hot, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted regulator: recovery_fall 1.38 us, release_sink 0.35 mA, release_pullup 24.9 uA, recovery_fall_partial at most 1.83 us.
+     - Row recovery_fall_partial, worst 1.76 us for a 0.3 mA step at slow_cold, against 2 us. ``make crossings`` at sf, 1.5 V, -40 C on the extracted regulator, with the trim at code 16: recovery_fall 1.38 us, release_sink 0.20 mA, release_pullup 17.1 uA, recovery_fall_partial at most 1.42 us.
    * - VOUT is unregulated while IBIAS is absent, since the bias block has no start-up. VOUT reached 1.7 V at fast on the first cut.
      - low
      - The start-up hold keeps GATE at VIN while the NMOS bias is down. The README asks for IBIAS no later than VIN.
@@ -101,8 +101,8 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - ``make crossings``, run once outside CI on the extracted regulator, gives restart_peak 1.200 V at ss_cold_high_supply (doc/crossings.rst).
    * - The model's DC agreement is built in. Its VOUT is a DC search of the same closed-loop transistors, so the divider_unit fault moved VOUT to 1.2601 V and the model still agreed within 1 uV.
      - high
-     - Not fixed yet. The model is to be rebuilt from block runs that hold no closed loop, together with the output trim.
-     - None yet. Listed as model_prediction in signoff/pending. Rows model_dc_10u, model_dc_1m and model_dc_10m still run and pass, but they cannot see this fault.
+     - The model bench now builds VOUT from block runs that hold no closed loop. Beta comes from the divider and trim alone, the gate, gm and gds from the pass array alone, and the offset and gain from the amplifier and bias with GATE held and FB searched for zero output current. The load and line terms are the gate swing from gm and gds over that gain.
+     - Rows model_dc_10u, model_dc_1m and model_dc_10m set this prediction against the extracted regulator at every corner, at most 0.48 mV (fast, 10 mA) against 2 mV, and rows model_trimmed_10u, model_trimmed_1m and model_trimmed_10m do so after a trim. The planted fault ea_pair_split draws the FB input device at half width and fails row ea_offset. Run once outside CI on a patched schematic at typical, before the injectors were lengthened and Cf moved to FB, it moved the model's VOUT to 1.22658, 1.22708 and 1.23009 V and the regulator's to 1.22659, 1.22712 and 1.23009 V.
    * - The main command failed on a fresh clone, since ``make typical`` did not build the extracted netlists that it simulates, and its banner called the run schematic.
      - medium
      - ``make typical`` builds the layout and the extractions first and names the netlist that it ran.
@@ -135,10 +135,14 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - medium
      - The wake-up repeats the start-up sequence with the boost in use, since power-down empties CT.
      - Rows wake_up, at most 4.89 us (slow_cold) against 10 us, and wake_peak, at most 1.205 V against 1.32 V, at 10 uA and 120 Ohm. Rows en_glitch and en_glitch_return, EN low for 100 ns, 1 us and 10 us, peak at most 1.210 V and return within 4.86 us. Row off_vout, at most 3.9 mV 20 us after EN falls with 120 kOhm.
-   * - A trim at 1 mA would not remove the offset at 10 mA, since the injectors' mismatch moves the offset by about 1.5 mV sigma between the loads. The trim tree of the plan would not conduct at slow_cold with pfet_01v8 switches.
-     - medium and high
-     - Not built yet. The trim comes later with low-threshold switches and a 0.2 % step.
-     - None yet. Listed as trim in signoff/pending.
+   * - The trim tree of the plan would not conduct at slow_cold. With VIN at 1.5 V the tap sits at 0.9 V, where an NMOS switch has 0.6 V of gate drive and a pfet_01v8 with its well at VIN is below threshold, so the tree would put a pole on the light-load crossover.
+     - high
+     - The 62 switches are pfet_01v8_lvt w=4 l=0.35 in an n-well tied to TOP, the top of the fine string, about 4 kOhm each at ss and -40 C.
+     - Rows phase_margin_trim_10u, phase_margin_trim_1m and phase_margin_trim_10m run bench loop at codes 0 and 31 at every corner, at least 55.1, 85.6 and 85.6 deg. Rows release_sink_trim, release_pullup_trim and release_rest_trim run bench release at both codes, at least 0.305 mA and 22.7 uA and at most 0.0016 uA. Rows trim_step_min and trim_step_max, 0.197 % to 0.227 % at typical and slow_cold.
+   * - A trim at 1 mA would not remove the offset at 10 mA, since the injectors' mismatch moves the offset by about 1.5 mV sigma between the loads. With half a 0.25 % step the trimmed error would be about 0.42 % before line, temperature and systematic terms.
+     - medium
+     - The step is 0.2 %, 64 segments of about 416 Ohm. The model carries the load-dependent offset of the adaptive bias as its own term of the trimmed budget.
+     - Row trimmed_error trims each of 40 mismatch samples at 27 C, VIN 1.8 V and 1 mA by bisection and judges it at every corner at 10 uA, 1 mA and 10 mA, at most 0.230 % (slow_cold). Row model_trimmed_worst, the model's bound over its own 40 samples with a whole half step, at most 0.375 % (slow_cold) after the injectors were made eight w=8 l=1 fingers a side. With the first injectors of 16 um2 the bound was 0.563 % at slow_cold.
    * - Plan review of nagel_enable: the bias-loss leaker must beat the current that the tail copies with the IBIAS source absent, 10 to 18 nA through the 100 MOhm across the source.
      - high
      - The leaker of six pfet_01v8 w=0.42 l=8 carries 0.08 uA at slow_cold to 0.36 uA at fast in operating points of the enable block's schematic, four times or more the copied current.
@@ -151,3 +155,27 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - low
      - The README's port table lists PD and PDB on nagel_enable, nagel_bias, nagel_ea and nagel_divider.
      - The README's Ports section, read against spice/.
+   * - Review of the trim's Cf placement: with Cf from VSENSE to TOP, FB's gain from VSENSE above 1 MHz fell to 0.07 to 0.38 over corners and codes in the reviewer's decks of the divider, string and tree, with up to 26 degrees of lag at 5 MHz. The release after a load fall over-corrected, and 25 of 160 samples of recovery_fall_mc took longer than 2 us on the extracted regulator, worst 2.18 us at fast.
+     - high
+     - Cf runs from VSENSE to FB, across R1, the string above the tap and the tree, with its top plate on FB. The reviewer's decks then gave 0.944 to 0.958 above 1 MHz with a small lead. The DC ratio is unchanged.
+     - Row recovery_fall_mc, 40 samples at every corner, at most 1.75 us (slow_hot). Row recovery_fall_partial, at most 1.76 us (slow_cold, 0.3 mA). Row dip_fall, at most 8.6 mV (fast).
+   * - Review of the trim's Cf placement: a string of 2 + 6 equal units with a 12.9 kOhm string between them puts code 16 at 1.224 V and the window at -1.8 % to +5.4 %.
+     - medium
+     - Does not hold for the built string. It has 64 segments, and the 33 below K31 are never tapped, so code 16 has 48 of 64 segments above R2 and gives 4/3 VREF whatever the segment's value.
+     - Rows trim_low and trim_high, 3.25 % down and 3.25 % up at typical, 3.30 % and 3.30 % at slow_cold. Row function_typical at code 16.
+   * - Review of the trim's Cf placement: with Cf on FB the plan's row "feedback pole through the tree above 5 MHz" no longer fits, since Cf's zero and pole fall at 0.19 to 0.55 MHz and move with code and corner.
+     - medium
+     - The loop is judged at codes 0 and 31 as well as 16, at every corner, in place of a pole figure.
+     - Rows phase_margin_trim_10u, phase_margin_trim_1m and phase_margin_trim_10m at codes 0 and 31, and phase_margin_10u, phase_margin_1m and phase_margin_10m at code 16, at every corner.
+   * - Review of the trim's Cf placement: Cf gives only 3.6 to 7.0 degrees of lead near the crossover, not the plan's 8.2.
+     - low
+     - None. The margin is carried by the Miller split and the bleed, and the phase margin rows judge it whole.
+     - The phase margin rows above.
+   * - Review of the trim's Cf placement: Cf starts empty and the tree is weak at low VOUT, so FB runs up to 150 mV above TOP on power-up and the wake-up at ss, -40 C and code 31 takes longer.
+     - medium
+     - None needed. Every wake-up repeats the start-up sequence with the boost.
+     - Row wake_up at code 16 at every corner. Bench wake at slow_cold, run once outside CI with ``--at code=31``, gave 5.96 us against 5.62 us at code 16, against 10 us.
+   * - Review of the trim's Cf placement: during an output short FB sits 0.24 to 0.27 V below VSS, and after the short's release at ff and 125 C FB starts 179 mV high, since leakage drained Cf. On a fast rising edge FB rises briefly above the tree's well.
+     - low
+     - FB carries only gates and p+ junctions in the tree's well, so no junction on FB conducts below VSS, and no n+ diode may be added to FB. The return from a short is for the current limit.
+     - Not run. The short-circuit return belongs to the current limit, listed as current_limit in signoff/pending.

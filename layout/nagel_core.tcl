@@ -46,8 +46,8 @@ set devices {
     pamp  XM34  pfet_01v8     8   2.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1 VIN F2} BP
     pamp  XM5   pfet_01v8     10  0.5 {F1/GATE*5}                  BPC
     pamp  XM6   pfet_01v8     10  0.5 {F2/X*5}                     BPC
-    pamp  XMA34 pfet_01v8     8   0.5 {F1 VIN F2 VIN F1 VIN F2 VIN F1} PA
-    pamp  XMAP  pfet_01v8     8   0.5 {VIN/PA*5}                   PA
+    pamp  XMA34 pfet_01v8     8   1   {F1 VIN F2 VIN F1 VIN F2 VIN F1 VIN F2 VIN F1 VIN F2 VIN F1} PA
+    pamp  XMAP  pfet_01v8     8   1   {VIN/PA*9}                   PA
     pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
     pamp  XCL   pfet_01v8_lvt 8   1   {GATE VIN}                   CT
 
@@ -106,7 +106,7 @@ set devices {
 }
 
 # Divider units, left to right, as top and bottom nets
-# B B B A A B B B between two dummies, R1 = A (VSENSE to FB), R2 = B (FB to VSS),
+# B B B A A B B B between two dummies, R1 = A (VSENSE to TOP), R2 = B (BOT to VSS),
 # then the 32 units of the under-voltage string and a last dummy. Nets S1 to S31
 # join neighbouring units of the string by a strap at their heads, so only its
 # taps reach the channels.
@@ -114,9 +114,9 @@ set divider {
     VSS    VSS
     R2M2   R2M3
     R2M2   R2M1
-    FB     R2M1
+    BOT    R2M1
     VSENSE R1M
-    FB     R1M
+    TOP    R1M
     R2M4   R2M3
     R2M4   R2M5
     FOOT   R2M5
@@ -157,6 +157,24 @@ set divider {
 }
 set divider_length 62
 
+# Fine trim string, its switch tree and its inverters
+# The 64 units of the string run in one row between two dummies on VSS, below
+# the rows, upright like the divider's units. Code k taps K(k), the joint of
+# units k and k + 1, at their top heads for even k and their bottom heads for
+# odd k. The tree of 31 two-finger switches sits over the first 32 units in
+# order, each node between its two children, so that each level needs one
+# track. Levels count from the taps, and each gives its pair of gate nets.
+# East of the tree, each bit has a PMOS and an NMOS of two fingers, TRIMn to
+# TnB on the first and TnB to Tn on the second.
+set fine_count 64
+set fine_length 2.4
+set tree_w 4
+set tree_l 0.35
+set tree_gates {{T0 T0B} {T1 T1B} {T2 T2B} {T3 T3B} {T4 T4B}}
+set inverter_w 1
+set inverter_l 0.5
+set inverter_pitch 4.22
+
 # Capacitor arrays of 27 um units, top to bottom
 # name, columns, rows, top plate, bottom plate
 set capacitors {
@@ -167,7 +185,7 @@ set capacitors {
 
 # Ports, and the spines on the east side
 # FB and CT meet their capacitors there, out from under the arrays.
-set west_ports {VREF IBIAS EN}
+set west_ports {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
 set east_ports {GATE VOUT ADPT VSENSE VIN VSS}
 set east_spines {FB CT GATE VOUT ADPT VSENSE VIN VSS}
 
@@ -182,11 +200,14 @@ set device_gap 0.5
 
 # Geometry of the generated devices, in um, measured from their cells
 # Strip k sits at (k - nf/2)(l + 0.29) and spans w, shifted by the gate contact
-# row, and the gate pads sit just beyond the strips.
+# row, and the gate pads sit just beyond the strips. The heads of a fine
+# string unit centre 2.2 um above and below its middle.
 array set strip_shift {n -0.155 p -0.18}
 array set pad_low {n 0.005 p 0.025}
 array set pad_high {n 0.235 p 0.255}
 set unit_pitch 1.17
+set fine_pitch 3.33
+set fine_head 2.2
 set capacitor_pitch 30.06
 set capacitor_centre 13.7
 
@@ -258,8 +279,8 @@ proc expand {nets} {
 
 # Generate the cells
 set cells [dict create]
-foreach {row name model w l strips gates} $devices {
-    set nf [expr {[llength [expand $strips]] - 1}]
+proc device_cell {model w l nf} {
+    global cells
     set key "$model $w $l $nf"
     if {![dict exists $cells $key]} {
         set p [sky130::sky130_fd_pr__${model}_defaults]
@@ -271,8 +292,15 @@ foreach {row name model w l strips gates} $devices {
         dict set p viagr 100
         dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$p]
     }
+    return [dict get $cells $key]
 }
-puts "nagel_core: [expr {[llength $devices] / 7}] devices in [dict size $cells] generated cells"
+foreach {row name model w l strips gates} $devices {
+    device_cell $model $w $l [expr {[llength [expand $strips]] - 1}]
+}
+set tree_cell [device_cell pfet_01v8_lvt $tree_w $tree_l 2]
+set inverter_cell(p) [device_cell pfet_01v8 $inverter_w $inverter_l 2]
+set inverter_cell(n) [device_cell nfet_01v8 $inverter_w $inverter_l 2]
+puts "nagel_core: [expr {[llength $devices] / 7}] devices, 31 trim switches and 10 trim inverters in [dict size $cells] generated cells"
 
 set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
 dict set p l $divider_length
@@ -280,6 +308,13 @@ dict set p nx [expr {[llength $divider] / 2}]
 dict set p viagl 100
 dict set p viagr 100
 set divider_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 {*}$p]
+
+set p [sky130::sky130_fd_pr__res_high_po_2p85_defaults]
+dict set p l $fine_length
+dict set p nx [expr {$fine_count + 2}]
+dict set p viagl 100
+dict set p viagr 100
+set fine_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 {*}$p]
 
 foreach {name nx ny top bottom} $capacitors {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -438,6 +473,77 @@ foreach x [list $dx1 $dx2] {
     terminal 0 B VSS $x divider [expr {$dy2 - 0.05}]
 }
 
+# Trim terminals
+# The trim's frame has x from the middle of the string and y from the middle of
+# the tree row. Its own gate tracks run above the row. Under the row run the
+# tracks of L0 to L3 and FB, then the loops to the bottom heads start, then
+# the string. Only TOP, FB, BOT, VIN, VSS and TRIM0 to TRIM4 rise into the
+# last channel, clear of the spines that stand above the tree.
+lassign [fixed_box $fine_cell] fx1 fy1 fx2 fy2
+lassign [fixed_box $tree_cell] tx1 ty1 tx2 ty2
+set tree_pitch [expr {$tree_l + 0.29}]
+set tree_low [expr {-$tree_w / 2.0 + $strip_shift(p)}]
+set inverter_half [expr {($inverter_l + 0.29) / 2.0}]
+
+proc fine_x {u} {
+    global fine_count fine_pitch
+    return [expr {($u - ($fine_count + 1) / 2.0) * $fine_pitch}]
+}
+
+set gate_nets [concat {*}$tree_gates]
+foreach net [lsort $gate_nets] {
+    set gate_y($net) [expr {$ty2 + $margin + [llength [array names gate_y]] * $track_pitch}]
+}
+for {set k 0} {$k <= 4} {incr k} {
+    set tree_track($k) [expr {$ty1 - $margin - $k * $track_pitch}]
+}
+set loop_y [expr {$tree_track(4) - 0.6}]
+set fine_y [expr {$loop_y - 3.65}]
+set fine_top [expr {$fine_y + $fine_head}]
+set fine_bottom [expr {$fine_y - $fine_head}]
+
+# Tree nodes in order, node p over unit p + 1, its level the count of trailing
+# ones in p
+set tree {}
+for {set p 0} {$p < 31} {incr p} {
+    set level 0
+    while {$p >> $level & 1} {
+        incr level
+    }
+    set j [expr {$p >> ($level + 1)}]
+    set below [expr {$level - 1}]
+    if {$level == 0} {
+        set strips [list K[expr {2 * $j}] L0_$j K[expr {2 * $j + 1}]]
+    } else {
+        set strips [list L${below}_[expr {2 * $j}] L${level}_$j L${below}_[expr {2 * $j + 1}]]
+    }
+    if {$level == 4} {
+        set strips [lreplace $strips 1 1 FB]
+    }
+    lappend tree [list [fine_x [expr {$p + 1}]] $level $strips]
+}
+
+# Inverters, PMOS and NMOS of each bit in turn
+set inverters {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    foreach type {p n} supply {VIN VSS} {
+        set x [expr {[fine_x 34] + [llength $inverters] * $inverter_pitch}]
+        lappend inverters [list $x $type $supply $bit]
+        lassign [fixed_box $inverter_cell($type)] ix1
+        terminal $row_count B TRIM$bit [expr {$x - $inverter_half}] trim [expr {$inverter_w / 2.0 + $pad_low($type)}]
+        terminal $row_count B $supply [expr {$x + $ix1}] trim 0
+    }
+}
+
+# TOP rises from the rings at both ends of the tree, the rings being bridged
+# between, and FB from the gap two nodes west of the root
+terminal $row_count B TOP [expr {[fine_x 1] + $tx1}] trim [expr {$ty2 - 0.05}]
+terminal $row_count B TOP [expr {[fine_x 31] + $tx2}] trim [expr {$ty2 - 0.05}]
+set fb_x [expr {[fine_x 14] + $fine_pitch / 2.0}]
+terminal $row_count B FB $fb_x trim [expr {$tree_track(4) - 0.2}]
+terminal $row_count B BOT [fine_x $fine_count] trim $fine_top
+terminal $row_count B VSS [fine_x [expr {$fine_count + 1}]] trim $fine_top
+
 # Tracks, one for each net in each zone of each channel
 set track_count [dict create]
 for {set c 0} {$c <= $row_count} {incr c} {
@@ -470,7 +576,7 @@ dict for {net count} $track_count {
         foreach t $terminals($c) {
             lassign $t zone name x owner
             if {$name eq $net} {
-                lappend xs [expr {$owner eq "divider" ? 0 : $x}]
+                lappend xs [expr {$owner in {divider trim} ? 0 : $x}]
             }
         }
     }
@@ -483,13 +589,15 @@ dict for {net count} $track_count {
 
 # Floorplan across
 # west ports, divider, west inner spines, rows, east inner spines, then the
-# east spines clear of the arrays, which cover all the rest
+# east spines clear of the arrays, which cover all the rest. The trim string
+# starts below the divider's west edge and may reach past the east spines.
 set x $margin
 foreach net $west_ports {
     set spine_x($net) $x
     set x [expr {$x + $spine_pitch}]
 }
 set divider_x [expr {$x + $margin - $dx1}]
+set trim_x [expr {$divider_x + $dx1 - $fx1}]
 set x [expr {$divider_x + $dx2 + $margin}]
 foreach net [lsort $west_inner] {
     set spine_x($net) $x
@@ -508,11 +616,12 @@ foreach net $east_spines {
     set spine_x($net) $x
     set x [expr {$x + $spine_pitch}]
 }
-set cell_width [expr {$x - $spine_pitch + $margin}]
+set cell_width [expr {max($x - $spine_pitch, $trim_x + $fx2) + $margin}]
 
 # Floorplan down, from the top at 0
 # Rows align on their strip side, so that their strips end on one channel edge.
 # The divider hangs from the first channel, and the last channel clears it.
+# The trim hangs below the last channel, its gate tracks first.
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
     if {$c == $row_count} {
@@ -535,6 +644,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 set channels_bottom $y
+set trim_y [expr {$channels_bottom - [tcl::mathfunc::max {*}[lmap net $gate_nets {set gate_y($net)}]] - $margin}]
 
 # Arrays, stacked from the top west corner, with room for the plate bars,
 # which alternate above and below the arrays
@@ -547,7 +657,7 @@ foreach {name nx ny top bottom} $capacitors {
     set y [expr {$y - ($by2 - $by1) - 4.0}]
     set side [expr {-$side}]
 }
-set cell_bottom [expr {min($channels_bottom, $arrays_bottom)}]
+set cell_bottom [expr {min($trim_y + $fine_y + $fy1 - $margin, $arrays_bottom)}]
 set y0 [expr {-$cell_bottom}]
 puts "nagel_core: [llength $west_inner] west and [llength $east_inner] east inner spines, cell [format %.2f $cell_width] um by [format %.2f $y0] um"
 
@@ -563,9 +673,12 @@ foreach row $row_names {
 
 # Position of a point given in a device's own frame
 proc at {owner x y} {
-    global dev rows_x divider_x divider_y
+    global dev rows_x divider_x divider_y trim_x trim_y
     if {$owner eq "divider"} {
         return [list [expr {$divider_x + $x}] [expr {$divider_y + $y}]]
+    }
+    if {$owner eq "trim"} {
+        return [list [expr {$trim_x + $x}] [expr {$trim_y + $y}]]
     }
     set d $dev($owner)
     set sign [expr {[dict get $d flip] ? -1 : 1}]
@@ -586,6 +699,119 @@ foreach net [array names strap_xs] {
     set xs $strap_xs($net)
     rect metal1 {*}[at divider [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$strap_y($net) - 0.15}]] \
         {*}[at divider [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$strap_y($net) + 0.15}]]
+}
+
+# Fine string, its straps, and its dummies tied to its ring on VSS
+place $fine_cell XFINE {*}[at trim 0 $fine_y]
+for {set u 1} {$u < $fine_count} {incr u} {
+    set y [expr {$u % 2 ? $fine_bottom : $fine_top}]
+    rect metal1 {*}[at trim [expr {[fine_x $u] + 1.0}] [expr {$y - 0.3}]] \
+        {*}[at trim [expr {[fine_x [expr {$u + 1}]] - 1.0}] [expr {$y + 0.3}]]
+}
+foreach u [list 0 [expr {$fine_count + 1}]] edge [list $fx1 $fx2] {
+    foreach y [list $fine_bottom $fine_top] {
+        rect metal1 {*}[at trim $edge [expr {$y - 0.3}]] {*}[at trim [fine_x $u] [expr {$y + 0.3}]]
+    }
+}
+
+# Tree, in its own n-well on TOP
+set n 0
+foreach node $tree {
+    lassign $node x level strips
+    place $tree_cell XW$n {*}[at trim $x 0]
+    incr n
+    foreach net [lindex $tree_gates $level] side {-1 1} {
+        set xg [expr {$x + $side * $tree_pitch / 2.0}]
+        rect metal1 {*}[at trim [expr {$xg - 0.15}] [expr {$tree_w / 2.0 + $pad_low(p)}]] {*}[at trim [expr {$xg + 0.15}] [expr {$gate_y($net) + 0.2}]]
+        via via1 {*}[at trim $xg $gate_y($net)]
+        lappend gate_xs($net) $xg
+    }
+    foreach k {0 1 2} net $strips {
+        set xs [expr {$x + ($k - 1) * $tree_pitch}]
+        if {[string match K* $net] && $k == 0} {
+            rect metal1 {*}[at trim [expr {$xs - 0.15}] $fine_top] {*}[at trim [expr {$xs + 0.15}] $tree_low]
+        } elseif {[string match K* $net]} {
+            # odd tap, over its unit in metal2 to the bottom head
+            rect metal1 {*}[at trim [expr {$xs - 0.15}] [expr {$loop_y - 0.2}]] {*}[at trim [expr {$xs + 0.15}] $tree_low]
+            via via1 {*}[at trim $xs $loop_y]
+            rect metal2 {*}[at trim [expr {$xs - 0.15}] [expr {$fine_bottom - 0.2}]] {*}[at trim [expr {$xs + 0.15}] [expr {$loop_y + 0.2}]]
+            via via1 {*}[at trim $xs $fine_bottom]
+        } else {
+            set track [expr {$k == 1 ? $level : $level - 1}]
+            rect metal1 {*}[at trim [expr {$xs - 0.15}] [expr {$tree_track($track) - 0.2}]] {*}[at trim [expr {$xs + 0.15}] $tree_low]
+            via via1 {*}[at trim $xs $tree_track($track)]
+            lappend tree_xs($net) $xs
+            set net_track($net) $track
+        }
+    }
+}
+rect nwell {*}[at trim [expr {[fine_x 1] + $tx1 - 0.265}] [expr {$ty1 - 0.265}]] \
+    {*}[at trim [expr {[fine_x 31] + $tx2 + 0.265}] [expr {$ty2 + 0.265}]]
+via via1 {*}[at trim $fb_x $tree_track(4)]
+lappend tree_xs(FB) $fb_x
+
+# Bridges between the rings, but for the gap of FB
+for {set u 1} {$u < 31} {incr u} {
+    if {abs([fine_x $u] + $fine_pitch / 2.0 - $fb_x) > 0.01} {
+        rect metal1 {*}[at trim [expr {[fine_x $u] + $tx2}] -0.15] {*}[at trim [expr {[fine_x [expr {$u + 1}]] + $tx1}] 0.15]
+    }
+}
+
+# K0 is TOP, so the first switch's ring joins it
+set x [lindex $tree 0 0]
+rect metal1 {*}[at trim [expr {$x + $tx1 - 0.115}] [expr {$ty1 - 0.3}]] {*}[at trim [expr {$x + $tx1 + 0.115}] [expr {$ty1 + 0.2}]]
+rect metal1 {*}[at trim [expr {$x + $tx1 - 0.115}] [expr {$ty1 - 0.3}]] {*}[at trim [expr {$x - $tree_pitch}] $ty1]
+
+# Inverters
+# The outputs rise in metal3 from their strips onto their gate tracks, and
+# the middle strip loops under the device to its ring.
+foreach inverter $inverters {
+    lassign $inverter x type supply bit
+    lassign [fixed_box $inverter_cell($type)] ix1 iy1
+    place $inverter_cell($type) XI$type$bit {*}[at trim $x 0]
+    set xg [expr {$x + $inverter_half}]
+    rect metal1 {*}[at trim [expr {$xg - 0.15}] [expr {$inverter_w / 2.0 + $pad_low($type)}]] {*}[at trim [expr {$xg + 0.15}] [expr {$gate_y(T${bit}B) + 0.2}]]
+    via via1 {*}[at trim $xg $gate_y(T${bit}B)]
+    lappend gate_xs(T${bit}B) $xg
+    foreach net [list T${bit}B T$bit] side {-1 1} {
+        set xs [expr {$x + $side * 2 * $inverter_half}]
+        rect metal1 {*}[at trim [expr {$xs - 0.15}] [expr {$strip_shift($type) - 0.3}]] {*}[at trim [expr {$xs + 0.15}] [expr {$strip_shift($type) + 0.3}]]
+        via via1 {*}[at trim $xs $strip_shift($type)]
+        via via2 {*}[at trim $xs $strip_shift($type)] 0.4
+        rect metal3 {*}[at trim [expr {$xs - 0.2}] $strip_shift($type)] {*}[at trim [expr {$xs + 0.2}] $gate_y($net)]
+        via via2 {*}[at trim $xs $gate_y($net)] 0.4
+        lappend gate_xs($net) $xs
+    }
+    set low [expr {-$inverter_w / 2.0 + $strip_shift($type)}]
+    rect metal1 {*}[at trim [expr {$x - 0.15}] [expr {$iy1 - 0.5}]] {*}[at trim [expr {$x + 0.15}] $low]
+    rect metal1 {*}[at trim [expr {$x + $ix1 - 0.115}] [expr {$iy1 - 0.5}]] {*}[at trim [expr {$x + 0.15}] [expr {$iy1 - 0.2}]]
+    rect metal1 {*}[at trim [expr {$x + $ix1 - 0.115}] [expr {$iy1 - 0.5}]] {*}[at trim [expr {$x + $ix1 + 0.115}] [expr {$iy1 + 0.2}]]
+}
+
+# Trim tracks
+foreach net [array names tree_xs] {
+    set y $tree_track($net_track($net))
+    rect metal2 {*}[at trim [expr {[tcl::mathfunc::min {*}$tree_xs($net)] - 0.2}] [expr {$y - 0.15}]] \
+        {*}[at trim [expr {[tcl::mathfunc::max {*}$tree_xs($net)] + 0.2}] [expr {$y + 0.15}]]
+}
+foreach net $gate_nets {
+    set y $gate_y($net)
+    rect metal2 {*}[at trim [expr {[tcl::mathfunc::min {*}$gate_xs($net)] - 0.2}] [expr {$y - 0.15}]] \
+        {*}[at trim [expr {[tcl::mathfunc::max {*}$gate_xs($net)] + 0.2}] [expr {$y + 0.15}]]
+}
+
+# Trim risers clear of every other net's spine
+foreach t $terminals($row_count) {
+    lassign $t zone net x owner
+    if {$owner ne "trim"} {
+        continue
+    }
+    set x [lindex [at trim $x 0] 0]
+    foreach spine [array names spine_x] {
+        if {$spine ne $net && abs($spine_x($spine) - $x) < 0.6} {
+            error "the trim riser of $net at $x meets the spine of $spine"
+        }
+    }
 }
 
 # N-well over both PMOS rows and the channel between them
@@ -647,19 +873,21 @@ foreach track [array names track_xs] {
 }
 
 # Port stubs out to the cell edges, in the second row band where no track runs
+# The west and east stubs share heights, as they run to opposite edges.
 set stub_row [lindex $row_names 1]
-set y [expr {$row_top($stub_row) - 1.0}]
-foreach net [concat $west_ports $east_ports] {
-    set edge [expr {$net in $west_ports ? 0 : $cell_width}]
-    set reach [expr {$spine_x($net) + ($edge > 0 ? -0.2 : 0.2)}]
-    rect metal2 $edge [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
-    via via1 $spine_x($net) $y
-    lappend spine_ys($net) $y
-    set port_at($net) [list $edge $y]
-    set y [expr {$y - 1.0}]
-}
-if {$y < $row_bottom($stub_row)} {
-    error "the port stubs do not fit in row $stub_row"
+foreach ports [list $west_ports $east_ports] edge [list 0 $cell_width] {
+    set y [expr {$row_top($stub_row) - 1.0}]
+    foreach net $ports {
+        set reach [expr {$spine_x($net) + ($edge > 0 ? -0.2 : 0.2)}]
+        rect metal2 $edge [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
+        via via1 $spine_x($net) $y
+        lappend spine_ys($net) $y
+        set port_at($net) [list $edge $y]
+        set y [expr {$y - 1.0}]
+    }
+    if {$y < $row_bottom($stub_row)} {
+        error "the port stubs do not fit in row $stub_row"
+    }
 }
 
 # Free heights for via stacks, in the other row bands and below the channels

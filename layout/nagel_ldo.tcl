@@ -76,8 +76,9 @@ proc pin {name layer number class use x1 y1 x2 y2} {
 # The core's ports are met2 stubs 0.3 um wide on its edges, at the heights that
 # its script prints.
 array set core_port {
-    VREF 123.46 IBIAS 122.46 EN 121.46 GATE 120.46 VOUT 119.46
-    ADPT 118.46 VSENSE 117.46 VIN 116.46 VSS 115.46
+    VREF 153.86 IBIAS 152.86 EN 151.86 TRIM0 150.86 TRIM1 149.86
+    TRIM2 148.86 TRIM3 147.86 TRIM4 146.86
+    GATE 153.86 VOUT 152.86 ADPT 151.86 VSENSE 150.86 VIN 149.86 VSS 148.86
 }
 set pass_gate 13.5
 set pass_sense 7.4
@@ -212,12 +213,12 @@ up12 [expr {$cell_east - 0.5}] $y
 set pad_x [expr {$cell_east - $pad_length + 0.5}]
 pin VIN metal4 1 inout power $pad_x $pad_bottom($vin_bottom) $cell_east $pad_top($vin_bottom)
 pin VSS metal2 2 inout ground [expr {$cell_east - 1.0}] [expr {$y - 0.5}] $cell_east [expr {$y + 0.5}]
-foreach net {VREF IBIAS EN} number {3 4 5} {
+foreach net {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} number {3 4 5 6 7 8 9 10} {
     set y $core_port($net)
     rect metal2 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
     pin $net metal2 $number input signal 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 }
-pin VOUT metal4 6 output power $pad_x $pad_bottom($vout_bottom) $cell_east $pad_top($vout_bottom)
+pin VOUT metal4 11 output power $pad_x $pad_bottom($vout_bottom) $cell_east $pad_top($vout_bottom)
 
 select top cell
 lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2

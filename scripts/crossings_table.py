@@ -6,7 +6,8 @@ import sys
 import tomllib
 
 RUNS = pathlib.Path("build/crossings")
-BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr", "wake", "glitch", "uvlo", "brownout", "bias_loss", "en_window"]
+BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr", "wake", "glitch", "uvlo", "brownout", "bias_loss", "en_window",
+           "trim_steps", "trimmed_error"]
 CONFIG = pathlib.Path("crossings/nagel_crossings.toml")
 ROWS = [pathlib.Path("signoff/nagel.limits.toml"), pathlib.Path("signoff/nagel.toml")]
 OUT = pathlib.Path("doc/crossings.rst")
@@ -46,7 +47,9 @@ def main():
         "crossing below is a corner of the specification's ranges that CI does not run. A figure",
         "marked MISS is outside its row's limit, and a row that sweeps a parameter shows its worst",
         "value. The mismatch runs, the accuracy, offset, quiescent-current, noise and pass-drive",
-        "benches are not run at the crossings.",
+        "benches are not run at the crossings. Benches trim_steps and trimmed_error run there without",
+        "mismatch, but rows trimmed_error (40 samples) and trim_step_min and trim_step_max (typical and",
+        "slow_cold only) take no figure from them, so of their rows only trim_low and trim_high appear below.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

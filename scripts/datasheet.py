@@ -53,8 +53,11 @@ MODEL_NAMES = (
         ("line", "mv"), ("model_vout", "v"), ("regulator_vout", "v"), ("dc_error", "mv"),
         ("random_ratio", "mv"), ("random_offset", "mv"), ("worst_error", "mv"))]
     + [f"noise_{term}_uvrms" for term in ("amplifier", "reference", "divider", "model", "regulator")]
+    + ["model_trimmed_worst_pct"] + [f"trimmed_dc_error_{load}_mv" for load in LOADS]
 )
 MODEL_LIMIT_MV = 2
+TRIM_CODES = 32
+TRIM_MIDDLE = 16
 
 
 class Sources:
@@ -129,6 +132,37 @@ class Sources:
         self.values[config] = table
         return table
 
+    def log_figures(self, path, names, missing):
+        """The 'name = number' lines of a run log, each name once."""
+        print(f"datasheet: reading {path}", flush=True)
+        found = {}
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            self.problem(f"{path} is missing; {missing}")
+            return found
+        for name in names:
+            match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if not match:
+                self.problem(f"{path} has no line '{name} = number'")
+                continue
+            try:
+                found[name] = float(match.group(1))
+            except ValueError:
+                self.problem(f"{path}: unreadable value in '{match.group(0)}'")
+        return found
+
+    def bench_log(self, bench, corner, names):
+        """A bench's figures at one corner, no mismatch."""
+        path = self.folder("nagel") / "spec" / bench / corner / "run.log"
+        return self.log_figures(path, names, f"bench {bench} has not run at {corner}")
+
+    def model(self, corner):
+        """The model bench's figures at one corner."""
+        if corner not in self.logs:
+            path = self.folder("nagel") / "spec" / "model" / corner / "command.log"
+            self.logs[corner] = self.log_figures(path, MODEL_NAMES, f"the model bench has not run at {corner}")
+        return self.logs[corner]
     def model(self, corner):
         """The model bench's 'name = number' lines at one corner."""
         if corner in self.logs:
@@ -201,6 +235,8 @@ def source(config, row, netlist):
     bench = row["figure"].split(".")[0]
     if row["name"] in results_table.SCHEMATIC_BLOCKS | results_table.SCHEMATIC_ENABLE:
         return SCHEMATIC_SOURCES.get(bench, "schematic amplifier and bias, extracted pass array")
+    if row["name"] in results_table.MODEL_BUDGET:
+        return "model, from block runs"
     if config == "nagel":
         return BENCH_SOURCES.get(bench, CONFIG_SOURCES[config])
     return CONFIG_SOURCES[config]
@@ -341,6 +377,38 @@ def noise(sources):
     return list_table(header, table)
 
 
+def trim_codes(sources):
+    names = [f"trim_vout_{code}_v" for code in range(TRIM_CODES)]
+    log = sources.bench_log("trim_steps", "typical", names)
+    middle = log.get(f"trim_vout_{TRIM_MIDDLE}_v")
+    table = []
+    for code in range(TRIM_CODES):
+        vout = log.get(f"trim_vout_{code}_v")
+        bits = " ".join(str((code >> bit) & 1) for bit in reversed(range(5)))
+        change = None if vout is None or middle is None else (vout / middle - 1) * 100
+        table.append([code, bits, "" if vout is None else f"{vout:.5f}", "" if change is None else f"{change:+.3f}"])
+    return list_table(["Code", "TRIM4 to TRIM0", "VOUT (V)", "From code 16 (%)"], table)
+
+
+def trimmed(sources):
+    rows = {"trimmed_error": {}, "output_error_mc": {}}
+    for row in rows:
+        for where, value, _ in sources.figures("nagel").get(row, []):
+            corner = where.split(" ")[0]
+            rows[row][corner] = max(value, rows[row].get(corner, value))
+    table = []
+    for corner in corner_names():
+        log = sources.model(corner)
+        cells = [rows["output_error_mc"].get(corner), rows["trimmed_error"].get(corner),
+                 log.get("model_trimmed_worst_pct")]
+        agreement = [log.get(f"trimmed_dc_error_{load}_mv") for load in LOADS]
+        worst = None if None in agreement else max(agreement)
+        table.append([corner] + [percent(value) for value in cells] + [number(worst)])
+    header = ["Corner", "Untrimmed, row output_error_mc", "Trimmed, row trimmed_error",
+              "Trimmed, model budget", "Model against the trimmed regulator, nominal part (mV)"]
+    return list_table(header, table)
+
+
 # Open items
 
 @functools.cache
@@ -461,6 +529,10 @@ def main():
     tables["agreement"] = (agreement(sources), ["nagel"])
     print("datasheet: noise", flush=True)
     tables["noise"] = (noise(sources), ["nagel"])
+    print("datasheet: trim codes", flush=True)
+    tables["trim codes"] = (trim_codes(sources), ["nagel"])
+    print("datasheet: trimmed error", flush=True)
+    tables["trimmed"] = (trimmed(sources), ["nagel"])
     print("datasheet: unmet and stretch rows", flush=True)
     tables["unmet"] = (unmet(sources), CONFIGS)
     tables["open items"] = (open_items(), None)

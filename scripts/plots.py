@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -16,6 +17,7 @@ REGULATOR = "extracted regulator"
 CELLS = "extracted core and pass array"
 LOADS = ("10u", "1m", "10m")
 SIZE_LIMIT = 100_000
+TRIM_CODES = 32
 
 
 def read(path, columns=2):
@@ -154,6 +156,35 @@ def wake_plot(run, label, out):
     save(figure, out)
 
 
+def trim_codes(path):
+    """VOUT at each code from a trim_steps log."""
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing; run make signoff first")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^trim_vout_(\d+)_v = (\S+)$", line)
+        if match:
+            values[int(match.group(1))] = float(match.group(2))
+    if sorted(values) != list(range(TRIM_CODES)):
+        sys.exit(f"plots: {path} does not hold VOUT at all {TRIM_CODES} codes")
+    return np.array([values[code] for code in range(TRIM_CODES)])
+
+
+def trim_plot(run, label, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in ("typical", "slow_cold"):
+        vout = trim_codes(run / "trim_steps" / corner / "run.log")
+        axis.plot(range(TRIM_CODES), vout, marker=".", label=corner)
+    axis.axhline(1.2, color="grey", linewidth=0.5)
+    axis.set_xlabel("trim code", fontsize=8)
+    axis.set_ylabel("VOUT (V)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle(f"VOUT against trim code, 1 mA load\n({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("--run", default=str(RUN), help="spec folder of the run")
@@ -169,6 +200,7 @@ def main():
     noise_plot(run, label, target / "noise.png")
     startup_plot(run, label, target / "startup.png")
     wake_plot(run, label, target / "wake.png")
+    trim_plot(run, label, target / "trim.png")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,11 @@ SCHEMATIC_BLOCKS = {"ea_offset", "headroom_1m", "headroom_10m"}
 SCHEMATIC_ENABLE = {"en_high_level", "en_low_level"}
 
 # These rows compare the model with the extracted regulator.
-MODEL_ROWS = {"model_dc_10u", "model_dc_1m", "model_dc_10m"}
+MODEL_ROWS = {"model_dc_10u", "model_dc_1m", "model_dc_10m", "model_trimmed_10u", "model_trimmed_1m",
+              "model_trimmed_10m"}
+
+# This row is the model's own budget, from its block runs.
+MODEL_BUDGET = {"model_trimmed_worst"}
 
 
 def rows():
@@ -91,6 +95,8 @@ def table():
             source = "schematic enable block"
         if name in MODEL_ROWS:
             source = "model against extracted"
+        if name in MODEL_BUDGET:
+            source = "model"
         lines.append(f"| {name} | {limit(row)} | {typical_text} | {value:.4g} | {where} | {source} | {status} |")
     return "\n".join(lines)
 

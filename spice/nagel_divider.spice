@@ -1,14 +1,14 @@
 * NAGEL divider and compensation
 
-.subckt nagel_divider VSENSE FB VOUT GATE VSS PDB
+.subckt nagel_divider VSENSE TOP BOT FB VOUT GATE VSS PDB
 
-* R1, two 30 kOhm units from VSENSE to FB
+* R1, two 30 kOhm units from VSENSE to TOP, the top of the trim string
 * 62 um at 0.69 um wide is 90 squares at 325 Ohm a square, plus the heads
 XR1A VSENSE R1M VSS sky130_fd_pr__res_high_po w=0.69 l=62
-XR1B R1M FB VSS sky130_fd_pr__res_high_po w=0.69 l=62
+XR1B R1M TOP VSS sky130_fd_pr__res_high_po w=0.69 l=62
 
-* R2, six units from FB to VSS
-XR2A FB R2M1 VSS sky130_fd_pr__res_high_po w=0.69 l=62
+* R2, six units from BOT, the foot of the trim string, to VSS
+XR2A BOT R2M1 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2B R2M1 R2M2 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2C R2M2 R2M3 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2D R2M3 R2M4 VSS sky130_fd_pr__res_high_po w=0.69 l=62
@@ -20,8 +20,10 @@ XR2F R2M5 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=62
 * bin, whose Eta0 is negative at ff.
 XFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Cf across R1, four 27 um units, 5.9 pF
-* top plate on FB keeps the bottom plate's substrate load off the high-impedance node
+* Cf from VSENSE to FB, four 27 um units, 5.9 pF
+* It spans R1, the string above the tap and the tree, so FB follows a fast VOUT
+* edge without the tree's delay. Top plate on FB keeps the bottom plate's
+* substrate load off the high-impedance node.
 XCF1 FB VSENSE sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCF2 FB VSENSE sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCF3 FB VSENSE sky130_fd_pr__cap_mim_m3_1 w=27 l=27

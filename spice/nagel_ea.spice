@@ -57,19 +57,35 @@ XMAD ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.5
 XMAT TAIL ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAN PA ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* injectors, W/L 64 so they stay saturated with 0.2 V across them at 10 uA
-XMAPA PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMAPB PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMAPC PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMAPD PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA3A F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA3B F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA3C F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA3D F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA4A F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA4B F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA4C F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA4D F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* injectors, eight fingers a side, W/L 64 so they stay saturated with 0.2 V
+* across them at 10 uA
+* A trim at 1 mA leaves the injectors' mismatch at 10 mA. Four l=0.5 fingers,
+* 16 um2 a side, let it move VOUT by up to 5.2 mV over 40 samples at slow_cold,
+* and eight l=1 fingers, 64 um2 a side, by up to 3.0 mV.
+XMAPA PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPB PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPC PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPD PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPE PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPF PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPG PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPH PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3A F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3B F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3C F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3D F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3E F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3F F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3G F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3H F1 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4A F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4B F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4C F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4D F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4E F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4F F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4G F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA4H F2 PA VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * large-error detector, a second pair on a 14 uA tail of seven NMOS units
 * The pair is 1.01 um long for the same reason as the adaptive-bias fingers.

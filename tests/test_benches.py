@@ -70,9 +70,9 @@ def ngspice():
     return path
 
 
-def build_deck(bench, stand_ins, vdd, params):
+def build_deck(bench, stand_ins, vdd, params, temp=27):
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    header = [lines[0], f".param vdd={vdd}", ".temp 27"]
+    header = [lines[0], f".param vdd={vdd}", f".temp {temp}"]
     header += [f".param {name}={value}" for name, value in params.items()]
     header += [f'.include "{CASES / name}"' for name in stand_ins]
     # ngspice keeps the last definition, so the deck's own default must go
@@ -81,8 +81,8 @@ def build_deck(bench, stand_ins, vdd, params):
     return "\n".join(header + body) + "\n"
 
 
-def simulate(tmp_path, bench, stand_ins, vdd=1.8, params=None, clean=True):
-    deck = build_deck(bench, stand_ins, vdd, params or {})
+def simulate(tmp_path, bench, stand_ins, vdd=1.8, params=None, clean=True, temp=27):
+    deck = build_deck(bench, stand_ins, vdd, params or {}, temp)
     (tmp_path / f"{bench}.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([ngspice(), "-b", f"{bench}.sp"], cwd=tmp_path,
@@ -333,6 +333,21 @@ def test_loop_unstable_prints_negative_margin(tmp_path):
         assert not run.printed(f"gm_vsense_{load}_db")
 
 
+def test_loop_regulation_check_follows_code(tmp_path):
+    # VOUT at 1.2 V x 1.0325 is regulated at code 31, and 39 mV high at code 16
+    params = dict(LOOP_BASE, vout_target=1.2 * code_scale(31), code=31)
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    assert "VOUT is not regulated" not in run.text
+    for load in LOADS:
+        assert run.printed(f"pm_{load}_deg"), f"pm_{load}_deg not printed at code 31"
+
+    params["code"] = 16
+    run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
+    assert "VOUT is not regulated" in run.text
+    for load in LOADS:
+        assert not run.printed(f"pm_{load}_deg"), f"pm_{load}_deg printed at code 16"
+
+
 def test_loop_unregulated_prints_no_margin(tmp_path):
     params = dict(LOOP_BASE, vout_target=1.1)
     run = simulate(tmp_path, "loop", ["loop_two_loops.spice", "wires_ideal.spice"], params=params)
@@ -511,6 +526,27 @@ def test_release_known_currents(tmp_path):
     run.check("sink_30mv_ma", (sink[1.23] - sink[1.17]) * 1e3, 1e-4)
     run.check("sink_ma", (sink[1.3] - sink[1.17]) * 1e3, 1e-4)
     run.check("pullup_30mv_ua", pullup[1.23] * 1e6, 0.01)
+    run.check("pullup_ua", pullup[1.3] * 1e6, 0.01)
+
+
+def code_scale(code):
+    # nominal output at a code over 1.2 V, R2 six units and a segment 0.01401 of a unit
+    segment = 0.01401
+    return (6 + 48 * segment) / (6 + (64 - code) * segment)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_release_levels_follow_code(tmp_path, code):
+    run = simulate(tmp_path, "release", ["release_known_currents.spice"], params={"code": code})
+
+    # every held level moves with the nominal output, 0.9675 at code 0 and 1.0325 at 31
+    scale = code_scale(code)
+    assert abs(scale - (0.9675 if code == 0 else 1.0325)) < 2e-4
+    sense = {level: level * scale * 240e3 / (240e3 + 1) for level in (1.17, 1.2, 1.23, 1.3)}
+    sink = {level: np.interp(v, *RELEASE_SINK) for level, v in sense.items()}
+    pullup = {level: np.interp(v, *RELEASE_PULLUP) for level, v in sense.items()}
+    run.check("rest_ua", (sink[1.2] - sink[1.17]) * 1e6, 0.002)
+    run.check("sink_ma", (sink[1.3] - sink[1.17]) * 1e3, 1e-4)
     run.check("pullup_ua", pullup[1.3] * 1e6, 0.01)
 
 
@@ -975,3 +1011,145 @@ def test_enable_wrong_ports_fails(tmp_path):
     run = simulate(tmp_path, "enable", ["enable_wrong_ports.spice", ENABLE_CASES[1]], clean=False)
     assert 'Too many parameters for subcircuit type "nagel_enable"' in run.text, run.tail()
     check_stopped(run, ENABLE_FIGURES)
+
+
+# Trim benches
+
+TRIM_BASE = {
+    "step_pct": 0.2, "bend_pct": 0, "offset_v": 0, "line_v": 0, "temp_v": 0,
+    "load_10u_v": 0, "load_1m_v": 0, "load_10m_v": 0,
+    "swap_code": 100, "fail_code": 100, "fail_temp": -100,
+}
+TRIM_LOADS = {"10u": 10e-6, "1m": 1e-3, "10m": 10e-3}
+TRIM_CASE = ["trim_table.spice"]
+
+
+def trim_vout(code, p, vdd=1.8, temp=27, load=1e-3):
+    # compute the stand-in's VOUT at a code
+    slot = code
+    if code == p["swap_code"]:
+        slot = code + 1
+    elif code == p["swap_code"] + 1:
+        slot = code - 1
+    level = 1.2 * (1 + p["step_pct"] / 100 * (slot - 16) + p["bend_pct"] / 100 * ((slot - 16) / 16) ** 2)
+    loads = [p["load_10u_v"], p["load_1m_v"], p["load_10m_v"]]
+    return (level + p["offset_v"] + p["line_v"] * (vdd - 1.8) + p["temp_v"] * (temp - 27)
+            + np.interp(load, list(TRIM_LOADS.values()), loads))
+
+
+def check_trim_steps(run, params):
+    # check each VOUT, the steps and the range against code 16
+    vouts = np.array([trim_vout(code, params) for code in range(32)])
+    middle = vouts[16]
+    steps = np.diff(vouts) / middle * 100
+    for code, vout in enumerate(vouts):
+        run.check(f"trim_vout_{code}_v", vout, 1e-5)
+    run.check("trim_step_min_pct", steps.min(), 1e-4)
+    run.check("trim_step_max_pct", steps.max(), 1e-4)
+    run.check("trim_down_pct", (middle - vouts[0]) / middle * 100, 1e-4)
+    run.check("trim_up_pct", (vouts[31] - middle) / middle * 100, 1e-4)
+    return steps
+
+
+@pytest.mark.parametrize("bend", [0.4, -0.4], ids=["growing", "shrinking"])
+def test_trim_steps_known_table(tmp_path, bend):
+    # VOUT at code 16 sits 30 mV high, so a step taken against 1.2 V reads 2.5 % off
+    params = dict(TRIM_BASE, bend_pct=bend, offset_v=0.03)
+    run = simulate(tmp_path, "trim_steps", TRIM_CASE, params=params)
+    steps = check_trim_steps(run, params)
+
+    # The bend moves the smallest step to the other end of the range
+    # The steps run from 0.148 % to 0.239 % of 1.23 V, one way or the other.
+    assert (np.argmin(steps), np.argmax(steps)) == ((0, 30) if bend > 0 else (30, 0))
+
+
+def test_trim_steps_swapped_pair_goes_negative(tmp_path):
+    # codes 9 and 10 swap, so the step from 9 to 10 is -0.2 % and the two beside it 0.4 %
+    params = dict(TRIM_BASE, swap_code=9)
+    run = simulate(tmp_path, "trim_steps", TRIM_CASE, params=params)
+    check_trim_steps(run, params)
+    run.check("trim_step_min_pct", -0.2, 1e-4)
+    run.check("trim_step_max_pct", 0.4, 1e-4)
+
+
+def test_trim_steps_failed_operating_point_fails(tmp_path):
+    params = dict(TRIM_BASE, fail_code=5)
+    run = simulate(tmp_path, "trim_steps", TRIM_CASE, params=params, clean=False)
+    names = [f"trim_vout_{code}_v" for code in range(32)]
+    assert "trim_steps: FAILED operating point" in run.text, run.tail()
+    check_stopped(run, names + ["trim_step_min_pct", "trim_step_max_pct", "trim_down_pct", "trim_up_pct"])
+
+
+def trimmed_expected(params, vdd, temp):
+    # pick the code nearest 1.2 V at 27 C, 1.8 V and 1 mA, then hold it at the corner
+    trimmed = [trim_vout(code, params) for code in range(32)]
+    code = int(np.argmin(np.abs(np.array(trimmed) - 1.2)))
+    errors = {load: (trim_vout(code, params, vdd, temp, current) - 1.2) / 1.2 * 100
+              for load, current in TRIM_LOADS.items()}
+    return code, trimmed[code], errors
+
+
+# offset in steps of 2.4 mV, the other terms, corner supply and temperature,
+# the code found and the load of the worst error
+TRIMMED_CASES = {
+    # 16.7 steps low, so 17 is nearer than 16, worst at 10 mA below 1.2 V
+    "upper_neighbour": ({"offset_v": -0.7 * 2.4e-3, "load_10u_v": 0.5e-3, "load_10m_v": -3e-3},
+                        1.8, 27, 17, "10m"),
+    # 16.3 steps low, so 16 is nearer, worst at 10 uA above 1.2 V
+    "lower_neighbour": ({"offset_v": -0.3 * 2.4e-3, "load_10u_v": 3e-3, "load_10m_v": -0.5e-3},
+                        1.8, 27, 16, "10u"),
+    # At -40 C and 1.5 V the output falls 1.34 and 1.2 mV, worst at 1 mA
+    "cold_low_supply": ({"offset_v": -0.4 * 2.4e-3, "temp_v": 20e-6, "line_v": 4e-3,
+                         "load_1m_v": -1e-3, "load_10m_v": 0.5e-3}, 1.5, -40, 17, "1m"),
+    # every code above 1.2 V, so code 0 is measured after the bisection
+    "bottom": ({"offset_v": 0.05}, 1.8, 27, 0, "10u"),
+    # every code below 1.2 V
+    "top": ({"offset_v": -0.05}, 1.8, 27, 31, "10u"),
+}
+
+
+@pytest.mark.parametrize("case", list(TRIMMED_CASES))
+def test_trimmed_error_known_table(tmp_path, case):
+    changes, vdd, temp, code, worst_load = TRIMMED_CASES[case]
+    params = dict(TRIM_BASE, **changes)
+    run = simulate(tmp_path, "trimmed_error", TRIM_CASE, vdd=vdd, temp=temp, params=params)
+    expected_code, vout_trim, errors = trimmed_expected(params, vdd, temp)
+    assert expected_code == code
+
+    # check the code, VOUT at the trim point and each error
+    run.check("trim_code", code, 0)
+    run.check("trim_vout_27c_v", vout_trim, 1e-5)
+    for load, error in errors.items():
+        run.check(f"trimmed_{load}_pct", error, 1e-4)
+        run.check(f"trimmed_vout_{load}_v", 1.2 * (1 + error / 100), 1e-5)
+    worst = max(abs(error) for error in errors.values())
+    assert abs(abs(errors[worst_load]) - worst) < 1e-12
+    run.check("trimmed_error_pct", worst, 1e-4)
+
+
+def test_trimmed_error_holds_code_found_at_27c(tmp_path):
+    # A code found at the corner would be 18, one step off, and a run left at
+    # 27 C or 1.8 V would read 1.34 or 1.2 mV off.
+    changes, vdd, temp, code, _ = TRIMMED_CASES["cold_low_supply"]
+    params = dict(TRIM_BASE, **changes)
+    corner = [trim_vout(k, params, vdd, temp) for k in range(32)]
+    assert int(np.argmin(np.abs(np.array(corner) - 1.2))) == code + 1
+    _, _, errors = trimmed_expected(params, vdd, temp)
+    _, _, warm = trimmed_expected(params, vdd, 27)
+    _, _, full = trimmed_expected(params, 1.8, temp)
+    assert min(abs(errors["1m"] - warm["1m"]), abs(errors["1m"] - full["1m"])) > 0.09
+
+    run = simulate(tmp_path, "trimmed_error", TRIM_CASE, vdd=vdd, temp=temp, params=params)
+    run.check("trim_code", code, 0)
+    run.check("trimmed_1m_pct", errors["1m"], 1e-4)
+
+
+@pytest.mark.parametrize("failure", [{"fail_code": 16}, {"fail_temp": -30}], ids=["at_trim", "at_corner"])
+def test_trimmed_error_failed_operating_point_fails(tmp_path, failure):
+    # The first trial is code 16 at 27 C. Under -30 C only the corner's op fails,
+    # after the trim has been found.
+    params = dict(TRIM_BASE, **failure)
+    run = simulate(tmp_path, "trimmed_error", TRIM_CASE, vdd=1.5, temp=-40, params=params, clean=False)
+    assert "trimmed_error: FAILED operating point" in run.text, run.tail()
+    check_stopped(run, ["trim_code", "trimmed_10u_pct", "trimmed_1m_pct", "trimmed_10m_pct",
+                        "trimmed_error_pct"])

@@ -38,35 +38,43 @@ def exact(value):
 # that is not zero is 66.5 uV, so a factor of 2 or a wrong sign in any one term
 # moves the total by far more than the 1e-9 relative tolerance.
 BUDGETS = {
-    "positive offsets, corner VIN": {
+    "positive offsets, low corner VIN, code 16": {
         "inputs": {"vref": 0.9, "beta": 0.7490, "vos_reference": 0.3e-3,
-                   "vos_nominal": 0.35e-3, "vos_corner": 0.5e-3},
+                   "load": {"gate_swing": -0.2, "gains": [1000, 4000], "adaptive_offset": 0.05e-3},
+                   "line": {"supply_step": -0.3, "gm": 0.01, "gds": 0.002, "gains": [2000, 2000],
+                            "sensitivities": [1e-3, 1e-3]}},
         "terms": {
-            "ideal": 1.2,                     # 0.9 * 8 / 6
-            "ratio": 1.6021361815754339e-3,   # 0.9 / 0.749 - 1.2 = 1.2 / 749
-            "offset": 4.0053404539385848e-4,  # 0.3 / 749
-            "load": 6.6755674232309746e-5,    # 0.05 / 749
-            "line": 2.0026702269692924e-4,    # 0.15 / 749
+            "ideal": 1.2,                      # 0.9 * 8 / 6
+            "ratio": 1.6021361815754531e-3,    # 0.9 / 0.749 - 1.2 = 1.2 / 749
+            "offset": 4.0053404539385846e-4,   # 0.3 / 749
+            "load": -1.0013351134846461e-4,    # (-0.2 * (1/1000 + 1/4000) / 2 + 0.05 mV) / 0.749
+            "line": -4.4058744993324435e-4,    # (-0.3 * 0.2 / 2000 - 0.3 mV) / 0.749
+            "trim": 0.0,
         },
-        "total": 1.2022696929238985,          # 0.9005 / 0.749
+        "total": 1.2014619492656875,           # (0.9 + 0.3 - 0.075 - 0.33 mV) / 0.749
     },
-    "negative offsets, nominal VIN": {
+    "negative offsets, high corner VIN, code moved": {
         "inputs": {"vref": 0.9, "beta": 0.7520, "vos_reference": -0.2e-3,
-                   "vos_nominal": -0.25e-3, "vos_corner": -0.25e-3},
+                   "load": {"gate_swing": 0.25, "gains": [2500, 500], "adaptive_offset": -0.1e-3},
+                   "line": {"supply_step": 0.18, "gm": 0.02, "gds": 0.001, "gains": [1500, 1000],
+                            "sensitivities": [-2e-3, -1e-3]},
+                   "beta_trimmed": 0.7535},
         "terms": {
             "ideal": 1.2,
-            "ratio": -3.1914893617021277e-3,  # (0.9 - 0.9024) / 0.752
+            "ratio": -3.1914893617019935e-3,   # (0.9 - 0.9024) / 0.752
             "offset": -2.6595744680851064e-4,  # -0.2 / 752
-            "load": -6.6489361702127660e-5,   # -0.05 / 752
-            "line": 0.0,
+            "load": 2.6595744680851070e-4,     # (0.25 * (1/2500 + 1/500) / 2 - 0.1 mV) / 0.752
+            "line": -3.4906914893617020e-4,    # (0.009 * (1/1500 + 1/1000) / 2 - 0.27 mV) / 0.752
+            "trim": -2.3818037985852136e-3,    # 0.8997375 / 0.7535 - 0.8997375 / 0.752
         },
-        "total": 1.1964760638297872,          # 0.89975 / 0.752
+        "total": 1.1940776376907765,           # 0.8997375 / 0.7535
     },
 }
 
 
 @pytest.mark.parametrize("case", BUDGETS)
 def test_budget_terms_known_answer(case):
+    print(f"budget: {case}")
     inputs, expected = BUDGETS[case]["inputs"], BUDGETS[case]["terms"]
     terms = model.budget(**inputs)
 
@@ -76,6 +84,69 @@ def test_budget_terms_known_answer(case):
         assert terms[name] == exact(value), f"{case}: {name} = {terms[name]:.10g}, expected {value:.10g}"
     total = model.output_voltage(terms)
     assert total == exact(BUDGETS[case]["total"]), f"{case}: VOUT = {total:.10g}"
+
+
+# Load and line terms from gm, gds and gain
+
+def test_amplifier_gain_known_answer():
+    # 40 uS against FB, -40 nS against GATE, so 1000
+    assert model.amplifier_gain(40e-6, -40e-9) == exact(1000.0)
+    assert model.amplifier_gain(40e-6, -20e-9) == exact(2000.0)
+
+
+@pytest.mark.parametrize("step, gm_reference, gm_load, expected", [
+    # gm in proportion to current, n UT = 0.1 V, so the swing is 0.1 V * ln 10
+    (9e-3, 0.01, 0.1, -0.23025850929940458),
+    (-9e-3, 0.1, 0.01, 0.23025850929940458),
+    # equal gm is a straight line
+    (1e-3, 0.02, 0.02, -0.05),
+])
+def test_load_gate_swing_known_answer(step, gm_reference, gm_load, expected):
+    assert model.load_gate_swing(step, gm_reference, gm_load) == exact(expected)
+
+
+@pytest.mark.parametrize("gm_reference, gm_load", [(0.0, 0.1), (0.1, -0.01), (math.nan, 0.1)])
+def test_load_gate_swing_rejects_bad_gm(gm_reference, gm_load):
+    with pytest.raises(ValueError):
+        model.load_gate_swing(1e-3, gm_reference, gm_load)
+
+
+def test_line_gate_swing_known_answer():
+    # the gate follows VIN, plus gds / gm of it for the drain
+    assert model.line_gate_swing(-0.3, 0.01, 0.002) == exact(-0.36)
+    assert model.line_gate_swing(0.18, 0.02, 0.0) == exact(0.18)
+    with pytest.raises(ValueError):
+        model.line_gate_swing(0.18, 0.0, 0.001)
+
+
+def test_gate_offset_and_sensitivity_known_answer():
+    # 0.3 V over gains of 1000 and 3000 is 0.3 * (1 + 1/3) / 2000, either way round
+    assert model.gate_offset(0.3, [1000, 3000]) == exact(2e-4)
+    assert model.gate_offset(0.3, [3000, 1000]) == exact(2e-4)
+
+    # three gates take Simpson's rule, 0.2 * (1/1000 + 4/2000 + 1/4000) / 6
+    assert model.gate_offset(0.2, [1000, 2000, 4000]) == exact(1.0833333333333334e-4)
+
+    # four gates take the trapezoid, 0.3 * (3/4 + 5/12 + 1/4) / 3000
+    assert model.gate_offset(0.3, [1000, 2000, 3000, 6000]) == exact(1.4166666666666668e-4)
+
+    # 4 nA a volt of supply over 40 uS is -0.1 mV a volt
+    assert model.supply_sensitivity(4e-9, 40e-6) == exact(-1e-4)
+
+
+def test_load_and_line_regulation_known_answer():
+    # (-0.5 V / 2000 + 0.1 mV) / 0.75
+    assert model.load_regulation(-0.5, [2000, 2000], 0.1e-3, 0.75) == exact(-2e-4)
+
+    # the gate's 30 mV beyond the supply step over 1000, and 0.3 V at a mean -0.5 mV/V
+    assert model.line_regulation(-0.3, 0.01, 0.001, [1000, 1000], [-0.4e-3, -0.6e-3], 0.75) == \
+        exact(1.6e-4)
+
+
+@pytest.mark.parametrize("gains", [[1000], [], [1000, math.nan]])
+def test_gate_offset_rejects(gains):
+    with pytest.raises(ValueError):
+        model.gate_offset(0.1, gains)
 
 
 def test_ideal_output_is_target_at_drawn_ratio():
@@ -139,26 +210,26 @@ def test_worst_magnitude_rejects_empty_and_not_finite(values):
 def test_worst_untrimmed_error_known_answer():
     random_terms = {"ratio": [1e-4, -3e-4, 2e-4], "offset": [-1e-4, 5e-4]}
 
-    # systematic 2.2697 mV above 1.2 V, plus 0.3 mV and 0.5 mV
-    terms = model.budget(**BUDGETS["positive offsets, corner VIN"]["inputs"])
+    # systematic 1.4619 mV above 1.2 V, plus 0.3 mV and 0.5 mV
+    terms = model.budget(**BUDGETS["positive offsets, low corner VIN, code 16"]["inputs"])
     error = model.worst_untrimmed_error(terms, random_terms)
-    assert error == exact(3.0696929238985314e-3), f"worst error {error:.10g}"
+    assert error == exact(2.2619492656877674e-3), f"worst error {error:.10g}"
 
-    # systematic 3.5239 mV below 1.2 V counts by its magnitude
-    terms = model.budget(**BUDGETS["negative offsets, nominal VIN"]["inputs"])
+    # systematic 5.9224 mV below 1.2 V counts by its magnitude
+    terms = model.budget(**BUDGETS["negative offsets, high corner VIN, code moved"]["inputs"])
     error = model.worst_untrimmed_error(terms, random_terms)
-    assert error == exact(4.3239361702127660e-3), f"worst error {error:.10g}"
+    assert error == exact(6.722362309223273e-3), f"worst error {error:.10g}"
 
 
 @pytest.mark.parametrize("samples", [[], [1e-4, math.nan]])
 def test_worst_untrimmed_error_rejects_bad_samples(samples):
-    terms = model.budget(**BUDGETS["positive offsets, corner VIN"]["inputs"])
+    terms = model.budget(**BUDGETS["positive offsets, low corner VIN, code 16"]["inputs"])
     with pytest.raises(ValueError):
         model.worst_untrimmed_error(terms, {"ratio": [1e-4], "offset": samples})
 
 
 def nan_budget():
-    terms = model.budget(**BUDGETS["positive offsets, corner VIN"]["inputs"])
+    terms = model.budget(**BUDGETS["positive offsets, low corner VIN, code 16"]["inputs"])
     terms["offset"] = math.nan
     return terms
 
@@ -192,6 +263,110 @@ def test_worst_corner_rejects_empty():
 def test_worst_corner_rejects_nan(errors):
     with pytest.raises(ValueError):
         model.worst_corner(errors)
+
+
+# Trim
+
+# VOUT at codes 0 to 5 on a 2.5 mV step; the regulator's own search keeps the
+# highest code at or under 1.2 V unless the code above is strictly nearer.
+@pytest.mark.parametrize("outputs, expected", [
+    ([1.19, 1.1925, 1.195, 1.1975, 1.2001, 1.2026], 4),
+    ([1.19, 1.1925, 1.195, 1.1990, 1.2015, 1.2040], 3),
+    ([1.19, 1.1925, 1.195, 1.1975, 1.2000, 1.2025], 4),
+    ([1.2010, 1.2035, 1.2060], 0),
+    ([1.1900, 1.1925, 1.1950], 2),
+])
+def test_trim_code_known_answer(outputs, expected):
+    print(f"trim code: {outputs}")
+    assert model.trim_code(outputs, 1.2) == expected
+
+
+@pytest.mark.parametrize("outputs", [[1.19, 1.21, 1.20], [1.19, 1.19], [1.19, math.nan], [1.2]])
+def test_trim_code_rejects(outputs):
+    with pytest.raises(ValueError):
+        model.trim_code(outputs, 1.2)
+
+
+def test_trim_step_known_answer():
+    # VOUT 1.1975, 1.2 and 1.2030 V at codes 0, 1 and 2, so the larger step is 3 mV
+    betas = [0.9 / 1.1975, 0.9 / 1.2, 0.9 / 1.2030]
+    assert model.trim_step(0.9, betas, 1) == pytest.approx(3e-3, rel=1e-9)
+    betas = [0.9 / 1.1970, 0.9 / 1.2, 0.9 / 1.2025]
+    assert model.trim_step(0.9, betas, 1) == pytest.approx(3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("betas, code", [
+    ([0.75, 0.76, 0.74], 1),
+    ([0.76, 0.75, math.nan], 1),
+    ([0.76, 0.75, 0.74], 0),
+    ([0.76, 0.75, 0.74], 2),
+])
+def test_trim_step_rejects(betas, code):
+    with pytest.raises(ValueError):
+        model.trim_step(0.9, betas, code)
+
+
+TRIM_SAMPLES = {
+    "beta": [0.75, 0.7495],
+    "beta_trim": [0.7505, 0.75],
+    "vos_reference": [1.0e-3, -0.5e-3],
+    "vos_trim": [0.7e-3, -0.5e-3],
+    "vos_load": [0.4e-3, -0.5e-3],
+    "load_step": -0.3e-3,
+    "adaptive": -0.1e-3,
+}
+
+
+def test_trimmed_terms_known_answer():
+    terms = model.trimmed_terms(0.9, 0.75, TRIM_SAMPLES, -0.5e-3, 0.2e-3)
+    expected = {
+        # (1.0 - 0.7) and (-0.5 + 0.5) mV over 0.75
+        "offset_drift": [4e-4, 0.0],
+        # 0.9 / 0.75 - 0.9 / 0.7505, and 0.9 / 0.7495 - 0.9 / 0.75
+        "ratio_drift": [7.9946702198534e-4, 8.0053368912608e-4],
+        # (-0.1 - 0.6 + 0.3) and (-0.1 + 0 + 0.3) mV over 0.75
+        "load_dependent": [-5.3333333333333e-4, 2.6666666666667e-4],
+        # -0.5 mV less the adaptive part, -0.1 / 0.75 mV
+        "load": [-3.6666666666667e-4, -3.6666666666667e-4],
+        "line": [2e-4, 2e-4],
+    }
+    assert set(terms) == set(expected)
+    for name, values in expected.items():
+        assert list(terms[name]) == pytest.approx(values, rel=1e-9, abs=1e-15), name
+
+
+def test_worst_trimmed_error_known_answer():
+    # sample totals 0.4995 and 0.9005 mV, plus half of a 2.4 mV step
+    terms = model.trimmed_terms(0.9, 0.75, TRIM_SAMPLES, -0.5e-3, 0.2e-3)
+    totals = sum(terms.values())
+    assert list(totals) == pytest.approx([4.9946702198534e-4, 9.0053368912608e-4], rel=1e-9)
+    assert model.worst_trimmed_error(terms, 2.4e-3) == pytest.approx(2.1005336891261e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [([3e-3, -4e-3], [0.0, 0.0]), ([-4e-3, 3e-3], [0.0, 0.0]),
+                                            ([1e-3, 1e-3], [2e-3, -5e-3]), ([1e-3, 1e-3], [-5e-3, 2e-3])])
+def test_worst_trimmed_error_picks_in_both_orders(first, second):
+    # the worst sample is 4 mV in magnitude in every case, plus 1 mV
+    terms = {"offset_drift": np.array(first), "line": np.array(second)}
+    assert model.worst_trimmed_error(terms, 2e-3) == exact(5e-3)
+
+
+@pytest.mark.parametrize("terms, step", [
+    ({}, 2e-3),
+    ({"line": [1e-3, math.nan]}, 2e-3),
+    ({"line": []}, 2e-3),
+    ({"line": [1e-3]}, 0.0),
+    ({"line": [1e-3]}, math.nan),
+])
+def test_worst_trimmed_error_rejects(terms, step):
+    with pytest.raises(ValueError):
+        model.worst_trimmed_error(terms, step)
+
+
+def test_trimmed_terms_rejects_unequal_samples():
+    samples = dict(TRIM_SAMPLES, vos_trim=[0.7e-3])
+    with pytest.raises(ValueError, match="same samples"):
+        model.trimmed_terms(0.9, 0.75, samples, -0.5e-3, 0.2e-3)
 
 
 # Search brackets
@@ -340,6 +515,13 @@ def test_read_columns_rejects_empty(bench, tmp_path):
             bench.read_columns(str(tmp_path / name), 1)
 
 
+def test_read_values_rejects_not_finite(bench):
+    with pytest.raises(ValueError, match="core.log: fb_10u is not finite"):
+        bench.read_values("fb_10u = nan\n", ["fb_10u"], "core.log")
+    with pytest.raises(ValueError, match="core.log: unreadable value '0.9x' for fb_10u"):
+        bench.read_values("fb_10u = 0.9x\n", ["fb_10u"], "core.log")
+
+
 def test_read_values(bench):
     output = (CASES / "model_output.txt").read_text()
     values = bench.read_values(output, ["fb_10u", "fb_upper_10u", "divider_10u", "offset_10u"], "core.log")
@@ -354,11 +536,10 @@ def test_read_values_missing_name(bench, name):
         bench.read_values(output, ["fb_10u", name], "core.log")
 
 
-def test_read_start_point_keeps_core_nodes(bench):
-    text = bench.read_start_point(str(CASES / "model_start_point.txt"))
+def test_read_start_point_drops_driven_and_branch_nodes(bench):
+    text = bench.read_start_point(str(CASES / "model_start_point.txt"), {"gate", "en"})
     assert text.splitlines() == [
         ".nodeset v(adpt)=0.427534962",
-        ".nodeset v(en)=1.8",
         ".nodeset v(ibias)=0.632151534",
         ".nodeset v(xcore.pd)=2.776894e-08",
         ".nodeset v(xcore.xen_uv)=7.185169e-08",
@@ -370,18 +551,74 @@ def test_read_start_point_keeps_core_nodes(bench):
     ("xcore.pd = 0.1\nxcore.pdb\n", r"start\.txt:2: unreadable line"),
     ("xcore.pd = abc\n", r"start\.txt:1: unreadable value"),
     ("xcore.pd = nan\n", "not finite"),
-    ("gate = 1.3\nvsup#branch = 1e-5\n", "no node of the core"),
-    ("", "no node of the core"),
+    ("gate = 1.3\nvsup#branch = 1e-5\n", "no node left"),
+    ("", "no node left"),
 ])
 def test_read_start_point_rejects(bench, tmp_path, text, problem):
     (tmp_path / "start.txt").write_text(text)
     with pytest.raises(ValueError, match=problem):
-        bench.read_start_point(str(tmp_path / "start.txt"))
+        bench.read_start_point(str(tmp_path / "start.txt"), {"gate"})
 
 
 def test_read_start_point_missing(bench, tmp_path):
     with pytest.raises(ValueError, match="simulator output is missing"):
-        bench.read_start_point(str(tmp_path / "none.txt"))
+        bench.read_start_point(str(tmp_path / "none.txt"), set())
+
+
+def test_driven_nodes(bench):
+    deck = "* title\nvsup vin 0 dc 1.8\nvsense adpt sense dc 0\nrload vin out 1k\nxdut vin out cell\n"
+    assert bench.driven_nodes(deck) == {"vin", "adpt", "sense"}
+
+
+# Searches read back
+
+def test_read_search_known_values(bench):
+    output = (CASES / "model_search.txt").read_text()
+    result = bench.read_search(output, "1m_nominal", "amplifier.log", ("gate", "supply"))
+    assert result == {"fb": 0.9000703663112, "transconductance": 6.928721429933e-05,
+                      "sense": 6.579117577891e-06, "bias": 4.93e-05, "gate": -3.5e-08,
+                      "supply": 2.1e-09}
+
+
+@pytest.mark.parametrize("label, slopes, problem", [
+    ("10u_nominal", (), r"10u_nominal search ended 5 uV from its zero"),
+    ("10m_nominal", (), "no value for sense_10m_nominal"),
+    ("1m_nominal", ("gate", "load"), "no value for output_load_1m_nominal"),
+    ("trim", (), "no value for fb_trim"),
+    ("flat", (), "flat search found no slope"),
+    ("far", (), "far search: no crossing"),
+])
+def test_read_search_rejects(bench, label, slopes, problem):
+    output = (CASES / "model_search.txt").read_text()
+    with pytest.raises(ValueError, match=problem):
+        bench.read_search(output, label, "amplifier.log", slopes)
+
+
+# Netlists
+
+def test_subcircuit_text_takes_dependencies(bench):
+    lines = (CASES / "model_cells.spice").read_text().splitlines(keepends=True)
+    text = bench.subcircuit_text(lines, "nagel_pass")
+    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert names == ["nagel_pass", "pass_unit"]
+    assert "nagel_core" not in text
+
+
+def test_subcircuit_text_missing_cell(bench):
+    lines = (CASES / "model_cells.spice").read_text().splitlines(keepends=True)
+    with pytest.raises(ValueError, match="no subcircuit nagel_ldo"):
+        bench.subcircuit_text(lines, "nagel_ldo")
+
+
+@pytest.mark.parametrize("code, bits", [(16, [0, 0, 0, 0, 1]), (15, [1, 1, 1, 1, 0]), (1, [1, 0, 0, 0, 0])])
+def test_code_bits(bench, code, bits):
+    assert bench.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_bits_rejects(bench, code):
+    with pytest.raises(ValueError):
+        bench.code_bits(code)
 
 
 # Corner header

@@ -6,7 +6,7 @@
 * VIN dips under 1 V and overshoots once it returns. The first rise, during
 * the supply ramp, peaks at 1.283 V and tops the peak after the dip.
 * vout_final and bump are set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 
 * supply comparator
 BSTEP STEP VSS V = u(V(VIN) - 1)

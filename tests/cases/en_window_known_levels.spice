@@ -6,11 +6,11 @@
 * SLOW and FAST follow PD's release with time constants of 2 us and 0.5 us.
 * VOUT is -15 mV x (1 - SLOW) + vout_final x SLOW + 1.5 V x (FAST - SLOW),
 * with a 100 mV kick at 5.5 us, before EN rises.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
-XCORE VIN VSS VREF IBIAS EN GATE VOUT VOUT ADPT nagel_core
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+XCORE VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VOUT ADPT nagel_core
 .ends nagel_ldo
 
-.subckt nagel_core VIN VSS VREF IBIAS EN GATE VOUT VSENSE ADPT
+.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT
 
 * under-voltage flag, 1 while VIN is low
 VONE ONE VSS 1

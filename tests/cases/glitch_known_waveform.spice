@@ -5,7 +5,7 @@
 * SLOW + 1.5 V x (FAST - SLOW), decays with 10 us after EN falls and
 * overshoots after EN returns. The first rise, during the supply ramp, peaks
 * at 1.283 V and tops the peak after a short glitch. vout_final is set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 
 * enable comparator
 * The 1 mV offset keeps STEP low at time zero, where EN and VIN both sit at 0 V.

@@ -24,10 +24,16 @@ RBN BN VSS 1meg
 RREL REL VSS 1meg
 .ends nagel_bias
 
-* FB is 3/4 of VSENSE and draws nothing
-.subckt nagel_divider VSENSE FB VOUT GATE VSS PDB
-EFB FB VSS VSENSE VSS 0.75
+* TOP is 3/4 of VSENSE and draws nothing, and BOT is held by a resistor
+.subckt nagel_divider VSENSE TOP BOT FB VOUT GATE VSS PDB
+ETOP TOP VSS VSENSE VSS 0.75
+RBOT BOT VSS 1meg
 .ends nagel_divider
+
+* FB follows TOP, whatever the code
+.subckt nagel_trim VIN VSS TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+EFB FB VSS TOP VSS 1
+.ends nagel_trim
 
 * VOUT is 1.2 V behind 10 Ohm, and SENSE is 100 Ohm x the load current,
 * so ADPT reads 1 mV, 0.1 V and 1 V at the three loads.

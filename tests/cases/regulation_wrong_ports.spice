@@ -1,6 +1,6 @@
 * Regulator stand-in with a port missing
 
-* nagel_ldo lacks IBIAS, so the deck's six-port call must stop with an error.
-.subckt nagel_ldo VIN VSS VREF EN VOUT
+* nagel_ldo lacks IBIAS, so the deck's eleven-port call must stop with an error.
+.subckt nagel_ldo VIN VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 VSOURCE VOUT VSS 1.2
 .ends nagel_ldo

@@ -6,7 +6,7 @@
 * A kick of 0.8 V x VREF / 0.9 V on top peaks at 1.35 V halfway up the ramp
 * only with the reference present from the start. With the reference ramping
 * it stays under 1.15 V.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 VWAVE WAVE VSS pwl(
 + 0 0 {ramp} 1.1 {ramp + 2u} 1.29 {ramp + 4u} 1.17 {ramp + 5u} 1.2
 + {ramp + 7u} 1.2 {ramp + 9u} 1.14 {ramp + 12u} {vout_final})

@@ -1,7 +1,7 @@
 * Load-step waveform stand-in
 
 * VOUT is an ideal source that ignores the load and plays a known waveform.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 VWAVE VOUT VSS pwl(
 + 0 0 10u 1.2 40u 1.2
 + 40.5u 1.12 42u 1.195 43u 1.215 44u 1.195 60u 1.195

@@ -3,11 +3,11 @@
 * PD inside XCORE sits at VIN until VIN rises past uvlo_rise, then at 0 V
 * until VIN falls under uvlo_fall, both set by .param. A voltage-controlled
 * switch with hysteresis makes the two thresholds. VOUT is 1.2 V while PD is low.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
-XCORE VIN VSS VREF IBIAS EN GATE VOUT VOUT ADPT nagel_core
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+XCORE VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VOUT ADPT nagel_core
 .ends nagel_ldo
 
-.subckt nagel_core VIN VSS VREF IBIAS EN GATE VOUT VSENSE ADPT
+.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT
 
 * under-voltage flag, 1 while VIN is low
 VONE ONE VSS 1

@@ -7,7 +7,7 @@
 * 5.5 us, during the supply ramp, tops every later peak. VIN draws 2.5 uA at
 * 1.8 V, and 60 uA more while STEP is high. vout_off, vout_final and bump are
 * set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
 
 * enable comparator
 * The 1 mV offset keeps STEP low at time zero, where EN and VIN both sit at 0 V.

@@ -19,11 +19,13 @@ IBIAS ──┬─►│ nagel_bias ├─────────────�
 EN ─────┼─────┼─►│ nagel_enable │         ┌──────┴───────┐                       │
         └─────┼─►│ EN, UVLO and ├── PDB ─►│nagel_divider │◄──────── VSENSE ──────┤
 VREF ─────────┼─►│ bias sense   │         │ R1 ‖ Cf, R2  │                       │
-              │  └──────────────┘         └──────────────┘                       │
+              │  └──────────────┘         │ nagel_trim   │                       │
+TRIM0..4 ─────┼──────────────────────────►│ string, tree │                       │
+              │                           └──────────────┘                       │
               └── bleed, sink and discharge on VOUT ─────────────────────────────┘
 ```
 
-VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, the power-down discharge, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. PD and PDB open every bias leg, hold GATE at VIN through the start-up hold, open the divider's foot and discharge VOUT. nagel_enable, nagel_bias, nagel_ea and nagel_divider together are the drawn cell nagel_core.
+VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, the power-down discharge, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. PD and PDB open every bias leg, hold GATE at VIN through the start-up hold, open the divider's foot and discharge VOUT. The divider's R1 ends at TOP and R2 begins at BOT. nagel_trim's fine string joins the two, and its switch tree connects the tap that the five TRIM bits pick to the amplifier's FB input. Cf runs from VSENSE to FB, so a fast VOUT edge reaches FB without passing the tree. nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim together are the drawn cell nagel_core.
 
 ## Results
 
@@ -32,60 +34,75 @@ Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | Typical | Worst | Worst at | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 3 % | 0.0075 | 0.0075 | typical | extracted | met |
-| function | at most 3 % | 0.0075 | 0.05042 | fast | extracted | met |
-| startup | at most 20 us | 10.15 | 11.6 | slow_cold | extracted | met |
-| phase_margin_10u | at least 45 deg | 56 | 56 | typical | extracted | met |
-| phase_margin_1m | at least 45 deg | 89.41 | 89.23 | fast | extracted | met |
-| phase_margin_10m | at least 45 deg | 86.51 | 86.42 | slow_cold | extracted | met |
-| recovery_rise | at most 2 us | 1.022 | 1.127 | slow_hot | extracted | met |
-| recovery_fall | at most 2 us | 1.458 | 1.617 | slow_hot | extracted | met |
-| undershoot | at most 250 mV | 153.2 | 178.4 | slow_hot | extracted | met |
-| overshoot | at most 250 mV | 56.04 | 74.26 | slow_hot | extracted | met |
-| output_error_mc | at most 3 % |  | 0.6687 | slow_cold sample 13 | extracted | met |
-| psrr_1k | at least 40 dB | 55.75 | 52.51 | slow_hot | extracted | met |
-| psrr_1m | at least 20 dB | 1.596 | 0.6202 | slow_hot | extracted | missed (stretch) |
-| quiescent_current | at most 100 uA | 93.16 | 93.16 | typical | extracted | met |
-| output_noise | at most 60 uVrms | 32.07 | 39.38 | slow_hot | extracted | met (stretch) |
-| model_dc_10u | at most 2 mV | 0.0004855 | 0.0004877 | slow_cold | model against extracted | met |
-| model_dc_1m | at most 2 mV | 0.0006346 | 0.0006346 | typical | model against extracted | met |
-| model_dc_10m | at most 2 mV | 0.004354 | 0.006771 | slow_cold | model against extracted | met |
+| function_typical | at most 3 % | 0.00675 | 0.00675 | typical | extracted | met |
+| function | at most 3 % | 0.00675 | 0.05092 | fast | extracted | met |
+| startup | at most 20 us | 10.39 | 12.47 | slow_cold | extracted | met |
+| phase_margin_10u | at least 45 deg | 55.5 | 55.5 | typical | extracted | met |
+| phase_margin_1m | at least 45 deg | 86.84 | 86.42 | fast | extracted | met |
+| phase_margin_10m | at least 45 deg | 85.96 | 85.9 | fast | extracted | met |
+| recovery_rise | at most 2 us | 1.018 | 1.103 | slow_hot | extracted | met |
+| recovery_fall | at most 2 us | 1.452 | 1.603 | slow_hot | extracted | met |
+| undershoot | at most 250 mV | 156.6 | 182.2 | slow_hot | extracted | met |
+| overshoot | at most 250 mV | 56.94 | 75.52 | slow_hot | extracted | met |
+| output_error_mc | at most 3 % |  | 0.4607 | slow_cold sample 15 | extracted | met |
+| psrr_1k | at least 40 dB | 56.29 | 52.85 | slow_hot | extracted | met |
+| psrr_1m | at least 20 dB | 1.242 | 0.3957 | slow_hot | extracted | missed (stretch) |
+| quiescent_current | at most 100 uA | 92.66 | 92.66 | typical | extracted | met |
+| output_noise | at most 60 uVrms | 32.47 | 39.8 | slow_hot | extracted | met (stretch) |
+| model_dc_10u | at most 2 mV | 0.001498 | 0.02803 | fast | model against extracted | met |
+| model_dc_1m | at most 2 mV | 0.001197 | 0.02991 | fast | model against extracted | met |
+| model_dc_10m | at most 2 mV | 0.0007726 | 0.4832 | fast | model against extracted | met |
 | pass_drive | at least 10.04 mA |  | 10.89 | slow_cold | extracted | met |
-| ea_offset | at most 10 mV |  | 3.44 | slow_cold sample 30 | schematic amplifier and bias, extracted pass | met |
-| rebound_rise | at most 250 mV | 0.000461 | 0.000461 | typical | extracted | met |
-| dip_fall | at most 250 mV | 6.43 | 6.933 | fast | extracted | met |
-| release_sink | at least 0.05 mA | 0.4151 | 0.3075 | slow_hot | extracted | met |
-| release_pullup | at least 10 uA | 28.31 | 22.73 | slow_hot | extracted | met |
+| ea_offset | at most 10 mV |  | 3.507 | slow_cold sample 30 | schematic amplifier and bias, extracted pass | met |
+| rebound_rise | at most 250 mV | 0.0002601 | 0.0003028 | slow_hot | extracted | met |
+| dip_fall | at most 250 mV | 8.212 | 8.603 | fast | extracted | met |
+| release_sink | at least 0.05 mA | 0.415 | 0.3074 | slow_hot | extracted | met |
+| release_pullup | at least 10 uA | 28.31 | 22.72 | slow_hot | extracted | met |
 | release_rest | at most 3 uA | 0.0014 | 0.0016 | slow_cold | extracted | met |
-| recovery_fall_mc | at most 2 us |  | 1.742 | slow_hot sample 34 | extracted | met |
-| startup_mc | at most 20 us |  | 12.13 | slow_cold sample 10 | extracted | met |
-| recovery_fall_partial | at most 2 us |  | 1.552 | slow_hot step_high=3m | extracted | met |
-| startup_peak | at most 1.32 V |  | 1.209 | fast ramp=100u ref_ramp=0 | extracted | met |
-| restart_peak | at most 1.32 V |  | 1.205 | fast restart=1 | extracted | met |
-| headroom_1m | at least 50 mV | 121.4 | 94.29 | slow_cold | schematic amplifier and bias, extracted pass | met |
-| headroom_10m | at least 50 mV | 85.42 | 66.11 | slow_cold | schematic amplifier and bias, extracted pass | met |
-| wake_up | at most 10 us |  | 4.89 | slow_cold load_ohms=0 | extracted | met |
-| wake_peak | at most 1.32 V |  | 1.205 | fast load_ohms=0 | extracted | met |
-| off_current_typical | at most 1 uA | 0.004235 | 0.004235 | typical | extracted | met |
-| off_current | at most 10 uA | 0.004235 | 3.336 | fast | extracted | met |
+| recovery_fall_mc | at most 2 us |  | 1.752 | slow_hot sample 39 | extracted | met |
+| startup_mc | at most 20 us |  | 12.83 | slow_cold sample 39 | extracted | met |
+| recovery_fall_partial | at most 2 us |  | 1.758 | slow_cold step_high=0.3m | extracted | met |
+| startup_peak | at most 1.32 V |  | 1.208 | fast ramp=100u ref_ramp=0 | extracted | met |
+| restart_peak | at most 1.32 V |  | 1.2 | fast restart=1 | extracted | met |
+| headroom_1m | at least 50 mV | 120.3 | 93.14 | slow_cold | schematic amplifier and bias, extracted pass | met |
+| headroom_10m | at least 50 mV | 81.06 | 61.48 | slow_cold | schematic amplifier and bias, extracted pass | met |
+| wake_up | at most 10 us |  | 5.622 | slow_cold load_ohms=0 | extracted | met |
+| wake_peak | at most 1.32 V |  | 1.2 | fast load_ohms=0 | extracted | met |
+| off_current_typical | at most 1 uA | 0.004276 | 0.004276 | typical | extracted | met |
+| off_current | at most 10 uA | 0.004276 | 3.336 | fast | extracted | met |
 | off_vout | at most 50 mV |  | 3.946 | fast load_ohms=120k low_time=30u | extracted | met |
-| en_glitch | at most 1.32 V |  | 1.21 | typical load_ohms=0 low_time=100n | extracted | met |
-| en_glitch_return | at most 12 us |  | 4.856 | slow_cold load_ohms=0 low_time=10u | extracted | met |
+| en_glitch | at most 1.32 V |  | 1.216 | typical load_ohms=0 low_time=100n | extracted | met |
+| en_glitch_return | at most 12 us |  | 5.249 | slow_hot load_ohms=0 low_time=10u | extracted | met |
 | uvlo_rising | at most 1.49 V | 1.41 | 1.414 | fast | extracted | met |
-| uvlo_rising_mc | at most 1.49 V |  | 1.425 | fast sample 4 | extracted | met |
+| uvlo_rising_mc | at most 1.49 V |  | 1.428 | fast sample 35 | extracted | met |
 | uvlo_falling | at least 1.1 V | 1.312 | 1.308 | slow_cold | extracted | met |
 | en_high_level | at most 0.7 VIN | 0.5904 | 0.6323 | slow_cold | schematic enable block | met |
 | en_low_level | at least 0.3 VIN | 0.4283 | 0.3841 | slow_cold | schematic enable block | met |
 | en_window_off | at most 50 mV |  | 25.15 | slow_hot hold_v=1.25 | extracted | met |
 | en_window_release | at least 1.188 and at most 1.212 V |  | 1.2 | slow_cold hold_v=1.25 | extracted | met |
-| brownout | at most 1.32 V |  | 1.205 | fast dip_v=0.8 load_ohms=0 | extracted | met |
-| bias_loss | at most 50 mV | 0.001319 | 3.943 | fast | extracted | met |
-| bias_return | at most 1.32 V | 1.2 | 1.204 | fast | extracted | met |
+| brownout | at most 1.32 V |  | 1.2 | fast dip_v=0.8 load_ohms=0 | extracted | met |
+| bias_loss | at most 50 mV | 0.001304 | 3.943 | fast | extracted | met |
+| bias_return | at most 1.32 V | 1.2 | 1.2 | fast | extracted | met |
+| trimmed_error | at most 0.5 % |  | 0.2295 | slow_cold sample 3 | extracted | met |
+| trim_step_min | at least 0.1 % | 0.1969 | 0.1969 | typical | extracted | met |
+| trim_step_max | at most 0.3 % | 0.2246 | 0.2269 | slow_cold | extracted | met |
+| trim_low | at least 3 % | 3.252 | 3.191 | fast | extracted | met |
+| trim_high | at least 2.9 % | 3.251 | 3.189 | fast | extracted | met |
+| model_trimmed_10u | at most 2 mV | 0.001498 | 0.02803 | fast | model against extracted | met |
+| model_trimmed_1m | at most 2 mV | 0.001197 | 0.02991 | fast | model against extracted | met |
+| model_trimmed_10m | at most 2 mV | 0.0007726 | 0.4832 | fast | model against extracted | met |
+| model_trimmed_worst | at most 0.5 % | 0.3435 | 0.3745 | slow_cold | model | met |
+| phase_margin_trim_10u | at least 45 deg |  | 55.1 | typical code=0 | extracted | met |
+| phase_margin_trim_1m | at least 45 deg |  | 85.64 | fast code=0 | extracted | met |
+| phase_margin_trim_10m | at least 45 deg |  | 85.65 | fast code=0 | extracted | met |
+| release_sink_trim | at least 0.05 mA |  | 0.3052 | slow_hot code=0 | extracted | met |
+| release_pullup_trim | at least 10 uA |  | 22.65 | slow_hot code=0 | extracted | met |
+| release_rest_trim | at most 3 uA |  | 0.0016 | slow_cold code=31 | extracted | met |
 
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
 
-The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.15, 0.2, 0.3, 1, 2 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation. The rows from wake_up on hold power-down and its modes, with EN driven from a source through 1 kOhm with 10 ns edges. wake_up and wake_peak time the wake-up from EN crossing VIN/2 until VOUT stays within 12 mV of its final value, at 10 uA and into 120 Ohm. off_current_typical and off_current take the VIN pin current with EN low, IBIAS excluded, and off_vout holds VOUT 20 us after EN falls. en_glitch and en_glitch_return pulse EN low for 100 ns, 1 us and 10 us. uvlo_rising, uvlo_rising_mc and uvlo_falling find where PD releases and asserts on a 100 us VIN ramp, brownout dips VIN to 0.8 V and 1.2 V for 10 us, and bias_loss and bias_return take IBIAS away and bring it back. en_high_level and en_low_level give EN's switching levels as fractions of VIN, from the enable block alone on its schematic, and en_window_off and en_window_release raise EN while VIN sits in the under-voltage window.
+The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.15, 0.2, 0.3, 1, 2 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation. The rows from wake_up on hold power-down and its modes, with EN driven from a source through 1 kOhm with 10 ns edges. wake_up and wake_peak time the wake-up from EN crossing VIN/2 until VOUT stays within 12 mV of its final value, at 10 uA and into 120 Ohm. off_current_typical and off_current take the VIN pin current with EN low, IBIAS excluded, and off_vout holds VOUT 20 us after EN falls. en_glitch and en_glitch_return pulse EN low for 100 ns, 1 us and 10 us. uvlo_rising, uvlo_rising_mc and uvlo_falling find where PD releases and asserts on a 100 us VIN ramp, brownout dips VIN to 0.8 V and 1.2 V for 10 us, and bias_loss and bias_return take IBIAS away and bring it back. en_high_level and en_low_level give EN's switching levels as fractions of VIN, from the enable block alone on its schematic, and en_window_off and en_window_release raise EN while VIN sits in the under-voltage window. trimmed_error trims each of 40 mismatch samples at 27 C, VIN 1.8 V and 1 mA and judges it at the corner at three loads, trim_step_min, trim_step_max, trim_low and trim_high read VOUT at all 32 codes at 1 mA, and the rows ending in _trim run the loop and release benches at codes 0 and 31. model_trimmed_10u, model_trimmed_1m and model_trimmed_10m set the model's trimmed VOUT against the extracted regulator trimmed the same way, and model_trimmed_worst is the model's own bound over its 40 samples, from block runs with the extracted pass array.
 
 The drawn cells have configurations of their own, which run DRC, LVS and extraction on each cell, and the LEF check on the regulator.
 
@@ -111,24 +128,25 @@ The layout picture is drawn by `make layout-png` from the GDS that `make layout`
 
 | Block | Ports, in order | Contents |
 |---|---|---|
-| nagel_ldo | VIN VSS VREF IBIAS EN VOUT | nagel_core and nagel_pass, drawn as one cell, with the divider sensing VOUT at the pin |
-| nagel_core | VIN VSS VREF IBIAS EN GATE VOUT VSENSE ADPT | nagel_enable, nagel_bias, nagel_ea and nagel_divider, drawn as one cell |
+| nagel_ldo | VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT | nagel_core and nagel_pass, drawn as one cell, with the divider sensing VOUT at the pin |
+| nagel_core | VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT | nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim, drawn as one cell |
 | nagel_enable | VIN VSS EN VREF IBIAS PD PDB | Schmitt trigger on EN referred to VIN, under-voltage comparator of a 32-unit res_high_po divider of VIN against VREF on a tail mirrored from IBIAS, and the gates that make PD and PDB |
 | nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL PD PDB | cascoded mirrors from IBIAS with series switches in the IBIAS legs, the power-down clamps, the 50 uA bleed, the overshoot sink and the power-down discharge on VOUT |
 | nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the start-up hold on OUT, which PDB resets |
-| nagel_divider | VSENSE FB VOUT GATE VSS PDB | eight 30 kOhm res_high_po units (two for R1, six for R2) with a foot switch that PDB opens, Cf 5.9 pF and Cc 11.8 pF on cap_mim_m3_1 |
+| nagel_divider | VSENSE TOP BOT FB VOUT GATE VSS PDB | eight 30 kOhm res_high_po units, two for R1 from VSENSE to TOP and six for R2 from BOT, with a foot switch that PDB opens, Cf 5.9 pF from VSENSE to FB and Cc 11.8 pF on cap_mim_m3_1 |
+| nagel_trim | VIN VSS TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | 64 equal res_high_po segments of about 416 Ohm from TOP to BOT, and a binary tree of 62 pfet_01v8_lvt switches in an n-well on TOP that connects tap K(code) to FB, one level a bit, driven through two inverters a bit on VIN. Written by `scripts/trim_netlist.py` |
 | nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
 | nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | wiring between the drawn cells for the loop and headroom benches, written by `scripts/wires_from_top.py` from the regulator's extraction, with the hand estimates of the strap and gate-bus resistance that extraction leaves out. spice/nagel_wires.spice is the estimate made before the top was drawn, and only the core's own configuration still uses it |
 
-The regulator pins are those of nagel_ldo. EN high turns the regulator on and EN low powers it down, with VOUT pulled to VSS by a discharge of about 1 mA. Tie EN to VIN if you do not use it. EN is referred to VIN and has hysteresis, and the datasheet gives its levels. The regulator also stays powered down while VIN is below the under-voltage threshold and while IBIAS is absent, so IBIAS may arrive before or after VIN. Each wake-up, whether from EN, from VIN or from IBIAS, repeats the start-up sequence, since power-down empties the start-up hold's capacitor. Every bench ties EN to VIN through 1 kOhm unless it drives EN. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+The regulator pins are those of nagel_ldo. EN high turns the regulator on and EN low powers it down, with VOUT pulled to VSS by a discharge of about 1 mA. Tie EN to VIN if you do not use it. TRIM0 to TRIM4 are static CMOS inputs referred to VIN, TRIM0 the least significant bit. Code 16 (TRIM4 high, the others low) is the untrimmed setting, and each code up raises VOUT by about 0.2 %. Every bench sets code 16 through 1 kOhm unless it drives the trim. EN is referred to VIN and has hysteresis, and the datasheet gives its levels. The regulator also stays powered down while VIN is below the under-voltage threshold and while IBIAS is absent, so IBIAS may arrive before or after VIN. Each wake-up, whether from EN, from VIN or from IBIAS, repeats the start-up sequence, since power-down empties the start-up hold's capacitor. Every bench ties EN to VIN through 1 kOhm unless it drives EN. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
 
 Every current ratio is a count of whole unit fingers of one width and length, so each mirror stays in one model bin. The NMOS unit is w=4 l=2 at 2 uA and the PMOS unit w=8 l=2.5 at 1 uA. doc/layout.rst gives the floorplan of the three drawn cells, their pins and the hand estimate of the strap resistance. An integrator places the regulator from its LEF abstract, which `make layout` writes to build/lef/nagel_ldo.lef.
 
 ## Model
 
-`model/nagel_model.py` holds the model's equations, one function a term, with the symbols of the datasheet. The output is VOUT = (VREF + Vos) / beta, where beta is the divider ratio FB/VSENSE and Vos the amplifier's input offset at the operating point. Vos is split into the offset at 10 uA and VIN 1.8 V, the load regulation from 10 uA to the load, and the line regulation from VIN 1.8 V to the corner's VIN. The random part takes the worst of 40 mismatch samples of beta and of Vos. The output noise adds the amplifier's noise referred to its input and the 10 kOhm reference source's noise, each with the noise gain |1 + Z1/R2|, and both divider resistors' noise currents through Z1, where Z1 is R1 in parallel with Cf.
+`model/nagel_model.py` holds the model's equations, one function a term, with the symbols of the datasheet. The output is VOUT = (VREF + Vos) / beta, where beta is the divider ratio FB/VSENSE at the code in use and Vos the amplifier's input error. Vos is the offset at 1 mA and VIN 1.8 V, plus a load term and a line term. The load term is the gate swing that the load step needs, from the pass array's gm, divided by the amplifier's gain along that swing, plus the offset that the adaptive bias adds at the new load. The line term is the gate swing beyond the supply step, from gm and gds, over the gain, plus the amplifier's own offset per volt of supply. The random part takes the worst of 40 mismatch samples of beta and of Vos. After a trim at 27 C, VIN 1.8 V and 1 mA, what remains is the drift of the offset and ratio terms from 27 C to the corner, the adaptive bias's load-dependent offset, the load and line terms and half a step. The output noise adds the amplifier's noise referred to its input and the 10 kOhm reference source's noise, each with the noise gain |1 + Z1/R2|, and both divider resistors' noise currents through Z1, where Z1 is R1 in parallel with Cf.
 
-The bench `model` (`model/bench.py`) runs once at each corner under `signoff`. It holds VOUT at 1.2 V and GATE where the drawn pass array delivers each load, searches VSENSE for zero amplifier output current on the extracted core, and reads beta, Vos and the amplifier's DC gain there. Every search starts from a stored operating point of the core, passed to ngspice as a nodeset, and a mismatch sample searches GATE only within 50 mV of the nominal value, since the enable block's latches send most operating points through gmin stepping, about 21 minutes a corner at slow_cold even so. It repeats this for 40 mismatch samples, measures Cf, and runs `.noise` on the schematic amplifier and bias at 1 mA. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m), and the model's noise beside the regulator's. The datasheet shows the budget term by term.
+The bench `model` (`model/bench.py`) runs once at each corner under `signoff`, and none of its block runs holds a closed regulation loop. Beta and the trim step come from the schematic divider and trim alone with VSENSE held, at every code. The gate, gm and gds at each load come from the extracted pass array alone with VOUT held at 1.2 V. The offset and gain come from the schematic amplifier and bias with PD and PDB driven from sources, VOUT and GATE held, ADPT fed by the pass array's sense finger, and FB searched for zero output current. It repeats the divider and amplifier runs for 40 mismatch samples with seeds 1 to 40, and measures Cf in the extracted core. It then simulates the extracted regulator at 10 uA, 1 mA and 10 mA at code 16 and prints the difference from the model at each load (rows model_dc_10u, model_dc_1m and model_dc_10m). It trims the extracted regulator at 27 C, VIN 1.8 V and 1 mA as bench trimmed_error does, and sets the model's trimmed VOUT against it (rows model_trimmed_10u, model_trimmed_1m and model_trimmed_10m). Row model_trimmed_worst holds the model's worst trimmed error over its 40 samples to 0.5 %, beside row trimmed_error on the regulator. A corner takes 2 to 4 minutes. The datasheet shows the budget term by term and names the run behind each term.
 
 ## Running it
 
@@ -159,19 +177,19 @@ make test
 
 The pytest tests check the project's own measurement code. `tests/test_benches.py` runs every committed bench deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. `tests/test_model.py` checks the model's budget and noise terms against hand-computed answers, its worst-case picks with unequal inputs in both orders, and the model bench's readers on missing, empty and garbled simulator output. `tests/test_netlists.py` checks the finger merge and the wiring script on small netlists. None of them tests the checks that `signoff` makes.
 
-Four planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. Run once outside CI on a patched copy, with a two-sample copy of the model bench at typical, it moved the model's ratio term from 0 to +60.0 mV and VOUT to 1.2601 V, and the model still agreed with the extracted regulator within 1 uV. cf_flipped draws the Cf array turned over, and must fail the core's LVS. discharge_on_pdb gates the output discharge from PDB instead of PD in the schematic and the layout, so VOUT stays charged in power-down and the discharge loads VOUT while the regulator runs, and must fail off_vout.
+Six planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. cf_flipped draws the Cf array turned over, and must fail the core's LVS. discharge_on_pdb gates the output discharge from PDB instead of PD in the schematic and the layout, so VOUT stays charged in power-down and the discharge loads VOUT while the regulator runs, and must fail off_vout. trim_bits_swapped swaps the gates of the tree's first two levels in the schematic and the layout, so the codes step through taps 0, 2, 1, 3, and must fail trim_step_max. ea_pair_split draws the amplifier's FB input device at half the width of its REF device, in the schematic and the layout, and must fail ea_offset. Run once outside CI on a patched copy of the schematic at typical, before the injectors were lengthened and Cf moved to FB, it moved the model's VOUT to 1.22658, 1.22708 and 1.23009 V at 10 uA, 1 mA and 10 mA and the regulator's to 1.22659, 1.22712 and 1.23009 V, so the model follows a fault in the amplifier.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom, PSRR, wake-up, EN glitch, under-voltage, brown-out, bias-loss and EN window benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom, PSRR, wake-up, EN glitch, under-voltage, brown-out, bias-loss, EN window, trim step and trimmed error benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Three parts of the later work are not built yet. The output trim (trim) and the current limit (current_limit) come later, and until the limit is built a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast. Those two figures come from the design review's runs on the extracted regulator and were not run again here. The model's VOUT is still a DC search of the same closed-loop transistors as the regulator (model_prediction), so the model rows cannot see a fault that moves VOUT. It is to be rebuilt from open-loop block runs. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. The current limit of the later work (current_limit) is not built yet, and until it is a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast. Those two figures come from the design review's runs on the extracted regulator and were not run again here. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
 These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V.
 
-`.ci/run` took 32 min 52 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Most of it is the model bench, about 21 minutes at slow_cold for its 40 mismatch samples, and the 40-sample step and start-up runs. signoff/nagel.toml gives the model bench a time-out of 45 minutes in place of the default 30.
+`.ci/run` took 32 min 41 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. It used 180.0 minutes of CPU time (177.6 user and 2.4 system), so a 2-core machine needs about 90 minutes. An earlier clean-clone run of the same circuits took 35 min 49 s and 190.7 CPU minutes. Most of it is the 40-sample runs of the step, start-up and trimmed-error benches. The model bench takes 2 to 5 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
 
 ## Documents
 

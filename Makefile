@@ -8,7 +8,7 @@ TYPICAL_BENCHES := regulation loop step iq psrr
 # cores for the 40 mismatch samples of the typical benches
 TYPICAL_JOBS ?= 2
 
-.PHONY: typical test pytest signoff pending tools plots results crossings clean layout extracted datasheet layout-png wire-margin startup-slow model-check
+.PHONY: typical test pytest signoff pending tools plots results crossings clean layout extracted datasheet layout-png wire-margin startup-slow model-check limit-curve
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := nagel_core nagel_pass nagel_ldo
@@ -112,7 +112,7 @@ datasheet:
 
 # crossings of the ranges, once and outside CI, recorded with their misses
 # Each bench runs without mismatch, so the 40-sample rows do not rerun at the locked corners.
-CROSSING_BENCHES := regulation loop step release startup headroom psrr wake glitch uvlo brownout bias_loss en_window trim_steps trimmed_error
+CROSSING_BENCHES := regulation loop step release startup headroom psrr wake glitch uvlo brownout bias_loss en_window trim_steps trimmed_error short limit
 crossings: tools extracted
 	rm -rf build/crossings
 	-for bench in $(CROSSING_BENCHES); do \
@@ -121,6 +121,13 @@ crossings: tools extracted
 	$(PYTHON) scripts/crossings_table.py
 
 # step with 50 fF more on REL, FB and X, once and outside CI
+limit-curve: tools extracted
+	rm -rf build/curves
+	for corner in typical fast; do \
+	  $(SIGNOFF) sim curves/nagel_curves.toml limit_curve --corner $$corner --out build/curves/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plots.py --limit-curve build/curves
+
 wire-margin: tools
 	rm -rf build/wire_margin && mkdir -p build/wire_margin
 	cp spice/*.spice build/wire_margin/

@@ -40,7 +40,7 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin_core trim4 1k
-xtrim vin_core 0 top bot fb trim0 trim1 trim2 trim3 trim4 nagel_trim
+xtrim vin_core 0 ref top bot fb trim0 trim1 trim2 trim3 trim4 nagel_trim
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_core gate sense adpt out vsense 0 nagel_wires
 

@@ -10,7 +10,7 @@ EN low powers the regulator down. It then draws under 1 uA from VIN at typical a
 Pins
 ----
 
-The pins are those of the cell nagel_ldo, 363.73 um by 194.59 um. Coordinates are from the cell's lower left corner.
+The pins are those of the cell nagel_ldo, 363.73 um by 209.70 um. Coordinates are from the cell's lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -24,57 +24,57 @@ The pins are those of the cell nagel_ldo, 363.73 um by 194.59 um. Coordinates ar
    * - VIN
      - Supply input, 1.5 V to 1.98 V, and the source of the pass device
      - east
-     - y 160.36 to 168.36
+     - y 175.47 to 183.47
      - metal4
    * - VSS
      - Ground, and the substrate ring around the pass array
      - east
-     - y 137.61 to 138.61
+     - y 152.72 to 153.72
      - metal2
    * - VREF
      - Reference input, 0.9 V
      - west
-     - y 153.71 to 154.02
+     - y 168.82 to 169.13
      - metal2
    * - IBIAS
      - Bias current input, 2 uA flowing into the pin
      - west
-     - y 152.71 to 153.02
+     - y 167.82 to 168.13
      - metal2
    * - EN
      - Enable input referred to VIN, high for on. Tie it to VIN if you do not use it.
      - west
-     - y 151.71 to 152.02
+     - y 166.82 to 167.13
      - metal2
    * - TRIM0
      - Trim input bit 0, the least significant, a static CMOS level referred to VIN
      - west
-     - y 150.71 to 151.02
+     - y 165.82 to 166.13
      - metal2
    * - TRIM1
      - Trim input bit 1, a static CMOS level referred to VIN
      - west
-     - y 149.71 to 150.02
+     - y 164.82 to 165.13
      - metal2
    * - TRIM2
      - Trim input bit 2, a static CMOS level referred to VIN
      - west
-     - y 148.71 to 149.02
+     - y 163.82 to 164.13
      - metal2
    * - TRIM3
      - Trim input bit 3, a static CMOS level referred to VIN
      - west
-     - y 147.71 to 148.02
+     - y 162.82 to 163.13
      - metal2
    * - TRIM4
      - Trim input bit 4, the most significant, a static CMOS level referred to VIN
      - west
-     - y 146.71 to 147.02
+     - y 161.82 to 162.13
      - metal2
    * - VOUT
      - Regulated output, 1.2 V. The divider senses VOUT at this pin.
      - east
-     - y 139.36 to 147.36
+     - y 154.47 to 162.47
      - metal4
 
 EN is a Schmitt trigger referred to VIN. Its levels below come from bench enable of ``signoff run signoff/nagel.toml``, which runs the schematic of nagel_enable alone at the four corners. Drive EN from a source on VIN, or tie it to VIN.
@@ -1011,6 +1011,19 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
 .. figure:: trim.png
 
    VOUT against code at 1 mA, bench trim_steps on the extracted regulator at typical and slow_cold.
+
+Current limit
+-------------
+
+The limit keeps a short on VOUT from destroying the pass array and its straps, which are drawn for 10 mA. The sense finger's current into ADPT is a copy of the array's, about 1:250. One more finger of the adaptive-bias diode's own size copies a quarter of it and compares that quarter with 20 PMOS bias units, 20 uA. Above that threshold, 80 uA of sense current, the excess flows in a PMOS diode, and 32 copies of the diode lift GATE from VIN, eight times the excess of the sense current. That gain outweighs the boost and the amplifier, which pull GATE down with about 100 uA while VOUT is collapsed, within about 12 uA of excess. Below the threshold the diode carries nothing, so the limit draws no current at rest and none at the rated load.
+
+In a short, Cf would drag FB below VSS, where the trim tree cannot conduct, and FB would lag VOUT after the short's release. A clamp in the trim block, one nfet_01v8 from FB to TOP with its gate on VREF, holds FB at TOP while VOUT is below about 0.5 V. In regulation FB sits at VREF, so the clamp has no gate drive.
+
+VOUT stays within 1 % of its 10 uA value up to 16.4 mA at typical and 15.3 mA at fast, and a 1 Ohm short draws at most 33.2 mA from VIN, at fast. The rows from short_current to limit_onset_trim in the table of characteristics give the figures at every corner, from benches short and limit on the extracted regulator. Bench short holds 80 Ohm, 40 Ohm, 18 Ohm and then 1 Ohm on VOUT for 50 us each, switched in 10 ns. Rows limit_quiet_mc and overload_return_peak are missed, and the table of unmet rows gives their reasons. After a 40 Ohm overload is released, VOUT overshoots to as much as 1.361 V at slow_hot before it settles within 2.1 us. Do not rely on the limit as a fuse. The array dissipates about 65 mW in a short at fast, and the limit holds it there for as long as the short lasts.
+
+.. figure:: limit.png
+
+   VOUT against load current on a ramp of the load conductance from 120 kOhm to a 1 Ohm short over 400 us, from ``make limit-curve`` on the extracted regulator at typical and fast. The dashed line is the rating, 10 mA, and the dotted line the 40 mA that the short may draw at most.
 
 DC error budget
 ---------------

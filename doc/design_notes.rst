@@ -116,3 +116,24 @@ Trimmed budget missed with 16 um2 injectors
 
 Trim string and tree halved Cf's lead at FB
    With Cf from VSENSE to TOP, as first planned, FB reached Cf only through 16 segments of the string and five switches. The release after a 10 mA to 10 uA step then over-corrected into a dip of 10.3 mV on the schematic at typical, against 6.4 mV before the trim, and 12.4 mV after a 0.2 mA step, so VOUT left the 12 mV band a second time. On the extracted regulator 25 of 160 samples of recovery_fall_mc took longer than 2 us, worst 2.18 us at fast. Switch widths of 1, 2, 8 and 16 um gave dips of 17.9, 13.8, 13.1 and 16.0 mV after the 0.2 mA step against 12.4 mV at 4 um. Bypassing the tree with 1 Ohm still left 9.4 mV after the full step, and a 1.47 pF unit from TOP to FB 11.5 mV after the 0.2 mA step. Cf now runs from VSENSE to FB, so FB follows a fast edge without the tree. The dip is 7.7 mV at typical and 5.6 mV at slow_cold on the schematic. In ``signoff run signoff/nagel.toml`` on the extracted regulator, recovery_fall_mc is at most 1.75 us (slow_hot) and dip_fall at most 8.6 mV (fast).
+
+Limit's threshold units took the leaker's name
+   The current limit's 20 threshold units were first drawn as XLK, the name of the enable block's leaker. The core script kept the second entry under that name and drew it alone, so LVS found VIN on 16 PMOS gates and the enable block's O1 unmatched, and DRC found metal1 spacing faults at both ends of the new device. The units are now XLT, and the script stops with an error when a device name is listed twice.
+
+Limit's gain of 4 left the short near 40 mA
+   With 16 pull-up copies of the limit's diode, four times the sense current's excess over 80 uA, a 1 Ohm short drew 37.6 mA at fast on the schematic, since about 25 uA of excess was needed to outweigh the boost and the amplifier. With 32 copies it draws 33.2 mA there and 28.3 to 30.8 mA at the other corners, and the clamp stays settled with no ripple into the short and into 40 Ohm.
+
+Return from a short overshot
+   On the first drawn limit, VOUT peaked at 1.340 V at typical and 1.322 V at slow_hot after a 1 Ohm short was removed, against 1.32 V, and 1.201 V at fast. During the short Cf dragged FB to about -0.2 V, where it floated, since the trim tree's switches cannot conduct with their well on TOP near 0 V. Only at 125 C on ff did leakage bring FB back to its tap. After the release FB lagged VOUT, so the boost held GATE down until VOUT was past 1.2 V. With the boost removed in a trial the peak was 1.200 V, and with 2 MOhm from FB to TOP 1.1996 V, so the lag was the cause. The trim block now has a clamp, one nfet_01v8 from FB to TOP with its gate on VREF, which holds FB at TOP whenever VOUT is below about 0.5 V and has no drive in regulation. The peak is now at most 1.204 V on the extracted regulator at code 16, and the return takes 1.5 to 2.4 us.
+
+Limit bench's operating points needed gmin stepping
+   The first limit bench took its 10 uA and 10 mA points from operating points and the onset from a DC sweep of the load conductance. The 10 uA point fell back to a transient operating point, and every point of the sweep needed true gmin stepping, so one run at slow_cold did not finish in 10 minutes. The bench now starts up in a transient and ramps the load conductance from 1/120 S to 1/30 S over 200 us, which takes about 10 s a run on the extracted regulator.
+
+Limit's clamp loop rang in a short
+   The clamp loop runs through GATE, the array, the sense finger, ADPT and the limit's diode node LD. With the diode and its 32 copies at w=2 l=0.5, LD carried about 0.35 pF, and its pole fell inside the loop's crossover of 20 to 35 MHz. The design review put the phase margin near 35 degrees. A 10 uA step into GATE during a 1 Ohm short overshot by 71 % at fast and 67 % at typical on the schematic, and rang for about 50 ns. At w=1 l=0.18 the overshoot fell to 40 %, but the 32 copies leaked enough at fast to pull VOUT 1.4 mV low at 10 uA. At w=1 l=0.35 it is 45 % at fast with VOUT unmoved, and that size stays. The short draws 33.2 mA at fast, and the 40 Ohm overload shows no ripple at any corner. No row holds this loop's margin.
+
+Load regulation under mismatch misses limit_quiet_mc
+   Row limit_quiet_mc holds VOUT at 10 mA within 0.1 % of VOUT at 10 uA in each of 40 samples at slow_cold. It is missed, up to 0.38 % on the extracted regulator, but not by the limit. On the schematic the same 40 samples gave 0.302 % with the limit and 0.299 % with its devices removed, sample by sample within 0.008 %. The spread is the load-dependent offset of the adaptive bias's injectors (design-review finding 26), about 3 mV at VOUT at worst between the two loads. The limit's pull-up is off at 10 mA in every sample, since limit_onset_mc is at least 14.3 mA. The row stays in signoff/pending.
+
+Release of a 40 Ohm overload overshoots
+   The review asked for the return from an overload, so bench short also releases 40 Ohm and 18 Ohm before the short. The 18 Ohm release peaks at the regulation level, but the 40 Ohm release peaks at 1.361 V at slow_hot and 1.357 V at fast on the extracted regulator, against 1.32 V. VOUT sits near 0.88 V with the array at the limit, about 22 mA, and the release is a 22 mA load step in 10 ns, so VOUT crosses 1.2 V within a few ns, before the amplifier can lift GATE. The feedback clamp on nfet_01v8_lvt and the smaller limit diode changed the peak by under 10 mV. The release path and Cc set it, as they set the overshoot after the specification's 10 mA load step, at most 76 mV with its 1 us edges. Row overload_return_peak stays in signoff/pending.

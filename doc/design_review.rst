@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. The move of Cf to FB in the output trim was reviewed before it was built, by one reviewer with the specification and the changed plan only, on small decks of the divider, string and tree at every corner. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. The move of Cf to FB in the output trim was reviewed before it was built, by one reviewer with the specification and the changed plan only, on small decks of the divider, string and tree at every corner. The current limit was reviewed the same way before it was built, and the feedback clamp that its first drawn cut needed was reviewed with the revised limit, each by a reviewer with the specification and the changed plan only, on decks of their own with the kit's devices. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +109,8 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - ``.ci/run`` runs ``make typical`` in its clean clone before ``make test``.
    * - A short at the output is not limited. 1 Ohm from VOUT to VSS draws 227 mA at typical and 339 mA at fast.
      - high
-     - Not fixed yet. The current limit of the plan comes later.
-     - None yet. Listed as current_limit in signoff/pending.
+     - A current limit in nagel_ea compares a quarter of the sense current with 20 PMOS bias units and lifts GATE from VIN with 32 copies of the excess, a gain of 8 from excess sense current. It draws nothing at rest.
+     - Row short_current, bench short: 28.2 to 33.2 mA at the four corners. limit_onset: 15.3 to 16.6 mA, limit_quiet: at most 0.03 %. The planted fault limit_pullup_units, with 4 pull-up fingers, draws 61.6 to 96.5 mA and is caught by short_current.
    * - The hold-reset pull-up XUP, w=0.42 l=20, failed the BSIM4 parameter check at ss (Pclm negative), and the benches ran only because the kit's settings skip that check.
      - medium
      - XUP is four w=0.42 l=5 devices in series. The adaptive-bias fingers and the detector pair, 1 um long, fell into the bin below under the check and are now 1.01 um long. signoff/nagel.toml turns the check on again for every bench.
@@ -177,5 +177,49 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - Row wake_up at code 16 at every corner. Bench wake at slow_cold, run once outside CI with ``--at code=31``, gave 5.96 us against 5.62 us at code 16, against 10 us.
    * - Review of the trim's Cf placement: during an output short FB sits 0.24 to 0.27 V below VSS, and after the short's release at ff and 125 C FB starts 179 mV high, since leakage drained Cf. On a fast rising edge FB rises briefly above the tree's well.
      - low
-     - FB carries only gates and p+ junctions in the tree's well, so no junction on FB conducts below VSS, and no n+ diode may be added to FB. The return from a short is for the current limit.
-     - Not run. The short-circuit return belongs to the current limit, listed as current_limit in signoff/pending.
+     - The trim block now has a feedback clamp, one nfet_01v8 from FB to TOP gated by VREF, which holds FB at TOP while VOUT is below about 0.5 V, so FB no longer sits below VSS in a short. Its n+ junctions on FB stay reverse biased, since FB no longer falls below VSS.
+     - Rows short_return and short_return_peak at codes 16 and 31 (bench short): the return takes 1.5 to 2.8 us and peaks at 1.204 V at fast, code 16, and at the code's own level at code 31. The first drawn limit without the clamp peaked at 1.340 V at typical.
+   * - Review of the current limit: with the plan's threshold of 80 uA of sense current, in the reviewer's own 40-sample run at slow_cold the limit started to act at 11.1 mA in the worst sample, under the 12 mA floor, with a spread of 1.7 mA sigma.
+     - high
+     - None needed in the circuit as built. The threshold units are 20 separate instances on BP, and the copy is one of the adaptive-bias fingers' own size beside them.
+     - Row limit_onset_mc, 40 samples at slow_cold on the extracted regulator: at least 14.3 mA, 1.0 mA sigma, in a ``signoff sim`` run of bench limit.
+   * - Review of the current limit: with a gain of 4 the settled 1 Ohm short draws 37.9 mA at ff, 1.98 V, -40 C, a crossing that CI does not run, and a threshold raised for the onset would pass 40 mA.
+     - medium
+     - The pull-up has 32 copies, a gain of 8. At 16 the short drew 37.6 mA at fast on the schematic.
+     - Row short_current at the four corners, at most 33.2 mA (fast). Bench short at the crossings in doc/crossings.rst, ff_cold_high_supply among them, without mismatch.
+   * - Review of the current limit: the mismatch run sits at slow_cold only, and trim code 31 lowers the onset by 0.65 to 0.76 mA.
+     - medium
+     - The onset is also held at code 31. The mismatch run stays at slow_cold, where the plan sets it.
+     - Row limit_onset_trim at code 31, at least 14.9 mA (fast). Row limit_onset at code 16, at least 15.3 mA.
+   * - Review of the current limit: the sense finger's drain sits at 0.7 to 0.8 V, not 0.6 V, so at slow_cold the amplifier's sink has little headroom with GATE near 0.3 V in a short.
+     - low
+     - The comment beside the sense current in nagel_ea now gives 0.7 to 0.8 V. The limit's clamp is judged with the real amplifier.
+     - Rows short_current and overload_deep at slow_cold: 29.1 mA and no ripple.
+   * - Review of the current limit: 80 Ohm, about 15 mA, stays under the onset at slow_cold, so the overload row hardly exercises the clamp.
+     - low
+     - Bench short also holds 40 Ohm, about 30 mA, above the onset at every corner.
+     - Row overload_deep, no ripple over the last 10 us at any corner. Row overload, no ripple.
+   * - Review of the feedback clamp: at ss and -40 C the nfet_01v8 clamp holds FB only below about 0.26 V of VOUT, so a fault that holds VOUT at 0.5 V leaves FB 90 mV under its tap.
+     - medium
+     - Bench short holds 18 Ohm, VOUT near 0.46 V, and releases it. An nfet_01v8_lvt clamp was tried on the schematic and left the return peaks within 1 mV at slow_cold and typical, so the clamp stays nfet_01v8.
+     - Row overload_return, the later of the 40 Ohm and 18 Ohm releases: at most 2.06 us (slow_hot). The 18 Ohm release peaks at the regulation level at every corner.
+   * - Review of the feedback clamp: the clamp works only while VREF is present. At VREF 0.6 V its time constant is 34 us at slow_cold.
+     - low
+     - None in the circuit. The regulator needs VREF settled before EN rises, as the datasheet states.
+     - Rows startup_peak with the reference ramping with VIN, at most 1.203 V. A power-down with VREF absent was not run.
+   * - Review of the current limit: the clamp loop through GATE, the array, the sense finger and LD had about 35 degrees of phase margin in a short, since LD carried the gates of 33 w=2 l=0.5 fingers.
+     - medium
+     - The diode and its 32 copies are w=1 l=0.35. A 10 uA step into GATE in a short overshot by 71 % at fast with w=2 l=0.5, by 45 % with w=1 l=0.35, and by 40 % with w=1 l=0.18, which leaked 1.4 mV of VOUT at fast.
+     - The step trials on the schematic, run once outside CI and recorded in doc/design_notes.rst. Rows overload and overload_deep, no ripple at any corner. No row holds this loop's margin.
+   * - Review of the current limit: the settled short at ff, 1.98 V, -40 C has little margin under mismatch, since a 20 mV offset of the sense finger would reach 40 mA.
+     - low
+     - None. CI runs the four locked corners, and the mismatch run of the limit sits at slow_cold.
+     - Bench short at crossing ff_cold_high_supply in doc/crossings.rst, without mismatch. No mismatch run at that crossing.
+   * - Review of the feedback clamp: the return from an overload is not tested. Into 40 Ohm GATE sits where it does in a short, and on release FB reaches REF at about 1.14 V.
+     - medium
+     - Bench short releases 40 Ohm and 18 Ohm before the short. The 40 Ohm release overshoots, and the reason is in doc/design_notes.rst.
+     - Rows overload_return, at most 2.06 us, and overload_return_peak, missed at 1.361 V (slow_hot) against 1.32 V and listed in signoff/pending.
+   * - Review of the feedback clamp: the plan put Cf at the top of the trim string in one place and at FB in another.
+     - low
+     - The plan's text was wrong in one place. Cf runs from VSENSE to FB in the design.
+     - The core's LVS, with Cf's array between VSENSE and FB.

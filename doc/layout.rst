@@ -6,7 +6,7 @@ NAGEL is drawn as two cells, the core and the pass array, each from one Magic Tc
 Core
 ----
 
-``layout/nagel_core.tcl`` draws nagel_core, 229.23 um by 195.17 um (44,739 um2). Its devices sit in seven rows, from the top: PMOS bias and release mirrors with the enable block's PMOS switches, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), a row of long and small PMOS (the hold-reset stack, the power-down clamps, and the enable block's comparator load, leaker and inverters), NMOS amplifier (input pair, mirror, tail, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), NMOS bias with its series switches and the VOUT discharge, and the enable block's NMOS (comparator pair and tail, Schmitt trigger, hysteresis switch and gates). The three PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider and the 32 units of the under-voltage string run in one row down the west side.
+``layout/nagel_core.tcl`` draws nagel_core, 229.23 um by 210.28 um (48,202 um2). Its devices sit in eight rows, from the top: PMOS bias and release mirrors with the enable block's PMOS switches, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), a row of long and small PMOS (the hold-reset stack, the power-down clamps, and the enable block's comparator load, leaker and inverters), the current limit's PMOS (its 20 threshold units and the diode with its 32 pull-up fingers in one cell), NMOS amplifier (input pair, mirror, tail, the limit's copy finger beside the adaptive-bias fingers, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), NMOS bias with its series switches and the VOUT discharge, and the enable block's NMOS (comparator pair and tail, Schmitt trigger, hysteresis switch and gates) with the trim's feedback clamp. The four PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider and the 32 units of the under-voltage string run in one row down the west side.
 
 The output trim runs in a band along the bottom of the cell, below the last channel. The plan puts the string beside the divider row and the tree next to the input pair, but the string is four times as long as the divider row is wide, and the rows hold no room for 31 switches, so both moved to the band. Its fine string of 64 units, 2.85 um by 2.4 um, lies in one row between two dummies on VSS, upright like the divider's units, and starts below the divider's west edge. At 3.33 um a unit the row is 220 um long, which sets the cell's width. The 31 switches of the tree sit in one row above the first 32 units, each node between its two children, so that each level of the tree needs a single track. Each first-level switch sits over the unit whose heads are its two taps, reaching the top head straight down and the bottom head by a metal2 loop over the unit. The tree has its own n-well on TOP, tied by both end rings, and its rings are bridged in metal1. The ten inverters sit east of the tree in the same band. The tree's gate nets run on tracks of their own above the band, and only TOP, FB, BOT, VIN, VSS and TRIM0 to TRIM4 rise into the last channel. The script stops with an error if one of those risers would meet a spine. FB leaves the tree two nodes west of the root and climbs to the input pairs XM12 and XR12 and on to the top plate of Cf on the east side. TOP, which joins R1 to the string and ties the tree's well, runs on an inner spine. The band adds to VIN and VSS only the wires to the inverters, which carry no static current, so the hand estimates below still hold.
 
@@ -29,8 +29,10 @@ The matching is drawn as follows.
      - one row, dummy B B B A A B B B dummy, A being R1 and B being R2, dummies on VSS
    * - Fine trim string
      - one row of 64 equal units between two dummies on VSS, upright like the divider's units
+   * - Current limit, copy XLC and threshold XLT
+     - XLC is a finger of the adaptive-bias fingers' own size in the same row, and the 20 threshold units are one multi-finger cell on BP
    * - Cc and Cf
-     - MIM arrays, top plates on GATE and TOP
+     - MIM arrays, top plates on GATE and FB
 
 Pass array
 ----------
@@ -55,17 +57,17 @@ Every cell has its ports labelled on metal in its top cell. Coordinates are from
    * - nagel_core
      - VREF, IBIAS, EN
      - west
-     - y 153.86, 152.86, 151.86
+     - y 168.97, 167.97, 166.97
      - metal2
    * - nagel_core
      - TRIM0, TRIM1, TRIM2, TRIM3, TRIM4
      - west
-     - y 150.86, 149.86, 148.86, 147.86, 146.86
+     - y 165.97, 164.97, 163.97, 162.97, 161.97
      - metal2
    * - nagel_core
      - GATE, VOUT, ADPT, VSENSE, VIN, VSS
      - east
-     - y 153.86, 152.86, 151.86, 150.86, 149.86, 148.86
+     - y 168.97, 167.97, 166.97, 165.97, 164.97, 163.97
      - metal2
    * - nagel_pass
      - VIN
@@ -90,33 +92,33 @@ Every cell has its ports labelled on metal in its top cell. Coordinates are from
    * - nagel_ldo
      - VREF, IBIAS, EN
      - west
-     - y 153.86, 152.86, 151.86
+     - y 168.97, 167.97, 166.97
      - metal2
    * - nagel_ldo
      - TRIM0, TRIM1, TRIM2, TRIM3, TRIM4
      - west
-     - y 150.86, 149.86, 148.86, 147.86, 146.86
+     - y 165.97, 164.97, 163.97, 162.97, 161.97
      - metal2
    * - nagel_ldo
      - VIN
      - east, at the end of the north strap
-     - y 160.36 to 168.36
+     - y 175.47 to 183.47
      - metal4
    * - nagel_ldo
      - VOUT
      - east, at the end of the south strap
-     - y 139.36 to 147.36
+     - y 154.47 to 162.47
      - metal4
    * - nagel_ldo
      - VSS
      - east
-     - y 137.61 to 138.61
+     - y 152.72 to 153.72
      - metal2
 
 Regulator
 ---------
 
-``layout/nagel_ldo.tcl`` draws nagel_ldo, 363.73 um by 194.59 um (70,778 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (236.23, 140.36), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 153.86. The regulator's VREF, IBIAS, EN and TRIM0 to TRIM4 pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge. The LEF abstract carries all eleven pins.
+``layout/nagel_ldo.tcl`` draws nagel_ldo, 363.73 um by 209.70 um (76,274 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (236.23, 155.47), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 168.97. The script holds the core's port heights as the core's script prints them, so you update them when the core grows. The regulator's VREF, IBIAS, EN and TRIM0 to TRIM4 pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge. The LEF abstract carries all eleven pins.
 
 The 10 mA runs from the VIN pin along the north strap, through the fingers, and along the south strap to the VOUT pin. Each pin is a pad of metal2, metal3 and metal4 stacked, 8 um high, which reaches 2.5 um past the east end of its 6 um strap. The pins are labelled on metal4. The kit has no electromigration rules, so the widths follow the estimates of the pass script, 0.65 mA/um for metal2 and 1.5 mA/um for metal3 and metal4. A pin on metal4 then carries 12 mA, the pad's stack 29 mA and a strap 21 mA.
 

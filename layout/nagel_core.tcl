@@ -6,6 +6,7 @@ set rows {
     pbias up
     pamp  up
     phold up
+    plim  up
     namp  down
     ndet  down
     nbias down
@@ -23,6 +24,8 @@ set rows {
 # phold, below the amplifier, holds the long PMOS that fit in neither row above
 # within the width of the arrays. These are the hold-reset stack XUP, the power-down
 # clamps and the enable block's comparator load, leaker and inverters.
+# plim holds the current limit's threshold units and its diode and pull-up,
+# over the copy XLC beside the adaptive-bias fingers in namp.
 set devices {
     pbias XP2C  pfet_01v8     13  0.5 {BPC PS2}                    BPC
     pbias XP2   pfet_01v8     4   2.5 {PS2 VIN}                    BPC
@@ -60,11 +63,15 @@ set devices {
     phold XCS   pfet_01v8_lvt 2   1   {O2 VIN}                     O1
     phold XUVP  pfet_01v8_lvt 1   1   {UV VIN}                     O2
 
+    plim  XLD   pfet_01v8     1   0.35 {LD VIN/GATE*33}            LD
+    plim  XLT   pfet_01v8     8   2.5 {VIN/LD*21}                  BP
+
     namp  XM12  nfet_01v8_lvt 10  1   {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL} {TAIL VREF*2 FB*4 VREF*2 TAIL}
     namp  XM7   nfet_01v8     8   0.5 {GATE Y1}                    BNC
     namp  XM8   nfet_01v8     8   0.5 {X Y2}                       BNC
     namp  XM910 nfet_01v8     8   4   {Y1 VSS Y2 VSS Y1}           X
     namp  XMA   nfet_01v8     4   1.01 {TAIL VSS/ADPT*5 PA}        ADPT
+    namp  XLC   nfet_01v8     4   1.01 {LD VSS}                    ADPT
     namp  XMT   nfet_01v8     4   2   {TAIL VSS TAIL}              BN
     namp  XNLC  nfet_01v8     4   0.5 {NSL/VOUT*26}                BNC
     namp  XDN   nfet_01v8     4   2   {CR VSS}                     BN
@@ -103,6 +110,7 @@ set devices {
     nen   XNORA nfet_01v8     2   0.25 {PDB VSS}                   ENB
     nen   XNORB nfet_01v8     2   0.25 {VSS PDB}                   UV
     nen   XON   nfet_01v8     2   0.25 {PD VSS}                    PDB
+    nen   XFC   nfet_01v8     0.42 1  {FB TOP}                     VREF
 }
 
 # Divider units, left to right, as top and bottom nets
@@ -348,6 +356,9 @@ foreach {row side} $rows {
     set row_height($row) 0
 }
 foreach {row name model w l strips gates} $devices {
+    if {[info exists dev($name)]} {
+        error "device $name is listed twice"
+    }
     set strips [expand $strips]
     set nf [expr {[llength $strips] - 1}]
     set cell [dict get $cells "$model $w $l $nf"]
@@ -365,6 +376,9 @@ foreach {row name model w l strips gates} $devices {
 }
 set row_count [llength $row_names]
 set rows_width [tcl::mathfunc::max {*}[lmap row $row_names {set row_width($row)}]]
+foreach row $row_names {
+    puts "nagel_core: row $row [format %.2f $row_width($row)] um wide"
+}
 
 # Terminals
 # A terminal is a net at an x that leaves its row for a channel. Channel c lies

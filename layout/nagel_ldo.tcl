@@ -76,9 +76,9 @@ proc pin {name layer number class use x1 y1 x2 y2} {
 # The core's ports are met2 stubs 0.3 um wide on its edges, at the heights that
 # its script prints.
 array set core_port {
-    VREF 153.86 IBIAS 152.86 EN 151.86 TRIM0 150.86 TRIM1 149.86
-    TRIM2 148.86 TRIM3 147.86 TRIM4 146.86
-    GATE 153.86 VOUT 152.86 ADPT 151.86 VSENSE 150.86 VIN 149.86 VSS 148.86
+    VREF 168.97 IBIAS 167.97 EN 166.97 TRIM0 165.97 TRIM1 164.97
+    TRIM2 163.97 TRIM3 162.97 TRIM4 161.97
+    GATE 168.97 VOUT 167.97 ADPT 166.97 VSENSE 165.97 VIN 164.97 VSS 163.97
 }
 set pass_gate 13.5
 set pass_sense 7.4

@@ -305,9 +305,10 @@ vdsense dsense 0 dc {SENSE_VOLTAGE}
 vdout dout 0 dc {SENSE_VOLTAGE}
 vdgate dgate 0 dc {vin - 0.5:g}
 vdpdb dpdb 0 dc {vin:g}
+vdref dref 0 dc {VREF}
 {trims}
 xdiv dsense dtop dbot dfb dout dgate 0 dpdb nagel_divider
-xtrim dvin 0 dtop dbot dfb dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 nagel_trim
+xtrim dvin 0 dref dtop dbot dfb dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 nagel_trim
 """
 
 

@@ -7,7 +7,7 @@ import tomllib
 
 RUNS = pathlib.Path("build/crossings")
 BENCHES = ["regulation", "loop", "step", "release", "startup", "headroom", "psrr", "wake", "glitch", "uvlo", "brownout", "bias_loss", "en_window",
-           "trim_steps", "trimmed_error"]
+           "trim_steps", "trimmed_error", "short", "limit"]
 CONFIG = pathlib.Path("crossings/nagel_crossings.toml")
 ROWS = [pathlib.Path("signoff/nagel.limits.toml"), pathlib.Path("signoff/nagel.toml")]
 OUT = pathlib.Path("doc/crossings.rst")

@@ -185,15 +185,38 @@ def trim_plot(run, label, out):
     save(figure, out)
 
 
+def limit_plot(curves, out):
+    """VOUT against load current, from no load to a 1 Ohm short."""
+    print("plots: VOUT against load current at typical and fast")
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for corner in ("typical", "fast"):
+        data = read(curves / corner / "spec" / "limit_curve" / corner / "limit_curve.txt", columns=6)
+        ramp = data[:, 0] > 60e-6
+        axis.plot(data[ramp, 3] * 1e3, data[ramp, 1], label=corner, lw=1.2)
+    axis.axvline(10, color="0.5", lw=0.8, ls="--")
+    axis.axvline(40, color="0.5", lw=0.8, ls=":")
+    axis.set_xlabel("load current (mA), the rating dashed, 40 mA dotted", fontsize=8)
+    axis.set_ylabel("VOUT (V)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle(f"VOUT against load from 120 kOhm to a 1 Ohm short\n({REGULATOR}, make limit-curve)", fontsize=9)
+    save(figure, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("--run", default=str(RUN), help="spec folder of the run")
     parser.add_argument("--label", default="signoff run signoff/nagel.toml", help="the run, as the titles name it")
+    parser.add_argument("--limit-curve", help="folder of make limit-curve's runs, to draw doc/limit.png alone")
     arguments = parser.parse_args()
+    target = pathlib.Path("doc")
+    if arguments.limit_curve:
+        limit_plot(pathlib.Path(arguments.limit_curve), target / "limit.png")
+        return
     run = pathlib.Path(arguments.run)
     label = arguments.label
     print(f"plots: reading {run}")
-    target = pathlib.Path("doc")
     step_plot(run, label, target / "step.png")
     loop_plot(run, label, target / "loop.png")
     psrr_plot(run, label, target / "psrr.png")

@@ -47,7 +47,7 @@ XM10 Y2 X VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=3
 * L 1.01 um rather than 1 um, since ngspice puts an exact 1 um in the shorter
 * bin, whose Eta0 is negative at ss.
 * The 1:250 sense finger gives 49 to 56 uA at 10 mA load, more than 1:250 since its
-* drain sits at ADPT, near 0.6 V, rather than at VOUT. A quarter goes into the tail
+* drain sits at ADPT, 0.7 to 0.8 V, rather than at VOUT. A quarter goes into the tail
 * and a quarter into each folding node, so each folded branch gains half of what
 * the tail gains and none starves.
 XMAA ADPT ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -144,6 +144,42 @@ XRM2 BD RU VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.5
 XRN2 BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRS2 BD BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRP OUT BD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current limit, a quarter of the sense current against 20 PMOS units
+* XLC copies one ADPT finger, so LD falls once the sense finger carries more
+* than 80 uA, which it reaches near 16.5 mA at slow_cold and 15.3 mA at fast.
+* The units are separate instances so that the threshold averages their mismatch.
+XLC LD ADPT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.01 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLTA LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTB LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTC LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTD LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTE LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTF LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTG LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTH LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTI LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTJ LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTK LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTL LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTM LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTN LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTO LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTP LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTQ LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTR LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTS LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLTT LD BP VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* limit pull-up, 32 times the excess, 8 times the sense current's excess
+* About 12 uA of excess sense current outweighs the 100 uA that the amplifier
+* and the boost sink from GATE while VOUT is collapsed. At 16 copies a 1 Ohm
+* short drew 37.6 mA at fast, and at 32 it draws 33 mA.
+* W/L 1/0.35 keeps LD's pole above the clamp loop's crossover. With w=2 l=0.5
+* a 10 uA step into GATE in a short overshot by 71 % at fast, and l=0.18 leaked
+* enough at fast to pull VOUT 1.4 mV low at 10 uA.
+XLD LD LD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLU OUT LD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up hold on OUT
 * XCL holds OUT, the pass gate, at VIN until one PMOS unit has charged CT to

@@ -1,7 +1,7 @@
 * NAGEL output trim
 * Written by scripts/trim_netlist.py, which holds the sizing reasons
 
-.subckt nagel_trim VIN VSS TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt nagel_trim VIN VSS VREF TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * fine string, 64 equal segments from TOP to BOT, 416 Ohm each
 * 2.85 um wide, since a 0.69 um head alone is 409 Ohm. Taps K0 (TOP) to K31 are
@@ -166,5 +166,12 @@ XW3_3 L2_3 T3B L3_1 TOP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 * level 4
 XW4_0 L3_0 T4 FB TOP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XW4_1 L3_1 T4B FB TOP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* feedback clamp, FB to TOP while VOUT is low
+* Below about 0.5 V of VOUT the tree's wells sit too low for any switch to
+* conduct, and Cf dragged FB to -0.2 V in a short, where it floated. On the
+* short's release FB lagged VOUT and VOUT overshot to 1.34 V. In regulation FB
+* sits at VREF, so the clamp has no drive and leaks picoamperes.
+XFC FB VREF TOP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends nagel_trim

@@ -1153,3 +1153,183 @@ def test_trimmed_error_failed_operating_point_fails(tmp_path, failure):
     assert "trimmed_error: FAILED operating point" in run.text, run.tail()
     check_stopped(run, ["trim_code", "trimmed_10u_pct", "trimmed_1m_pct", "trimmed_10m_pct",
                         "trimmed_error_pct"])
+
+
+# Short bench
+
+SHORT_PARAMS = {"current_limit": 25e-3, "rest_current": 1.5e-3, "fold": 0, "drop": 0,
+                "bump": 0.2, "ring": 0}
+SHORT_CASE = ["short_known_limit.spice"]
+SHORT_FIGURES = ["overload_80_ripple_mv", "overload_40_ripple_mv", "overload_return_us",
+                 "overload_return_peak_v", "short_current_ma", "short_return_us", "short_return_peak_v"]
+
+# SHORT of the stand-in rises and falls as VOUT crosses 0.3 V, a few ns after
+# the 1 Ohm switch starts to move, as the 200 pF follows the clamp.
+SHORT_START_US = 235.003
+SHORT_END_US = 285.011
+
+
+def short_vout(conductance, limit):
+    # solve the stand-in's output on a load conductance and the bench's 10 uA
+    # Above the limit its 1 MOhm acts in series with the 1.2 V source.
+    if 1.2 * conductance + 10e-6 <= limit:
+        return 1.2
+    return (1.2 + 1e6 * (limit - 10e-6)) / (1 + 1e6 * conductance)
+
+
+def short_return(bump):
+    # find the return peak and the time VOUT last leaves 12 mV of its final value
+    # FAST and SLOW reach 1 - exp(-5) in the 50 us short, then fall with 0.5 us
+    # and 2 us, so VOUT - 1.2 V is bump x that x (exp(-t / 2 us) - exp(-t / 0.5 us)).
+    size = bump * (1 - np.exp(-(SHORT_END_US - SHORT_START_US) / 10))
+
+    def excess(t):
+        return size * (np.exp(-t / 2) - np.exp(-t / 0.5))
+
+    final = excess(310 - 0.5 - SHORT_END_US)
+    peak = 1.2 + excess(np.log(4) / 1.5)
+    settle = brentq(lambda t: excess(t) - final - 0.012, np.log(4) / 1.5, 20)
+    return 1.2 + final, peak, SHORT_END_US - 285 + settle
+
+
+@pytest.mark.parametrize("ring", [0, 0.01], ids=["steady", "ringing"])
+def test_short_known_limit(tmp_path, ring):
+    params = dict(SHORT_PARAMS, ring=ring)
+    limit = params["current_limit"]
+    print(f"short: running the clamp stand-in with a ring of {ring * 100:g} %")
+    run = simulate(tmp_path, "short", SHORT_CASE, params=params)
+
+    # VOUT holds 1.2 V on 80 Ohm and the clamp gives 1.0 V on 40 Ohm and 0.45 V on 18 Ohm
+    run.check("vout_before_v", 1.2, 1e-5)
+    run.check("overload_80_vout_v", 1.2, 1e-5)
+    run.check("overload_40_vout_v", short_vout(1 / 40, limit), 1e-5)
+    run.check("overload_18_vout_v", short_vout(1 / 18, limit), 1e-5)
+
+    # after each overload the clamp refills the 200 pF at 25 mA, 0.75 V in 6 ns,
+    # with no lag, so both returns are a step or two and the peak is the source's
+    run.check("overload_return_us", 0.006, 0.06)
+    run.check("overload_return_peak_v", 1.2, 1e-4)
+
+    # check the ripple over the last 10 us of each load
+    # The ring is ring x 1.2 V on the source at 80 Ohm and 2 x ring x the limit
+    # at 40 Ohm, so 24 and 40 mV peak to peak. In the first 20 us of each load it
+    # is up to four times that, and elsewhere nothing.
+    run.check("overload_80_ripple_mv", 2 * ring * 1.2 * 1e3, 0.01)
+    ripple_40 = 2 * 2 * ring * (1.2 + 1e6 * limit) / (1 + 1e6 / 40)
+    run.check("overload_40_ripple_mv", ripple_40 * 1e3, 0.01)
+
+    # check 25 mA into the short and 1.5 mA of rest current from VIN
+    vout = short_vout(1, limit)
+    run.check("short_vout_v", vout, 1e-6)
+    run.check("short_drift_ma", 0, 1e-3)
+    run.check("short_current_ma", (vout + 10e-6 + params["rest_current"]) * 1e3, 1e-3)
+
+    # check the return, a 94 mV overshoot that last leaves 12 mV 5.62 us after 285 us
+    # The last sample outside the band may come one 50 ns step before the crossing.
+    final, peak, settle = short_return(params["bump"])
+    run.check("vout_final_v", final, 1e-5)
+    run.check("short_return_peak_v", peak, 2e-4)
+    run.check("short_return_us", settle - 0.025, 0.03)
+
+
+def test_short_unsettled_current_prints_no_figure(tmp_path):
+    # The limit folds back by 30 mA x (1 - exp(-t / 100 us)) through the short,
+    # so the supply current falls 0.957 mA from 275-280 us to 280-285 us.
+    params = dict(SHORT_PARAMS, fold=0.03)
+    print("short: running the clamp stand-in with a limit that folds back")
+    run = simulate(tmp_path, "short", SHORT_CASE, params=params)
+    t = SHORT_START_US
+
+    def heat(a, b):
+        return 1 - 100 / (b - a) * (np.exp(-(a - t) / 100) - np.exp(-(b - t) / 100))
+
+    # The bench's averages end on the samples next to each window's edges, a
+    # few uA off on this slope of 0.2 mA a microsecond.
+    run.check("short_drift_ma", 30 * (heat(280, 285) - heat(275, 280)), 0.01)
+    assert "not settled and no figure is printed" in run.text, run.tail()
+    assert not run.printed("short_current_ma"), "short_current_ma printed with the supply current moving"
+
+    # the return does not depend on the fold
+    final, peak, settle = short_return(params["bump"])
+    run.check("short_return_peak_v", peak, 2e-4)
+
+
+def test_short_output_not_returning_prints_no_return(tmp_path):
+    # The stand-in latches the short and comes back 15 mV low, 3 mV outside the band
+    params = dict(SHORT_PARAMS, drop=0.015)
+    print("short: running the clamp stand-in that comes back 15 mV low")
+    run = simulate(tmp_path, "short", SHORT_CASE, params=params)
+    run.check("vout_before_v", 1.2, 1e-5)
+    run.check("vout_final_v", 1.185, 1e-5)
+    run.check("short_current_ma", (short_vout(1, 25e-3) + 10e-6 + 1.5e-3) * 1e3, 1e-3)
+    assert "so no return figure is printed" in run.text, run.tail()
+    assert not run.printed("short_return_us"), "short_return_us printed with VOUT not back"
+    assert not run.printed("short_return_peak_v"), "short_return_peak_v printed with VOUT not back"
+
+
+def test_short_wrong_ports_fails(tmp_path):
+    print("short: running a stand-in without IBIAS")
+    run = simulate(tmp_path, "short", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, SHORT_FIGURES)
+
+
+# Current limit bench
+
+LIMIT_PARAMS = {"vout_target": 1.2, "source_ohm": 0.24, "current_limit": 22e-3, "limit_ohm": 100}
+LIMIT_CASE = ["limit_known_limit.spice"]
+
+
+def test_limit_known_onset(tmp_path):
+    p = LIMIT_PARAMS
+    print("limit: running the stand-in with a 22 mA limit")
+    run = simulate(tmp_path, "limit", LIMIT_CASE, params=p)
+    resistance, source = p["source_ohm"], p["vout_target"]
+
+    # check 0.2 % from 0.24 Ohm at 120 Ohm
+    quiet = 10e-6 * resistance
+    regulated = (source - quiet) / (1 + resistance / 120)
+    run.check("vout_10u_v", source - quiet, 1e-5)
+    run.check("vout_10m_v", regulated, 1e-5)
+    run.check("limit_quiet_pct", (source - quiet - regulated) / (source - quiet) * 100, 5e-4)
+
+    # check the onset, 22.067 mA at 1 % under the 10 uA level
+    # Past 22 mA the current grows by 1 mA for each 100 mV that VOUT falls, so
+    # a 2 % or a 10 % level would read 22.19 or 23.14 mA. The source drops only
+    # 5.3 mV at the limit, under the 12 mV of the level.
+    level = 0.99 * (source - quiet)
+    onset = (source - level + p["limit_ohm"] * p["current_limit"]) / (resistance + p["limit_ohm"])
+    assert source - resistance * p["current_limit"] > level
+    run.check("limit_onset_ma", onset * 1e3, 2e-3)
+
+
+def test_limit_never_limiting_prints_no_onset(tmp_path):
+    # With a 100 mA limit VOUT falls only 0.8 % at 40 mA, so it never crosses the level
+    params = dict(LIMIT_PARAMS, current_limit=0.1)
+    print("limit: running the stand-in with a 100 mA limit")
+    run = simulate(tmp_path, "limit", LIMIT_CASE, params=params, clean=False)
+
+    # The bench finds no crossing, says so and prints no onset
+    assert run.returncode == 0, run.tail()
+    assert "no onset figure is printed" in run.text, run.tail()
+    assert "limit_onset_ma" not in run.values, run.values.get("limit_onset_ma")
+    run.check("limit_quiet_pct", 0.24 / 120 / (1 + 0.24 / 120) * 100, 5e-4)
+
+
+def test_limit_quiet_check_follows_code(tmp_path):
+    # VOUT at 1.2 V x 1.0325 is within 3 % at code 31, and 39 mV high at code 16
+    params = dict(LIMIT_PARAMS, vout_target=1.2 * code_scale(31), code=31)
+    print("limit: running the stand-in at code 31")
+    run = simulate(tmp_path, "limit", LIMIT_CASE, params=params)
+    assert run.printed("limit_quiet_pct"), f"limit_quiet_pct not printed at code 31\n{run.tail()}"
+
+    params["code"] = 16
+    print("limit: running the same stand-in at code 16")
+    run = simulate(tmp_path, "limit", LIMIT_CASE, params=params)
+    assert "outside the 3% band, so no figure is printed" in run.text, run.tail()
+    assert not run.printed("limit_quiet_pct"), "limit_quiet_pct printed at code 16"
+
+
+def test_limit_wrong_ports_fails(tmp_path):
+    print("limit: running a stand-in without IBIAS")
+    run = simulate(tmp_path, "limit", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["limit_quiet_pct", "limit_onset_ma"])

@@ -31,7 +31,7 @@ RBOT BOT VSS 1meg
 .ends nagel_divider
 
 * FB follows TOP, whatever the code
-.subckt nagel_trim VIN VSS TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt nagel_trim VIN VSS VREF TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 EFB FB VSS TOP VSS 1
 .ends nagel_trim
 

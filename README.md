@@ -1,6 +1,6 @@
 # NAGEL
 
-NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot. A start-up hold keeps the pass gate at VIN until the bias has settled, so a fast supply ramp cannot carry VOUT up with it.
+NAGEL is a capacitor-less 1.2 V low-dropout regulator for a digital domain on SKY130. It delivers 10 uA to 10 mA from a 1.5 V to 1.98 V input, from -40 C to 125 C, with no output capacitor beyond the domain's own 200 pF. A pfet_01v8 common-source pass device is driven by an NMOS-input folded-cascode error amplifier. The loop is compensated by a Miller capacitor Cc from the pass gate to VOUT together with a feedback capacitor Cf across the upper divider resistor. A 50 uA bleed keeps the light-load output pole high, and a 1:250 sense finger of the pass array feeds adaptive bias into the amplifier. A large-error detector in the amplifier releases the gate and sinks VOUT on overshoot and boosts the gate down on undershoot. A start-up hold keeps the pass gate at VIN until the bias has settled, so a fast supply ramp cannot carry VOUT up with it. A current limit compares a copy of the sense current with a fixed current and lifts the pass gate above it, so a short on VOUT draws at most about 33 mA.
 
 The circuits are hand-written SPICE subcircuits in `spice/`, one block a file. The core (amplifier, bias, divider, Cc and Cf) and the pass array are drawn by two Magic scripts in `layout/`, and a third places them and wires them as the whole regulator, nagel_ldo. Every locked row is judged on the extraction of the drawn regulator by the project's sign-off command, `signoff`, on ngspice. A Python model in `model/` builds the DC error budget and the output noise from block simulations at each corner and is compared with the extracted regulator. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -25,7 +25,7 @@ TRIM0..4 ─────┼─────────────────�
               └── bleed, sink and discharge on VOUT ─────────────────────────────┘
 ```
 
-VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, the power-down discharge, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. PD and PDB open every bias leg, hold GATE at VIN through the start-up hold, open the divider's foot and discharge VOUT. The divider's R1 ends at TOP and R2 begins at BOT. nagel_trim's fine string joins the two, and its switch tree connects the tap that the five TRIM bits pick to the amplifier's FB input. Cf runs from VSENSE to FB, so a fast VOUT edge reaches FB without passing the tree. nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim together are the drawn cell nagel_core.
+VIN and VSS reach every block and are not drawn. The bleed, the overshoot sink, the power-down discharge, Cc and the pass drain meet at VOUT, and the divider senses it through VSENSE. REL carries the detector's overshoot current from the amplifier to the sink in the bias block. nagel_enable asserts PD, and lowers its complement PDB, while EN is low, while VIN is under its threshold, or while the leg that it mirrors from IBIAS carries no current. PD and PDB open every bias leg, hold GATE at VIN through the start-up hold, open the divider's foot and discharge VOUT. The divider's R1 ends at TOP and R2 begins at BOT. nagel_trim's fine string joins the two, and its switch tree connects the tap that the five TRIM bits pick to the amplifier's FB input. Cf runs from VSENSE to FB, so a fast VOUT edge reaches FB without passing the tree. A clamp from FB to TOP, gated by VREF, holds FB on the divider while VOUT is too low for the tree to conduct. The current limit sits in nagel_ea. A quarter of the sense current on ADPT is compared with 20 PMOS bias units, and the excess is mirrored eight times over, in terms of the sense current, into GATE. nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim together are the drawn cell nagel_core.
 
 ## Results
 
@@ -102,7 +102,7 @@ Every row is judged at the four corners of the locked limits: typical (tt, 1.8 V
 Figures from `signoff run signoff/nagel.toml`, on the netlist that the From column names.
 <!-- end of results table -->
 
-The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.15, 0.2, 0.3, 1, 2 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation. The rows from wake_up on hold power-down and its modes, with EN driven from a source through 1 kOhm with 10 ns edges. wake_up and wake_peak time the wake-up from EN crossing VIN/2 until VOUT stays within 12 mV of its final value, at 10 uA and into 120 Ohm. off_current_typical and off_current take the VIN pin current with EN low, IBIAS excluded, and off_vout holds VOUT 20 us after EN falls. en_glitch and en_glitch_return pulse EN low for 100 ns, 1 us and 10 us. uvlo_rising, uvlo_rising_mc and uvlo_falling find where PD releases and asserts on a 100 us VIN ramp, brownout dips VIN to 0.8 V and 1.2 V for 10 us, and bias_loss and bias_return take IBIAS away and bring it back. en_high_level and en_low_level give EN's switching levels as fractions of VIN, from the enable block alone on its schematic, and en_window_off and en_window_release raise EN while VIN sits in the under-voltage window. trimmed_error trims each of 40 mismatch samples at 27 C, VIN 1.8 V and 1 mA and judges it at the corner at three loads, trim_step_min, trim_step_max, trim_low and trim_high read VOUT at all 32 codes at 1 mA, and the rows ending in _trim run the loop and release benches at codes 0 and 31. model_trimmed_10u, model_trimmed_1m and model_trimmed_10m set the model's trimmed VOUT against the extracted regulator trimmed the same way, and model_trimmed_worst is the model's own bound over its 40 samples, from block runs with the extracted pass array.
+The rows after the model's three are the project's own. pass_drive holds the pass array at its weak end, and ea_offset holds the amplifier's offset budget over 40 mismatch samples. rebound_rise and dip_fall hold the swing the other way after each load edge. The three release rows hold the overshoot sink and the gate pull-up with VOUT held 100 mV high, and the sink at rest. recovery_fall_mc and startup_mc run the step and power-up over 40 mismatch samples at every corner, because the release and boost paths close only on large signals and the loop bench cannot see them. recovery_fall_partial runs the step to 0.15, 0.2, 0.3, 1, 2 and 3 mA. startup_peak holds VOUT while VIN ramps in 1 us or 100 us, with the reference present or ramping with VIN. headroom_1m and headroom_10m hold the amplifier's PMOS stack and NMOS mirror at least 50 mV above saturation. The rows from wake_up on hold power-down and its modes, with EN driven from a source through 1 kOhm with 10 ns edges. wake_up and wake_peak time the wake-up from EN crossing VIN/2 until VOUT stays within 12 mV of its final value, at 10 uA and into 120 Ohm. off_current_typical and off_current take the VIN pin current with EN low, IBIAS excluded, and off_vout holds VOUT 20 us after EN falls. en_glitch and en_glitch_return pulse EN low for 100 ns, 1 us and 10 us. uvlo_rising, uvlo_rising_mc and uvlo_falling find where PD releases and asserts on a 100 us VIN ramp, brownout dips VIN to 0.8 V and 1.2 V for 10 us, and bias_loss and bias_return take IBIAS away and bring it back. en_high_level and en_low_level give EN's switching levels as fractions of VIN, from the enable block alone on its schematic, and en_window_off and en_window_release raise EN while VIN sits in the under-voltage window. trimmed_error trims each of 40 mismatch samples at 27 C, VIN 1.8 V and 1 mA and judges it at the corner at three loads, trim_step_min, trim_step_max, trim_low and trim_high read VOUT at all 32 codes at 1 mA, and the rows ending in _trim run the loop and release benches at codes 0 and 31. model_trimmed_10u, model_trimmed_1m and model_trimmed_10m set the model's trimmed VOUT against the extracted regulator trimmed the same way, and model_trimmed_worst is the model's own bound over its 40 samples, from block runs with the extracted pass array. The rows from short_current on hold the current limit. Bench short closes 80 Ohm, 40 Ohm, 18 Ohm and then 1 Ohm from VOUT to VSS through switches in the bench that close and open in 10 ns, each for 50 us after start-up. short_current is the settled supply current into the short, short_return and short_return_peak time the return after it, at codes 16 and 31, overload_return and overload_return_peak time the returns after the 40 Ohm and 18 Ohm loads, and overload and overload_deep hold the ripple into 80 Ohm and 40 Ohm. Bench limit ramps the load conductance from 10 mA to 40 mA at 1.2 V over 200 us. limit_quiet compares VOUT at 10 mA with VOUT at 10 uA, and limit_onset finds the load where VOUT first falls 1 %, at every corner, over 40 mismatch samples at slow_cold, and at code 31.
 
 The drawn cells have configurations of their own, which run DRC, LVS and extraction on each cell, and the LEF check on the regulator.
 
@@ -118,7 +118,9 @@ The model's budget at the worst corner gives an untrimmed error of at most 0.89 
 
 ![Loop gain at typical](doc/loop.png)
 
-Both plots are made by `make plots` from the run folders of `signoff run signoff/nagel.toml` on the extracted regulator, and the datasheet shows the PSRR, noise and start-up plots too.
+![VOUT against load current to a short](doc/limit.png)
+
+The first two plots are made by `make plots` from the run folders of `signoff run signoff/nagel.toml` on the extracted regulator, and the datasheet shows the PSRR, noise and start-up plots too. The third is made by `make limit-curve` on the extracted regulator, and shows where the current limit takes over.
 
 ![Layout of nagel_ldo](doc/nagel_ldo.png)
 
@@ -132,9 +134,9 @@ The layout picture is drawn by `make layout-png` from the GDS that `make layout`
 | nagel_core | VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT | nagel_enable, nagel_bias, nagel_ea, nagel_divider and nagel_trim, drawn as one cell |
 | nagel_enable | VIN VSS EN VREF IBIAS PD PDB | Schmitt trigger on EN referred to VIN, under-voltage comparator of a 32-unit res_high_po divider of VIN against VREF on a tail mirrored from IBIAS, and the gates that make PD and PDB |
 | nagel_bias | VIN VSS IBIAS VOUT BP BPC BNC BN REL PD PDB | cascoded mirrors from IBIAS with series switches in the IBIAS legs, the power-down clamps, the 50 uA bleed, the overshoot sink and the power-down discharge on VOUT |
-| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the start-up hold on OUT, which PDB resets |
+| nagel_ea | VIN VSS REF FB OUT ADPT BP BPC BNC BN REL PDB | folded cascode with nfet_01v8_lvt inputs, adaptive bias, the large-error detector with its release and boost paths, the current limit on OUT, the start-up hold on OUT, which PDB resets |
 | nagel_divider | VSENSE TOP BOT FB VOUT GATE VSS PDB | eight 30 kOhm res_high_po units, two for R1 from VSENSE to TOP and six for R2 from BOT, with a foot switch that PDB opens, Cf 5.9 pF from VSENSE to FB and Cc 11.8 pF on cap_mim_m3_1 |
-| nagel_trim | VIN VSS TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | 64 equal res_high_po segments of about 416 Ohm from TOP to BOT, and a binary tree of 62 pfet_01v8_lvt switches in an n-well on TOP that connects tap K(code) to FB, one level a bit, driven through two inverters a bit on VIN. Written by `scripts/trim_netlist.py` |
+| nagel_trim | VIN VSS VREF TOP BOT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | 64 equal res_high_po segments of about 416 Ohm from TOP to BOT, and a binary tree of 62 pfet_01v8_lvt switches in an n-well on TOP that connects tap K(code) to FB, one level a bit, driven through two inverters a bit on VIN, and the feedback clamp from FB to TOP gated by VREF. Written by `scripts/trim_netlist.py` |
 | nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
 | nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | wiring between the drawn cells for the loop and headroom benches, written by `scripts/wires_from_top.py` from the regulator's extraction, with the hand estimates of the strap and gate-bus resistance that extraction leaves out. spice/nagel_wires.spice is the estimate made before the top was drawn, and only the core's own configuration still uses it |
 
@@ -177,13 +179,13 @@ make test
 
 The pytest tests check the project's own measurement code. `tests/test_benches.py` runs every committed bench deck on a stand-in circuit from `tests/cases/` whose answer is known, tight enough to catch a factor of 2, a swapped edge or a wrong sign, and a broken stand-in for each bench must leave its figure out. `tests/test_model.py` checks the model's budget and noise terms against hand-computed answers, its worst-case picks with unequal inputs in both orders, and the model bench's readers on missing, empty and garbled simulator output. `tests/test_netlists.py` checks the finger merge and the wiring script on small netlists. None of them tests the checks that `signoff` makes.
 
-Six planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. cf_flipped draws the Cf array turned over, and must fail the core's LVS. discharge_on_pdb gates the output discharge from PDB instead of PD in the schematic and the layout, so VOUT stays charged in power-down and the discharge loads VOUT while the regulator runs, and must fail off_vout. trim_bits_swapped swaps the gates of the tree's first two levels in the schematic and the layout, so the codes step through taps 0, 2, 1, 3, and must fail trim_step_max. ea_pair_split draws the amplifier's FB input device at half the width of its REF device, in the schematic and the layout, and must fail ea_offset. Run once outside CI on a patched copy of the schematic at typical, before the injectors were lengthened and Cf moved to FB, it moved the model's VOUT to 1.22658, 1.22708 and 1.23009 V at 10 uA, 1 mA and 10 mA and the regulator's to 1.22659, 1.22712 and 1.23009 V, so the model follows a fault in the amplifier.
+Seven planted faults are patches in `tests/faults/` that `signoff` applies to a copy of the project. cc_to_ground ties Cc to VSS instead of VOUT in the schematic and the layout, and must fail phase_margin_10u. divider_unit leaves one of the six R2 units out of the divider in the schematic and the layout, and must fail function_typical. cf_flipped draws the Cf array turned over, and must fail the core's LVS. discharge_on_pdb gates the output discharge from PDB instead of PD in the schematic and the layout, so VOUT stays charged in power-down and the discharge loads VOUT while the regulator runs, and must fail off_vout. trim_bits_swapped swaps the gates of the tree's first two levels in the schematic and the layout, so the codes step through taps 0, 2, 1, 3, and must fail trim_step_max. ea_pair_split draws the amplifier's FB input device at half the width of its REF device, in the schematic and the layout, and must fail ea_offset. Run once outside CI on a patched copy of the schematic at typical, before the injectors were lengthened and Cf moved to FB, it moved the model's VOUT to 1.22658, 1.22708 and 1.23009 V at 10 uA, 1 mA and 10 mA and the regulator's to 1.22659, 1.22712 and 1.23009 V, so the model follows a fault in the amplifier. limit_pullup_units draws the current limit's pull-up with 4 fingers instead of 32, in the schematic and the layout, and must fail short_current.
 
-While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Three targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom, PSRR, wake-up, EN glitch, under-voltage, brown-out, bias-loss, EN window, trim step and trimmed error benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X.
+While you design, run one bench at one corner with `signoff sim signoff/nagel.toml BENCH --corner typical`. `make layout` builds the GDS and the LEF, `make extracted` the netlists that signoff/nagel.toml simulates, `make layout-png` redraws the layout pictures, and `make plots`, `make results` and `make datasheet` redraw the plots, the results table and the datasheet's tables from the last `make signoff`. Four targets run once outside CI and keep their records: `make crossings` runs the regulation, loop, step, release, start-up, headroom, PSRR, wake-up, EN glitch, under-voltage, brown-out, bias-loss, EN window, trim step, trimmed error, short and limit benches at thirteen crossings of the ranges and writes doc/crossings.rst, `make startup-slow` runs the start-up bench with a 1 ms ramp, and `make wire-margin` runs the step with 50 fF more on REL, FB and X. `make limit-curve` ramps the load from 120 kOhm to a 1 Ohm short at typical and fast and draws doc/limit.png.
 
 ## Open items
 
-`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. The current limit of the later work (current_limit) is not built yet, and until it is a 1 Ohm short from VOUT to VSS draws 227 mA at typical and 339 mA at fast. Those two figures come from the design review's runs on the extracted regulator and were not run again here. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
+`signoff/pending` lists every unmet row and every part not built yet, and CI prints it. Two rows of the current limit are missed. limit_quiet_mc holds VOUT at 10 mA within 0.1 % of its 10 uA value in 40 samples at slow_cold, and reaches 0.38 %, but the spread is the adaptive bias's load-dependent offset and not the limit, whose pull-up is off at 10 mA in every sample. overload_return_peak holds the peak after a 40 Ohm overload is released to 1.32 V, and reaches 1.361 V at slow_hot, since that release is a 22 mA load step in 10 ns. doc/design_notes.rst gives both causes. The PSRR at 1 MHz stretch row is missed at every corner, 0.62 dB at slow_hot to 1.63 dB at slow_cold on the extracted regulator, against 20 dB, as the plan review predicted for this architecture. It gates nothing and is printed with its figure.
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 

@@ -189,7 +189,7 @@ While you design, run one bench at one corner with `signoff sim signoff/nagel.to
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
-These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V.
+These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the enable block's latches defeat gmin and source stepping. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V. Bench trimmed_error now needs the same fallback for at least one of its operating points in 132 of its 160 runs on the extracted regulator. On the schematic at typical it needed it once with the feedback clamp and once without, with the same trimmed VOUT within 0.02 mV, so the clamp is not its cause. That bench prints the code that it finds and VOUT at each point.
 
 `.ci/run` took 32 min 41 s in a fresh clone with an empty HOME on 8 cores, with the Python packages, `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. It used 180.0 minutes of CPU time (177.6 user and 2.4 system), so a 2-core machine needs about 90 minutes. An earlier clean-clone run of the same circuits took 35 min 49 s and 190.7 CPU minutes. Most of it is the 40-sample runs of the step, start-up and trimmed-error benches. The model bench takes 2 to 5 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
 

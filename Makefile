@@ -71,7 +71,7 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout $* wrote no GDS"; exit 1; }
 
-# the regulator reads the GDS of its two cells
+# the regulator reads the GDS of its two cells and the core's port heights
 build/gds/nagel_ldo.gds: build/gds/nagel_core.gds build/gds/nagel_pass.gds
 
 # LEF abstract of the regulator, written by its script after the GDS

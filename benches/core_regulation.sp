@@ -35,7 +35,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vini trim4 1k
 
-xcore vini 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gatec vouti vsense adpt nagel_core
+xcore vini 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gatec vouti vsense adpt pg nagel_core
+cpg pg 0 1p
 xpass vini gate vouti sense nagel_pass
 xwire vin vini out vouti gatec gate sense adpt out vsense 0 nagel_wires
 

@@ -5,6 +5,7 @@
 .include spice/nagel_enable.spice
 .include spice/nagel_divider.spice
 .include spice/nagel_trim.spice
+.include spice/nagel_pgood.spice
 .include spice/nagel_wires.spice
 
 * The blocks are placed one by one as in nagel_core, so every device keeps its
@@ -41,6 +42,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin_core trim4 1k
 xtrim vin_core 0 ref top bot fb trim0 trim1 trim2 trim3 trim4 nagel_trim
+xpg vin_core 0 vout_core ref ibias pd pg nagel_pgood
+cpg pg 0 1p
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_core gate sense adpt out vsense 0 nagel_wires
 

@@ -50,7 +50,8 @@ rtrim4 trim4_drive trim4 1k
 .param segment_ratio = 0.01401
 .csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 save v(out) v(conductance)

@@ -35,7 +35,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin_pin trim4 1k
 
-xdut vin_pin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin_pin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 save v(out) v(grade) i(vpin)

@@ -8,7 +8,10 @@ vsup sup 0 dc {vdd}
 rsup sup vin 1
 
 * bias current from VIN
-ibias vin ibias dc 2u
+* signoff sets bias_current after this deck's own lines, so it is used in the element
+* line itself.
+.param bias_current = 2u
+ibias vin ibias dc {bias_current}
 ribias vin ibias 100meg
 
 * reference, 0.9 V through 10 kOhm
@@ -49,7 +52,8 @@ rtrim4 trim4_drive trim4 1k
 .param segment_ratio = 0.01401
 .csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
 
-xcore vin_core 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate_core vout_core vsense adpt nagel_core
+xcore vin_core 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate_core vout_core vsense adpt pg nagel_core
+cpg pg 0 1p
 xpass vin_core gate vout_core sense nagel_pass
 xwire vin vin_core out vout_core gate_tap gate sense adpt sense_tap vsense 0 nagel_wires
 

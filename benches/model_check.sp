@@ -27,6 +27,7 @@
 .include ../spice/nagel_ea.spice
 .include ../spice/nagel_divider.spice
 .include ../spice/nagel_trim.spice
+.include ../spice/nagel_pgood.spice
 .include ../spice/nagel_pass.spice
 
 * supply 1.5 V through 1 Ohm
@@ -54,7 +55,8 @@ rtrim3 trim3 0 1k
 rtrim4 vin trim4 1k
 
 * core and pass array, wired as in nagel_ldo
-xcore vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out out adpt nagel_core
+xcore vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out out adpt pg nagel_core
+cpg pg 0 1p
 xpass vin gate out adpt nagel_pass
 
 .control

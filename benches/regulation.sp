@@ -6,8 +6,11 @@
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vin 1
 
-* bias current from VIN, ramping with it
-ibias vin ibias pwl(0 0 10u 2u)
+* bias current from VIN, ramping with it, 2 uA unless a row sets bias_current
+* signoff sets bias_current after this deck's own lines, so it is used in the element
+* line itself.
+.param bias_current = 2u
+ibias vin ibias pwl(0 0 10u {bias_current})
 ribias vin ibias 100meg
 
 * reference, 0.9 V through 10 kOhm
@@ -29,7 +32,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin trim4 1k
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 save v(out) v(vin) v(xdut.gate)

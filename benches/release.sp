@@ -56,7 +56,8 @@ rtrim4 trim4_drive trim4 1k
 .param segment_ratio = 0.01401
 .csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out sense adpt nagel_core
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 gate out sense adpt pg nagel_core
+cpg pg 0 1p
 
 .control
 save i(vout) i(vgate)

@@ -41,13 +41,14 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin trim4 1k
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 * time step, fine enough for the 1 us ramp
 .tran {min(ramp / 200, 20n)} {ramp + 34u * restart + 40u} 0 {min(ramp / 200, 20n)}
 
 .control
-save v(out)
+save v(out) v(pg)
 run
 wrdata startup_vout.txt v(out)
 
@@ -66,6 +67,29 @@ if abs(vout_last - 1.2) le 0.036
   echo "startup_settle_us = $&settle_us"
 else
   echo "startup: VOUT ends at $&vout_last V, outside the 3% band, so no figure is printed"
+end
+
+* PG until VOUT first passes 1.110 V, the lowest rising threshold that row
+* pg_rising allows, 0.925 of 4/3 VREF, and its delay after that crossing
+let pg_rel = v(pg) - 0.5*v(out)
+let above = v(out) ge 1.11
+let rose = (pg_rel gt 0) * above
+if vecmax(above) gt 0 and vecmax(rose) gt 0
+  meas tran t_pass when v(out)=1.11 rise=1
+  meas tran pg_high max v(pg) from=0 to=t_pass
+  echo "pg_early_v = $&pg_high"
+
+  * With VREF ramping, PG can be up before VOUT reaches 1.110 V.
+  meas tran pg_at_pass find pg_rel at=t_pass
+  if pg_at_pass lt 0
+    meas tran t_pg when pg_rel=0 rise=1 from=t_pass
+    let pg_delay_us = (t_pg - t_pass) * 1e6
+    echo "pg_delay_us = $&pg_delay_us"
+  else
+    echo "startup: PG is already up when VOUT passes 1.110 V, so pg_delay_us is not printed"
+  end
+else
+  echo "startup: VOUT never passes 1.110 V with PG rising after it, so no PG figure is printed"
 end
 .endc
 .end

@@ -30,17 +30,18 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 vin trim4 1k
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
-save v(out)
+save v(out) v(pg)
 
 * fine steps, so the 12 mV band and the peaks are resolved
 * On the drawn cells a 5 ns limit reads the peaks within 0.5 mV and the recovery
 * within 5 ns of a 2 ns limit, in 40% of the time. The schematic's first cut read
 * the falling-edge peak 1.5 mV low at 5 ns against 1 ns.
 tran 0.5n 80u 0 5n
-wrdata step_vout.txt v(out)
+wrdata step_vout.txt v(out) v(pg)
 
 * output before each edge and at the end of each window
 meas tran before_rise find v(out) at=40u
@@ -88,5 +89,15 @@ echo "vout_before_rise_v = $&before_rise"
 echo "vout_final_rise_v = $&final_rise"
 echo "vout_before_fall_v = $&before_fall"
 echo "vout_final_fall_v = $&final_fall"
+
+* lowest PG through both edges, once PG has risen after the power-up
+meas tran pg_before find v(pg) at=40u
+echo "pg_before_step_v = $&pg_before"
+if pg_before gt 0.9
+  meas tran pg_low min v(pg) from=40u to=80u
+  echo "pg_step_min_v = $&pg_low"
+else
+  echo "step: PG is not high before the step, so pg_step_min_v is not printed"
+end
 .endc
 .end

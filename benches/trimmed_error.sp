@@ -33,7 +33,8 @@ rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
 rtrim4 trim4_drive trim4 1k
 
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 save v(out)

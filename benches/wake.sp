@@ -53,12 +53,13 @@ rtrim4 trim4_drive trim4 1k
 .param segment_ratio = 0.01401
 .csparam code_scale = {(6 + 48*segment_ratio) / (6 + (64 - code)*segment_ratio)}
 
-xdut vin_pin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin_pin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
-save v(out) v(en) v(vin) i(vpin)
+save v(out) v(en) v(vin) i(vpin) v(pg)
 tran 1n 140u 0 10n
-wrdata wake.txt v(out) v(en) i(vpin)
+wrdata wake.txt v(out) v(en) i(vpin) v(pg)
 
 * current into the VIN pin with EN low, after 100 us
 meas tran pin_current avg i(vpin) from=100u to=105u
@@ -90,6 +91,34 @@ if abs(final - 1.2 * code_scale) le 0.036
   echo "wake_peak_v = $&peak"
 else
   echo "wake: VOUT ends at $&final V, outside the 3% band, so no figure is printed"
+end
+
+* PG from EN's rise until VOUT first passes 1.110 V, the lowest rising
+* threshold that row pg_rising allows, and its delay after that crossing
+let pg_rel = v(pg) - 0.5*v(out)
+let above = (v(out) ge 1.11) * after
+let rose = (pg_rel gt 0) * above
+meas tran vout_at_en find v(out) at=t_en
+let early = vout_at_en ge 1.11
+if early
+  echo "wake: VOUT is already above 1.110 V when EN rises, so no PG figure is printed"
+end
+let ready = (vecmax(above) gt 0) * (vecmax(rose) gt 0) * (1 - early)
+if ready
+  meas tran t_pass when v(out)=1.11 rise=1 from=t_en
+  meas tran pg_high max v(pg) from=t_en to=t_pass
+  echo "pg_early_v = $&pg_high"
+  meas tran pg_at_pass find pg_rel at=t_pass
+  if pg_at_pass lt 0
+    meas tran t_pg when pg_rel=0 rise=1 from=t_pass
+    let pg_delay_us = (t_pg - t_pass) * 1e6
+    echo "pg_delay_us = $&pg_delay_us"
+  else
+    echo "wake: PG is already up when VOUT passes 1.110 V, so pg_delay_us is not printed"
+  end
+end
+if (1 - early) * (1 - ready)
+  echo "wake: VOUT never passes 1.110 V with PG rising after it, so no PG figure is printed"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. The move of Cf to FB in the output trim was reviewed before it was built, by one reviewer with the specification and the changed plan only, on small decks of the divider, string and tree at every corner. The current limit was reviewed the same way before it was built, and the feedback clamp that its first drawn cut needed was reviewed with the revised limit, each by a reviewer with the specification and the changed plan only, on decks of their own with the kit's devices. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
+The plan was reviewed twice before the first circuit, by reading and by hand calculation. The first circuit's changes were reviewed once more with short simulations, and the second round of changes (unit-finger mirrors, the 1:250 sense finger, the new release strengths and the start-up hold) was reviewed again by working concrete cases through the schematic at the worst corners. The drawn regulator was then reviewed with short runs on the extracted cells and a fresh clone, and the plan for power-down, trim and current limit was reviewed by hand arithmetic at the worst corner before nagel_enable was built. The move of Cf to FB in the output trim was reviewed before it was built, by one reviewer with the specification and the changed plan only, on small decks of the divider, string and tree at every corner. The current limit was reviewed the same way before it was built, and the feedback clamp that its first drawn cut needed was reviewed with the revised limit, each by a reviewer with the specification and the changed plan only, on decks of their own with the kit's devices. The plan for EN levels and power-good was reviewed by hand arithmetic and short runs on the schematics before it was built, and the concrete netlists of the EN comparator, the power-good block and the start-up hold's reset were reviewed once more the same way, by a reviewer with the specification and the changed plan only. This table keeps every finding that held, with its severity, the fix in the design or the reason for none, and the test or run that covers it. Figures are from ``signoff run signoff/nagel.toml`` on the extraction of the drawn regulator, at the four locked corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,51 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - low
      - The plan's text was wrong in one place. Cf runs from VSENSE to FB in the design.
      - The core's LVS, with Cf's array between VSENSE and FB.
+   * - EN left open settled inside the Schmitt trigger's hysteresis, on at fast and off at typical, drawing 52 to 61 uA. From 1.2 V logic the regulator drew 99.3 uA at typical, and at VIN 1.98 V 1.2 V lay inside the spread of the rising threshold.
+     - medium
+     - EN is compared with VREF on a quarter-unit tail with about 50 mV of hysteresis, and a quarter-unit pull-down holds an open EN low. EN reaches only gates and the pull-down.
+     - Row en_high_volts, 0.908 to 0.920 V at VIN 1.5 V and 1.98 V, on the schematic of nagel_enable. Row iq_en_logic, 0.47 to 0.48 uA less with EN at 1.2 V than at VIN. Row en_open_current, 0.46 uA at typical. Row en_open is missed and listed in signoff/pending, since a fast power-up lifts VOUT with EN open or low alike (doc/design_notes.rst).
+   * - A bias fading to a third of 2 uA stopped the regulator at fast while the lockout still reported the bias good, and nothing outside the block could tell.
+     - medium
+     - PG reports VOUT itself. The start-up hold's reset pull-up is twelve pfet_01v8 w=0.42 l=8 in series, twice the lockout's leaker, so a fading bias asserts PD first. IBIAS may lie from 1.4 uA to 2.6 uA.
+     - Row pg_bias_fade, at most 0.2 us with PG above 0.6 V while VOUT is more than 3 % off, and row pg_bias_fade_peak, at most 1.222 V (fast), IBIAS fading from 2 uA to 0 over 1 ms and back. Rows function_ibias and phase_margin_ibias at 1.4 uA and 2.6 uA.
+   * - VOUT held above a collapsed VIN back-feeds 103 to 158 mA through the pass array, and an open VIN is powered to 0.83 to 1.05 V.
+     - low
+     - None in the circuit. The datasheet's absolute maximum ratings give 0 V as the limit of VOUT above VIN and the discharge's 0.44 mA load on an external rail.
+     - None in CI. The datasheet's table of absolute maximum ratings.
+   * - Four records disagreed with the netlists: the discharge current, the cause of the transient-fallback operating point, the foot switch's share of R2 and XOP2's comment.
+     - low
+     - The discharge is given as 0.44 mA at 1.2 V at typical, the fallback's cause as the high-gain chain from the comparators to PD, the foot switch as 0.04 % of R2, and XOP2's comment says that PD still falls for 3 to 7 us on a 100 us ramp.
+     - The records read against spice/nagel_bias.spice, spice/nagel_divider.spice and spice/nagel_enable.spice, and the final clean-clone CI run.
+   * - Review of EN and power-good: an EN comparator built like the under-voltage one drew about 2 uA with EN low and broke the power-down rows.
+     - high
+     - The EN comparator and the power-good comparator each run on a quarter-unit tail, four unit fingers in series, about 0.45 uA. The lockout's leaker is not copied onto the EN comparator.
+     - Row off_current_typical, 0.46 uA at typical with the EN comparator biased. Row quiescent_current, against the plan's budget of 96.5 uA, in the README.
+   * - Review of EN and power-good: a power-good compared with VREF reads good at any VREF, so with VREF ramping with VIN it released the domain at a VOUT of 0.8 V.
+     - high
+     - The datasheet requires VREF to be settled before EN rises and allows EN tied to VIN only where VREF settles before VIN reaches the lockout's threshold. The PG rows run with VREF settled.
+     - Row pg_startup, with VREF settled, on 1 us and 100 us ramps. The datasheet's section on sequencing.
+   * - Review of EN and power-good: a filter on the falling edge only let PG follow VOUT up after every wake-up, and a pull-down powered from VOUT could not sink at 0 V.
+     - high
+     - The filter's empty capacitor means not good, so both edges wait for it, and power-down empties it. The pull-up is on VOUT and the pull-down is driven from VIN.
+     - Rows pg_startup and pg_wake, PG at most 0.1 V until VOUT passes 1.110 V. Row pg_step, PG through the load step. Rows pg_filter_low and pg_filter_hold on the block. Row pg_off, at most 40 mV sinking 10 uA.
+   * - Review of EN and power-good: fixed PG thresholds break when the trim removes a reference error.
+     - medium
+     - The thresholds are fractions of 4/3 VREF at code 16, and the datasheet says that PG follows VREF and not the trim.
+     - Rows pg_rising, pg_falling and pg_hysteresis, and pg_rising_mc and pg_falling_mc over 40 mismatch samples, printed as fractions of 4/3 VREF.
+   * - Review of EN and power-good: two statements of the plan contradicted the rest, PG rising only within 3 % and the port table without nagel_divider.
+     - low
+     - The built PG rises once VOUT has passed its rising threshold and the filter's delay has run. nagel_divider's ports are VSENSE TOP BOT FB VOUT GATE VSS PDB, as the README's port table gives them.
+     - None. The startup and wake benches print the delay from VOUT passing 1.110 V to PG's rise.
+   * - Review of the built netlists: with its gate at 0 V the PG pull-up PMOS let PG fall only to its threshold when VOUT collapsed, so PG sat at 0.79 to 1.06 V for the filter's delay.
+     - medium
+     - An NMOS from VOUT to PG, gated from VIN by the inverse of BAD, takes PG down with VOUT.
+     - Row pg_collapse, PG at most 0.13 mV above VOUT from 1 us after VOUT falls from 1.2 V to 0 V, on the schematic of nagel_pgood.
+   * - Review of the built netlists: a reset pull-up copied from the lockout's leaker still reset the start-up hold before the lockout at fast, 0.316 uA of IBIAS against 0.233 uA, and PG went low 23.3 us after VOUT left regulation.
+     - high
+     - The reset pull-up is twelve l=8 devices, twice the leaker's length. The reviewer's run of twelve put PD, VOUT leaving regulation and PG low within 0.1 us of each other at fast, slow_cold and slow_hot.
+     - Row pg_bias_fade at every corner, at most 0.2 us. Row restart_peak for the power cycle.
+   * - Review of the built netlists: PG sank 10 uA at 0.103 V at VIN 0.9 V at slow_hot.
+     - low
+     - The pull-down is nfet_01v8_lvt w=2.
+     - Row pg_sink on the block, at most 40 mV, and row pg_off on the regulator, at most 40 mV.

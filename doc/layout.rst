@@ -6,7 +6,7 @@ NAGEL is drawn as two cells, the core and the pass array, each from one Magic Tc
 Core
 ----
 
-``layout/nagel_core.tcl`` draws nagel_core, 229.23 um by 210.28 um (48,202 um2). Its devices sit in eight rows, from the top: PMOS bias and release mirrors with the enable block's PMOS switches, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), a row of long and small PMOS (the hold-reset stack, the power-down clamps, and the enable block's comparator load, leaker and inverters), the current limit's PMOS (its 20 threshold units and the diode with its 32 pull-up fingers in one cell), NMOS amplifier (input pair, mirror, tail, the limit's copy finger beside the adaptive-bias fingers, bleed cascode, hold reset), NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), NMOS bias with its series switches and the VOUT discharge, and the enable block's NMOS (comparator pair and tail, Schmitt trigger, hysteresis switch and gates) with the trim's feedback clamp. The four PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle and the start-up capacitor (one unit) at the bottom left. The divider and the 32 units of the under-voltage string run in one row down the west side.
+``layout/nagel_core.tcl`` draws nagel_core, 251.84 um by 245.41 um (61,804 um2). Its devices sit in nine rows, from the top: PMOS bias and release mirrors with the enable block's PMOS switches and the EN comparator's mirror, second stage and inverter, PMOS amplifier (folding sources, cascodes, injectors, start-up hold), a row of long and small PMOS (the first half of the hold-reset stack, the power-down clamps, and the under-voltage comparator's load and inverters), the current limit's PMOS (its 20 threshold units and the diode with its 32 pull-up fingers in one cell) with the power-good block's PMOS, a row of long series PMOS (the second half of the hold-reset stack and the lockout's O1 leaker), NMOS amplifier (input pair, mirror, tail, the limit's copy finger beside the adaptive-bias fingers, bleed cascode, hold reset) with the power-good block's switches, inverters and output transistors, NMOS detector (detector pair, tails, release and boost diodes, overshoot sink), NMOS bias with its series switches, the VOUT discharge and the power-good comparator with its tail, and the enable block's NMOS (the EN comparator with its tail, hysteresis pair and pull-down, the under-voltage comparator pair and tail, hysteresis switch and gates) with the trim's feedback clamp. The five PMOS rows share one n-well. Every device keeps its own tap ring. The circuits use li, metal1 and metal2 only, so the MIM arrays lie over them: Cc (4 by 2 units) at the top, Cf (4 by 1) in the middle, then the start-up capacitor and the power-good filter (one unit each) at the bottom left. An array that would face only channels slides down until two free heights for its plate stacks lie beside it. The divider, the 32 units of the under-voltage string and the 31 units of the power-good string run in one row down the west side, a dummy between the strings and at each end. The west inner spines step past the trim's risers where they would meet one.
 
 The output trim runs in a band along the bottom of the cell, below the last channel. The plan puts the string beside the divider row and the tree next to the input pair, but the string is four times as long as the divider row is wide, and the rows hold no room for 31 switches, so both moved to the band. Its fine string of 64 units, 2.85 um by 2.4 um, lies in one row between two dummies on VSS, upright like the divider's units, and starts below the divider's west edge. At 3.33 um a unit the row is 220 um long, which sets the cell's width. The 31 switches of the tree sit in one row above the first 32 units, each node between its two children, so that each level of the tree needs a single track. Each first-level switch sits over the unit whose heads are its two taps, reaching the top head straight down and the bottom head by a metal2 loop over the unit. The tree has its own n-well on TOP, tied by both end rings, and its rings are bridged in metal1. The ten inverters sit east of the tree in the same band. The tree's gate nets run on tracks of their own above the band, and only TOP, FB, BOT, VIN, VSS and TRIM0 to TRIM4 rise into the last channel. The script stops with an error if one of those risers would meet a spine. FB leaves the tree two nodes west of the root and climbs to the input pairs XM12 and XR12 and on to the top plate of Cf on the east side. TOP, which joins R1 to the string and ties the tree's well, runs on an inner spine. The band adds to VIN and VSS only the wires to the inverters, which carry no static current, so the hand estimates below still hold.
 
@@ -31,6 +31,12 @@ The matching is drawn as follows.
      - one row of 64 equal units between two dummies on VSS, upright like the divider's units
    * - Current limit, copy XLC and threshold XLT
      - XLC is a finger of the adaptive-bias fingers' own size in the same row, and the 20 threshold units are one multi-finger cell on BP
+   * - Power-good string
+     - 31 equal units in the divider row after the under-voltage string, a dummy on VSS at each end
+   * - Power-good pair XC1, XC2
+     - one multi-finger cell, A B B A, tail node shared
+   * - EN comparator pair XEC1, XEC2
+     - one cell of two fingers, the two hysteresis fingers in a cell of their own beside it
    * - Cc and Cf
      - MIM arrays, top plates on GATE and FB
 
@@ -118,7 +124,7 @@ Every cell has its ports labelled on metal in its top cell. Coordinates are from
 Regulator
 ---------
 
-``layout/nagel_ldo.tcl`` draws nagel_ldo, 363.73 um by 209.70 um (76,274 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (236.23, 155.47), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 168.97. The script holds the core's port heights as the core's script prints them, so you update them when the core grows. The regulator's VREF, IBIAS, EN and TRIM0 to TRIM4 pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge. The LEF abstract carries all eleven pins.
+``layout/nagel_ldo.tcl`` draws nagel_ldo, 386.34 um by 244.83 um (94,589 um2), from the GDS of the two cells. The core sits at the origin. The pass array sits 7 um east of it at (258.84, 188.21), so its west edge faces the core's east edge and its GATE pin is level with the core's GATE pin at y 201.71. The script reads the core's port heights from nagel_core.ports, which the core's script writes beside its GDS. The regulator's VREF, IBIAS, EN, TRIM0 to TRIM4 and PG pins are the core's own west ports, and VIN, VOUT and VSS sit on the east edge. The LEF abstract carries all twelve pins.
 
 The 10 mA runs from the VIN pin along the north strap, through the fingers, and along the south strap to the VOUT pin. Each pin is a pad of metal2, metal3 and metal4 stacked, 8 um high, which reaches 2.5 um past the east end of its 6 um strap. The pins are labelled on metal4. The kit has no electromigration rules, so the widths follow the estimates of the pass script, 0.65 mA/um for metal2 and 1.5 mA/um for metal3 and metal4. A pin on metal4 then carries 12 mA, the pad's stack 29 mA and a strap 21 mA.
 

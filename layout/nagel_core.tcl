@@ -7,6 +7,7 @@ set rows {
     pamp  up
     phold up
     plim  up
+    pleak up
     namp  down
     ndet  down
     nbias down
@@ -22,10 +23,14 @@ set rows {
 # XM12 and XR12 are the two input pairs, each a quad A A B B B B A A between
 # dummies. XM34, XMA34 and XM910 interdigitate their two devices.
 # phold, below the amplifier, holds the long PMOS that fit in neither row above
-# within the width of the arrays. These are the hold-reset stack XUP, the power-down
-# clamps and the enable block's comparator load, leaker and inverters.
+# within the width of the arrays. These are the first half of the hold-reset
+# stack, the power-down clamps and the enable block's comparator load and
+# inverters. pleak holds the other long series stacks, the second half of the
+# hold-reset stack and the lockout's O1 leaker.
 # plim holds the current limit's threshold units and its diode and pull-up,
 # over the copy XLC beside the adaptive-bias fingers in namp.
+# The power-good block's PMOS sit in plim, its comparator and tail in nbias, and
+# its switches, inverters and output transistors in namp.
 set devices {
     pbias XP2C  pfet_01v8     13  0.5 {BPC PS2}                    BPC
     pbias XP2   pfet_01v8     4   2.5 {PS2 VIN}                    BPC
@@ -37,9 +42,10 @@ set devices {
     pbias XRK   pfet_01v8     8   2.5 {VIN/RD*9}                   BP
     pbias XRD   pfet_01v8     2   0.5 {RD VIN/GATE*9 REL/VIN*4}    RD
     pbias XRD2  pfet_01v8     8   0.5 {RU VIN/BD*5}                RU
-    pbias XSP   pfet_01v8_lvt 2   0.5 {VIN SPX ENB}                EN
-    pbias XSP3  pfet_01v8_lvt 0.84 0.5 {SPX VSS}                   ENB
     pbias XEP   pfet_01v8     2   0.5 {ENI VIN}                    ENB
+    pbias XEL   pfet_01v8_lvt 4   1   {ED2 VIN O1E}                ED2
+    pbias XECS  pfet_01v8_lvt 2   1   {O2E VIN}                    O1E
+    pbias XEBP  pfet_01v8     2   0.5 {ENB VIN}                    O2E
     pbias XTOP  pfet_01v8     8   0.5 {UVTOP VIN}                  ENB
     pbias XPAB  pfet_01v8     8   0.3 {VIN NP PDB}                 {ENB UV}
     pbias XOP   pfet_01v8     4   0.25 {PD VIN}                    PDB
@@ -54,17 +60,25 @@ set devices {
     pamp  XCT   pfet_01v8     8   2.5 {CT VIN}                     BP
     pamp  XCL   pfet_01v8_lvt 8   1   {GATE VIN}                   CT
 
-    phold XUP   pfet_01v8     0.42 5  {VIN UP1 UP2 UP3 CR}         VSS
+    phold XUP   pfet_01v8     0.42 8  {VIN UP1 UP2 UP3 UP4 UP5 UP6} VSS
     phold XPR   pfet_01v8     1   0.5 {CR VIN}                     PDB
     phold XKP   pfet_01v8     1   0.5 {BP VIN}                     PDB
     phold XKPC  pfet_01v8     1   0.5 {BPC VIN}                    PDB
     phold XL    pfet_01v8_lvt 8   1   {D2 VIN O1}                  D2
-    phold XLK   pfet_01v8     0.42 8  {VIN LK1 LK2 LK3 LK4 LK5 O1} VSS
     phold XCS   pfet_01v8_lvt 2   1   {O2 VIN}                     O1
     phold XUVP  pfet_01v8_lvt 1   1   {UV VIN}                     O2
 
     plim  XLD   pfet_01v8     1   0.35 {LD VIN/GATE*33}            LD
     plim  XLT   pfet_01v8     8   2.5 {VIN/LD*21}                  BP
+    plim  XPL   pfet_01v8_lvt 2   8   {PD1 VIN PO1}                PD1
+    plim  XPIP  pfet_01v8_lvt 0.42 4  {BAD VIN}                    PO1
+    plim  XPPD  pfet_01v8     0.42 1  {PPDB VIN}                   PD
+    plim  XPGP  pfet_01v8     1   0.5 {PG VOUT}                    BAD
+    plim  XGP   pfet_01v8     0.42 1  {GOOD VIN}                   BAD
+
+    pleak XUP2  pfet_01v8     0.42 8  {UP6 UP7 UP8 UP9 UP10 UP11 CR} VSS
+
+    pleak XLK   pfet_01v8     0.42 8  {VIN LK1 LK2 LK3 LK4 LK5 O1} VSS
 
     namp  XM12  nfet_01v8_lvt 10  1   {TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL} {TAIL VREF*2 FB*4 VREF*2 TAIL}
     namp  XM7   nfet_01v8     8   0.5 {GATE Y1}                    BNC
@@ -76,6 +90,13 @@ set devices {
     namp  XNLC  nfet_01v8     4   0.5 {NSL/VOUT*26}                BNC
     namp  XDN   nfet_01v8     4   2   {CR VSS}                     BN
     namp  XCR   nfet_01v8     1   0.5 {CT VSS}                     CR
+    namp  XPHY  nfet_01v8     2   0.5 {PH VSS}                     BAD
+    namp  XPPN  nfet_01v8     0.42 1  {PPDB VSS}                   PD
+    namp  XPDS  nfet_01v8     0.42 1  {PO1 VSS}                    PD
+    namp  XPIN  nfet_01v8     0.42 8  {BAD VSS}                    PO1
+    namp  XPGN  nfet_01v8_lvt 2   0.5 {PG VSS}                     BAD
+    namp  XGN   nfet_01v8     0.42 1  {GOOD VSS}                   BAD
+    namp  XPGF  nfet_01v8_lvt 1   0.5 {PG VOUT}                    GOOD
 
     ndet  XR12  nfet_01v8     8   1.01 {RT RT RD RT RU RT RU RT RD RT RT} {RT FB*2 VREF*4 FB*2 RT}
     ndet  XRT   nfet_01v8     4   2   {RT/VSS*8}                   BN
@@ -97,10 +118,18 @@ set devices {
     nbias XN3   nfet_01v8     4   2   {NS3 VSS}                    BN
     nbias XN3C  nfet_01v8     4   0.5 {BN NS3}                     BNC
     nbias XNL   nfet_01v8     4   2   {VSS/NSL*26}                 BN
+    nbias XPC   nfet_01v8_lvt 10  2   {PD1 PCS PO1 PCS PD1}        {PTAP VREF VREF PTAP}
+    nbias XPTS  nfet_01v8     4   0.5 {PCS PT1}                    PPDB
+    nbias XPT   nfet_01v8     4   2   {PT1 PT2 PT3 PT4 VSS}        IBIAS
 
-    nen   XSN   nfet_01v8     1.5 0.5 {VSS SNX ENB}                EN
-    nen   XSN3  nfet_01v8     0.5 0.5 {SNX VIN}                    ENB
     nen   XEN   nfet_01v8     1   0.5 {ENI VSS}                    ENB
+    nen   XEC   nfet_01v8_lvt 5   1   {O1E ECS ED2}                {EN VREF}
+    nen   XECH  nfet_01v8_lvt 5   1   {EH ECS EH}                  EN
+    nen   XEHS  nfet_01v8     1   0.5 {O1E EH}                     ENI
+    nen   XET   nfet_01v8     4   2   {ECS ET1 ET2 ET3 VSS}        IBIAS
+    nen   XEDN  nfet_01v8     0.42 8  {O2E EDN1 VSS}               O1E
+    nen   XEBN  nfet_01v8     1   0.5 {ENB VSS}                    O2E
+    nen   XEPD  nfet_01v8     4   2   {EN EP1 EP2 EP3 VSS}         IBIAS
     nen   XHYS  nfet_01v8     4   0.5 {H VSS}                      UV
     nen   XC    nfet_01v8_lvt 10  1   {O1 CS D2 CS O1}             {TAP VREF VREF TAP}
     nen   XTS   nfet_01v8     4   0.5 {CS TD}                      ENI
@@ -115,9 +144,10 @@ set devices {
 
 # Divider units, left to right, as top and bottom nets
 # B B B A A B B B between two dummies, R1 = A (VSENSE to TOP), R2 = B (BOT to VSS),
-# then the 32 units of the under-voltage string and a last dummy. Nets S1 to S31
-# join neighbouring units of the string by a strap at their heads, so only its
-# taps reach the channels.
+# then the 32 units of the under-voltage string, a dummy, the units of the
+# power-good string and a last dummy. Nets S1 to S31 and S41 on join
+# neighbouring units of a string by a strap at their heads, so only its taps
+# reach the channels.
 set divider {
     VSS    VSS
     R2M2   R2M3
@@ -165,6 +195,23 @@ set divider {
 }
 set divider_length 62
 
+# Power-good string, units from VOUT to PTAP, PTAP to PH and PH to VSS, then a
+# dummy
+set pg_units {6 23 2}
+lassign $pg_units pg_top pg_middle pg_bottom
+set pg_count [expr {$pg_top + $pg_middle + $pg_bottom}]
+set nodes [list VOUT]
+for {set k 1} {$k < $pg_count} {incr k} {
+    lappend nodes [expr {$k == $pg_top ? "PTAP" : $k == $pg_top + $pg_middle ? "PH" : "S[expr {40 + $k}]"}]
+}
+lappend nodes VSS
+for {set k 1} {$k <= $pg_count} {incr k} {
+    set a [lindex $nodes [expr {$k - 1}]]
+    set b [lindex $nodes $k]
+    lappend divider {*}[expr {$k % 2 ? [list $a $b] : [list $b $a]}]
+}
+lappend divider VSS VSS
+
 # Fine trim string, its switch tree and its inverters
 # The 64 units of the string run in one row between two dummies on VSS, below
 # the rows, upright like the divider's units. Code k taps K(k), the joint of
@@ -189,13 +236,14 @@ set capacitors {
     CC  4 2 GATE VOUT
     CF  4 1 FB   VSENSE
     CTC 1 1 CT   VSS
+    CPG 1 1 PO1  VSS
 }
 
 # Ports, and the spines on the east side
-# FB and CT meet their capacitors there, out from under the arrays.
-set west_ports {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4}
+# FB, CT and PO1 meet their capacitors there, out from under the arrays.
+set west_ports {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG}
 set east_ports {GATE VOUT ADPT VSENSE VIN VSS}
-set east_spines {FB CT GATE VOUT ADPT VSENSE VIN VSS}
+set east_spines {FB CT PO1 GATE VOUT ADPT VSENSE VIN VSS}
 
 # Pitches in um
 set track_pitch 0.6
@@ -613,7 +661,20 @@ foreach net $west_ports {
 set divider_x [expr {$x + $margin - $dx1}]
 set trim_x [expr {$divider_x + $dx1 - $fx1}]
 set x [expr {$divider_x + $dx2 + $margin}]
+
+# The trim's risers come up among the west inner spines, so a spine steps
+# past any riser that it would meet.
+set riser_xs {}
+foreach t $terminals($row_count) {
+    lassign $t zone net tx owner
+    if {$owner eq "trim"} {
+        lappend riser_xs [expr {$trim_x + $tx}]
+    }
+}
 foreach net [lsort $west_inner] {
+    while {[llength [lmap r $riser_xs {expr {abs($r - $x) < 0.6 ? 1 : [continue]}}]]} {
+        set x [expr {$x + $spine_pitch / 2.0}]
+    }
     set spine_x($net) $x
     set x [expr {$x + $spine_pitch}]
 }
@@ -662,10 +723,36 @@ set trim_y [expr {$channels_bottom - [tcl::mathfunc::max {*}[lmap net $gate_nets
 
 # Arrays, stacked from the top west corner, with room for the plate bars,
 # which alternate above and below the arrays
+# An array slides down until two of the free heights defined below lie beside
+# it, for the via stacks of its plates.
+proc free_beside {y1 y2} {
+    global row_names row_top row_bottom channels_bottom
+    set count 0
+    foreach row $row_names {
+        if {$row eq [lindex $row_names 1]} {
+            continue
+        }
+        for {set y [expr {$row_bottom($row) + 0.5}]} {$y < $row_top($row) - 2.0} {set y [expr {$y + 3.0}]} {
+            if {$y > $y1 + 1.0 && $y < $y2 - 2.0} {
+                incr count
+            }
+        }
+    }
+    for {set y [expr {$channels_bottom - 2.0}]} {$y > $y1} {set y [expr {$y - 3.0}]} {
+        if {$y < $y2 - 2.0 && $y > $y1 + 1.0} {
+            incr count
+        }
+    }
+    return $count
+}
+
 set y -1.5
 set side 1
 foreach {name nx ny top bottom} $capacitors {
     lassign $capacitor_box($name) bx1 by1 bx2 by2
+    while {[free_beside [expr {$y - ($by2 - $by1)}] $y] < 2} {
+        set y [expr {$y - 0.5}]
+    }
     set capacitor_at($name) [list [expr {-$bx1}] [expr {$y - $by2}] $side]
     set arrays_bottom [expr {$y - ($by2 - $by1) - ($side < 0 ? 1.5 : 0.0)}]
     set y [expr {$y - ($by2 - $by1) - 4.0}]
@@ -973,7 +1060,9 @@ foreach net [array names spine_ys] {
 }
 
 # Port labels on the stub ends
+# The heights go to nagel_core.ports as well, for the regulator's script.
 set index 1
+set ports_file [open nagel_core.ports w]
 foreach net [concat $west_ports $east_ports] {
     lassign $port_at($net) x y
     set inward [expr {$x > 0 ? -0.3 : 0.3}]
@@ -981,8 +1070,10 @@ foreach net [concat $west_ports $east_ports] {
     label $net c metal2
     port make $index
     puts "nagel_core: port $net at [format %.2f [expr {$y + $y0}]] um"
+    puts $ports_file "$net [format %.3f [expr {$y + $y0}]]"
     incr index
 }
+close $ports_file
 
 puts "nagel_core: writing nagel_core.gds"
 gds write nagel_core.gds

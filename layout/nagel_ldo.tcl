@@ -74,11 +74,14 @@ proc pin {name layer number class use x1 y1 x2 y2} {
 
 # Ports of the cells, in um from each cell's origin
 # The core's ports are met2 stubs 0.3 um wide on its edges, at the heights that
-# its script prints.
-array set core_port {
-    VREF 168.97 IBIAS 167.97 EN 166.97 TRIM0 165.97 TRIM1 164.97
-    TRIM2 163.97 TRIM3 162.97 TRIM4 161.97
-    GATE 168.97 VOUT 167.97 ADPT 166.97 VSENSE 165.97 VIN 164.97 VSS 163.97
+# its script writes to nagel_core.ports beside its GDS.
+set ports_file [open nagel_core.ports]
+array set core_port [read $ports_file]
+close $ports_file
+foreach net {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG GATE VOUT ADPT VSENSE VIN VSS} {
+    if {![info exists core_port($net)]} {
+        error "nagel_core.ports has no height for $net"
+    }
 }
 set pass_gate 13.5
 set pass_sense 7.4
@@ -219,6 +222,9 @@ foreach net {VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} number {3 4 5 6 7 8 9 
     pin $net metal2 $number input signal 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 }
 pin VOUT metal4 11 output power $pad_x $pad_bottom($vout_bottom) $cell_east $pad_top($vout_bottom)
+set y $core_port(PG)
+rect metal2 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+pin PG metal2 12 output signal 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 
 select top cell
 lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2

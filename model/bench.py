@@ -353,7 +353,7 @@ def divider_run(folder, head, vin, temps):
 def amplifier_circuit(vin, pass_path):
     """Amplifier and bias open loop, with the pass array's sense finger on ADPT.
 
-    PD and PDB come from sources, so the enable block's latches are not in the
+    PD and PDB come from sources, so the enable block's chain to PD is not in the
     run. The pass array here only feeds ADPT: its gate has its own source, set
     to the gate that the load needs, and its drain goes to a held node.
     """
@@ -576,7 +576,8 @@ iload out 0 pwl(0 0 10u 10u 40u 10u 41u 1m 60u 1m 61u 10m 80u 10m)
 cload out 0 200p
 ren vin en 1k
 {trims}
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 set num_threads=1
@@ -661,7 +662,8 @@ rref refsrc ref 10k
 iload out 0 dc 1m
 ren vin en 1k
 {trims}
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 {keepers([f"bit{bit}" for bit in range(TRIM_BITS)] + ["code", "below"])}
 
 {control_block("".join(steps))}"""
@@ -779,7 +781,8 @@ iload out 0 dc {NOISE_LOAD}
 cload out 0 200p
 ren vin en 1k
 {trims}
-xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out nagel_ldo
+xdut vin 0 ref ibias en trim0 trim1 trim2 trim3 trim4 out pg nagel_ldo
+cpg pg 0 1p
 
 .control
 op

@@ -37,6 +37,9 @@ SCHEMATIC_SOURCES = {
     "ea_offset": "schematic amplifier and bias, extracted pass array",
     "headroom": "schematic amplifier, bias and divider, extracted pass array",
     "enable": "schematic enable block",
+    "en_level": "schematic enable block",
+    "pgood": "schematic power-good block",
+    "pgood_filter": "schematic power-good block",
 }
 CONFIG_SOURCES = {
     "nagel": "extracted regulator",
@@ -377,6 +380,122 @@ def noise(sources):
     return list_table(header, table)
 
 
+def span(values, unit, digits=3):
+    """Least to greatest of some figures, with a unit."""
+    values = [value for value in values if value is not None]
+    if not values:
+        return "not measured"
+    low, high = min(values), max(values)
+    if f"{low:.{digits}g}" == f"{high:.{digits}g}":
+        return f"{low:.{digits}g} {unit}"
+    return f"{low:.{digits}g} to {high:.{digits}g} {unit}"
+
+
+def row_values(sources, row, samples=None):
+    """Every figure of a row of signoff/nagel.toml, or those of its mismatch samples only."""
+    entries = sources.figures("nagel").get(row, [])
+    if samples is not None:
+        entries = [entry for entry in entries if ("sample" in entry[0]) == samples]
+    if not entries:
+        sources.problem(f"row {row} has no figure in the run of signoff/nagel.toml")
+    return [value for _, value, _ in entries]
+
+
+def at_logs(sources, bench, names, conditions):
+    """A bench's figures at each corner and each condition folder, such as ramp_1u.
+
+    signoff may write a whole-number condition as 0 or as 0.0, so both are tried.
+    """
+    found = []
+    for corner in corner_names():
+        for condition in conditions:
+            folder = sources.folder("nagel") / "spec" / bench
+            path = folder / f"{corner}_{condition}" / "run.log"
+            if not path.exists() and condition.endswith("_0"):
+                path = folder / f"{corner}_{condition}.0" / "run.log"
+            found.append(sources.log_figures(path, names, f"bench {bench} has not run at {corner} {condition}"))
+    return found
+
+
+def en_levels(sources):
+    falls = at_logs(sources, "en_level", ["en_fall_v"], ["en_supply_1.5", "en_supply_1.98"])
+    delays = [sources.bench_log("enable", corner, ["en_on_delay_ns", "en_off_delay_ns"]) for corner in corner_names()]
+    table = [
+        ["Rising threshold", span(row_values(sources, "en_high_volts"), "V"),
+         "with VIN at 1.5 V and 1.98 V, bench en_level"],
+        ["Falling threshold", span([log.get("en_fall_v") for log in falls], "V"),
+         "with VIN at 1.5 V and 1.98 V, bench en_level"],
+        ["Rising threshold as a fraction of VIN", span(row_values(sources, "en_high_level"), "VIN"),
+         "row en_high_level, bench enable"],
+        ["Falling threshold as a fraction of VIN", span(row_values(sources, "en_low_level"), "VIN"),
+         "row en_low_level, bench enable"],
+        ["Turn-on delay", span([log.get("en_on_delay_ns") for log in delays], "ns"),
+         "EN's rising crossing of VIN/2 to PD's falling crossing, bench enable"],
+        ["Power-down delay", span([log.get("en_off_delay_ns") for log in delays], "ns"),
+         "EN's falling crossing of VIN/2 to PD's rising crossing, bench enable"],
+        ["Supply current with EN at 1.2 V, less that with EN at VIN", span(row_values(sources, "iq_en_logic"), "uA"),
+         "row iq_en_logic, no load, extracted regulator"],
+    ]
+    return list_table(["EN figure", "Over the four corners", "Note"], table, widths="35 25 40")
+
+
+def pg_levels(sources):
+    startup = at_logs(sources, "startup", ["pg_delay_us"], ["ramp_1u_ref_ramp_0", "ramp_100u_ref_ramp_0"])
+    wake = at_logs(sources, "wake", ["pg_delay_us"], ["load_ohms_0", "load_ohms_120"])
+    current = sources.bench_log("pgood_filter", "typical", ["pg_vin_current_ua", "pg_vout_current_ua"])
+    total = None
+    if len(current) == 2:
+        total = current["pg_vin_current_ua"] + current["pg_vout_current_ua"]
+    table = [
+        ["Rising threshold", span(row_values(sources, "pg_rising", False), "of 4/3 VREF"),
+         "VOUT ramping up at 0.25 V/ms, row pg_rising"],
+        ["Rising threshold, 40 mismatch samples at slow_cold", span(row_values(sources, "pg_rising_mc", True), "of 4/3 VREF"),
+         "row pg_rising_mc"],
+        ["Falling threshold", span(row_values(sources, "pg_falling", False), "of 4/3 VREF"),
+         "VOUT ramping down at 0.25 V/ms, row pg_falling"],
+        ["Falling threshold, 40 mismatch samples at fast", span(row_values(sources, "pg_falling_mc", True), "of 4/3 VREF"),
+         "row pg_falling_mc"],
+        ["Hysteresis", span(row_values(sources, "pg_hysteresis"), "mV"), "in VOUT, row pg_hysteresis"],
+        ["Delay to low", span(row_values(sources, "pg_filter_low"), "us"),
+         "VOUT stepped from 1.2 V to 1.0 V in 1 us, to PG at 0.1 V, row pg_filter_low"],
+        ["Delay to high", span([log.get("pg_delay_us") for log in startup + wake], "us"),
+         "VOUT passing 1.110 V to PG crossing VOUT/2, on 1 us and 100 us VIN ramps and on EN's wake-up"],
+        ["Lowest PG through the load step", span(row_values(sources, "pg_step"), "V"),
+         "10 uA to 10 mA and back with 1 us edges, row pg_step"],
+        ["PG while off, sinking 10 uA", span(row_values(sources, "pg_off"), "V"),
+         "EN low, VIN held at 1.2 V, or IBIAS absent, row pg_off"],
+        ["Supply current at typical", span([total], "uA"), "divider from VOUT and tail from VIN, bench pgood_filter"],
+    ]
+    return list_table(["PG figure", "Over the four corners", "Note"], table, widths="35 25 40")
+
+
+def loop_table(sources):
+    # A gain margin is printed only where the phase crosses -180 degrees or
+    # stays above it to the top of the sweep, so its absence is not a failure.
+    names = [f"{quantity}_{point}_{load}_{unit}" for point in ("vsense", "gate") for load in LOADS
+             for quantity, unit in (("crossover", "mhz"), ("pm", "deg"))]
+    table = []
+    for corner in corner_names():
+        log = sources.bench_log("loop", corner, names)
+        path = sources.folder("nagel") / "spec" / "loop" / corner / "run.log"
+        text = path.read_text() if path.exists() else ""
+        for match in re.finditer(r"^(gm_\w+_db) = (\S+)$", text, re.MULTILINE):
+            try:
+                log[match.group(1)] = float(match.group(2))
+            except ValueError:
+                sources.problem(f"{path}: unreadable value in '{match.group(0)}'")
+        for load in LOADS:
+            cells = [corner, LOAD_NAMES[load]]
+            for point in ("vsense", "gate"):
+                cells += [number(log.get(f"{quantity}_{point}_{load}_{unit}"))
+                          for quantity, unit in (("crossover", "mhz"), ("pm", "deg"), ("gm", "db"))]
+            table.append(cells)
+    header = ["Corner", "Load", "Crossover at VSENSE (MHz)", "Phase margin at VSENSE (deg)",
+              "Gain margin at VSENSE (dB)", "Crossover at GATE (MHz)", "Phase margin at GATE (deg)",
+              "Gain margin at GATE (dB)"]
+    return list_table(header, table)
+
+
 def trim_codes(sources):
     names = [f"trim_vout_{code}_v" for code in range(TRIM_CODES)]
     log = sources.bench_log("trim_steps", "typical", names)
@@ -529,6 +648,12 @@ def main():
     tables["agreement"] = (agreement(sources), ["nagel"])
     print("datasheet: noise", flush=True)
     tables["noise"] = (noise(sources), ["nagel"])
+    print("datasheet: EN levels", flush=True)
+    tables["en levels"] = (en_levels(sources), ["nagel"])
+    print("datasheet: power-good levels", flush=True)
+    tables["pg levels"] = (pg_levels(sources), ["nagel"])
+    print("datasheet: loop", flush=True)
+    tables["loop"] = (loop_table(sources), ["nagel"])
     print("datasheet: trim codes", flush=True)
     tables["trim codes"] = (trim_codes(sources), ["nagel"])
     print("datasheet: trimmed error", flush=True)

@@ -156,6 +156,37 @@ def wake_plot(run, label, out):
     save(figure, out)
 
 
+def pg_plot(run, label, out):
+    print("plots: PG at wake-up and through the load step, typical and slow_cold")
+    figure, axis = plt.subplots(3, 2, figsize=(9, 6), sharex="col")
+    for corner in ("typical", "slow_cold"):
+        wake = read(run / "wake" / f"{corner}_load_ohms_0" / "wake.txt", columns=8)
+        time_us = wake[:, 0] * 1e6
+        window = (time_us > 105) & (time_us < 130)
+        axis[0, 0].plot(time_us[window], wake[window, 3], label=corner, lw=1.2)
+        axis[1, 0].plot(time_us[window], wake[window, 1], label=corner, lw=1.2)
+        axis[2, 0].plot(time_us[window], wake[window, 7], label=corner, lw=1.2)
+        step = read(run / "step" / corner / "step_vout.txt", columns=4)
+        time_us = step[:, 0] * 1e6
+        window = (time_us > 35) & (time_us < 70)
+        load_ma = np.interp(time_us[window], [0, 10, 40, 41, 60, 61, 80], [0, 0.01, 0.01, 10, 10, 0.01, 0.01])
+        axis[0, 1].plot(time_us[window], load_ma, label=corner, lw=1.2)
+        axis[1, 1].plot(time_us[window], step[window, 1], label=corner, lw=1.2)
+        axis[2, 1].plot(time_us[window], step[window, 3], label=corner, lw=1.2)
+    axis[0, 0].set_ylabel("EN (V)")
+    axis[0, 1].set_ylabel("load (mA)")
+    for column in (0, 1):
+        axis[1, column].set_ylabel("VOUT (V)")
+        axis[2, column].set_ylabel("PG (V)")
+        for panel in axis[:, column]:
+            panel.grid(alpha=0.3)
+    axis[2, 0].set_xlabel("time (us), EN rises at 110 us")
+    axis[2, 1].set_xlabel("time (us), load edges at 40 and 60 us")
+    axis[0, 0].legend(fontsize=8)
+    figure.suptitle(f"PG at wake-up, 10 uA load, and through the load step ({REGULATOR}, {label})", fontsize=9)
+    save(figure, out)
+
+
 def trim_codes(path):
     """VOUT at each code from a trim_steps log."""
     if not path.exists():
@@ -223,6 +254,7 @@ def main():
     noise_plot(run, label, target / "noise.png")
     startup_plot(run, label, target / "startup.png")
     wake_plot(run, label, target / "wake.png")
+    pg_plot(run, label, target / "pg.png")
     trim_plot(run, label, target / "trim.png")
 
 

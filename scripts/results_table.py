@@ -18,7 +18,11 @@ SOURCES = {"layout": "extracted", "configured": "extracted", "schematic": "schem
 SCHEMATIC_BLOCKS = {"ea_offset", "headroom_1m", "headroom_10m"}
 
 # These rows come from the enable block alone, which its bench includes from the schematic.
-SCHEMATIC_ENABLE = {"en_high_level", "en_low_level"}
+SCHEMATIC_ENABLE = {"en_high_level", "en_low_level", "en_high_volts"}
+
+# These rows come from the power-good block alone, which its bench includes from the schematic.
+SCHEMATIC_PGOOD = {"pg_rising", "pg_falling", "pg_hysteresis", "pg_filter_low", "pg_filter_hold", "pg_sink",
+                   "pg_collapse", "pg_rising_mc", "pg_falling_mc"}
 
 # These rows compare the model with the extracted regulator.
 MODEL_ROWS = {"model_dc_10u", "model_dc_1m", "model_dc_10m", "model_trimmed_10u", "model_trimmed_1m",
@@ -93,6 +97,8 @@ def table():
             source = "schematic amplifier and bias, extracted pass"
         if name in SCHEMATIC_ENABLE:
             source = "schematic enable block"
+        if name in SCHEMATIC_PGOOD:
+            source = "schematic power-good block"
         if name in MODEL_ROWS:
             source = "model against extracted"
         if name in MODEL_BUDGET:

@@ -53,7 +53,7 @@ XKPC BPC PDB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XKN BN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKNC BNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output discharge in power-down, about 1 mA at 1.2 V at typical
+* output discharge in power-down, 0.44 mA at 1.2 V at typical
 XDIS VOUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * overshoot sink, 35 unit fingers that copy the amplifier's REL diode

@@ -16,7 +16,7 @@ XR2E R2M4 R2M5 VSS sky130_fd_pr__res_high_po w=0.69 l=62
 XR2F R2M5 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=62
 
 * foot switch, open in power-down
-* about 70 Ohm, which adds 0.01 % to R2. L 0.18 um keeps it out of the shortest
+* about 70 Ohm, which adds 0.04 % to R2. L 0.18 um keeps it out of the shortest
 * bin, whose Eta0 is negative at ff.
 XFOOT FOOT PDB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

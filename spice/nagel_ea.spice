@@ -196,15 +196,25 @@ XCL OUT CT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 
 * start-up hold reset
 * CT keeps a PMOS threshold after VIN goes away, and a 2 us power cycle then
-* gave 1.54 V. XCR empties CT while the NMOS bias is down. XUPA to XUPD, W/L
-* 1/48, lift CR from VIN against one NMOS unit on BN, so CR falls once BN is up.
+* gave 1.54 V. XCR empties CT while the NMOS bias is down. XUPA to XUPL lift CR
+* from VIN against one NMOS unit on BN, so CR falls once BN is up. Twelve
+* pfet_01v8 w=0.42 l=8 in series, twice the lockout's O1 leaker, so a fading
+* bias asserts PD first and the hold resets only after. Four l=5 devices reset
+* the hold at 0.75 uA of IBIAS while the lockout still reported the bias good,
+* and six l=8 still reset it first at fast.
 * In power-down XPR lifts CR at once, so CT is empty before a wake-up.
-* The pull-up is four l=5 devices in series, in the 4 to 8 um bin. A single l=20
-* sits in the 8 to 20 um bin, whose Pclm is negative at ss.
-XUPA UP1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XUPB UP2 VSS UP1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XUPC UP3 VSS UP2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XUPD CR VSS UP3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUPA UP1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPB UP2 VSS UP1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPC UP3 VSS UP2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPD UP4 VSS UP3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPE UP5 VSS UP4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPF UP6 VSS UP5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPG UP7 VSS UP6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPH UP8 VSS UP7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPI UP9 VSS UP8 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPJ UP10 VSS UP9 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPK UP11 VSS UP10 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPL CR VSS UP11 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN CR BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPR CR PDB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR CT CR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,22 +5,54 @@
 * Junction areas assume 0.29 um of diffusion on each side of a gate.
 * PD is high (power-down) while EN is low, while VIN is under the threshold, and
 * while the tail mirrored from IBIAS carries nothing. PDB is its complement.
-* Everything sits on VIN, so both swing rail to rail. EN low leaves no current
-* path: divider and tail switches open, every leaker at a rail with nothing to feed.
+* Everything sits on VIN, so both swing rail to rail. With EN low only the EN
+* comparator's quarter-unit tail draws current, about 0.45 uA. The divider and
+* the lockout's tail are switched off, and every leaker sits at a rail.
 
-* EN Schmitt trigger, six transistors, output ENB high while EN is low
-* Low-threshold PMOS, since the PMOS threshold of pfet_01v8 (1.2 V at 1 uA, ss,
-* -40 C) put the falling threshold at 0.21 VIN at 1.5 V. With them it rises at
-* 0.57 to 0.63 VIN and falls at 0.38 to 0.46 VIN over the corners.
-* XSN3 and XSP3 are the feedback devices whose ratio to XSN1 and XSP1 sets them.
-XSN1 SNX EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSN2 ENB EN SNX VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSN3 VIN ENB SNX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSP1 SPX EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP2 ENB EN SPX VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP3 VSS ENB SPX VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* EN comparator, EN against VREF
+* EN reaches only gates and the pull-down, so no level of EN draws crowbar
+* current, and 1.2 V logic clears the threshold as well as VIN logic does.
+* Low-threshold pair in weak inversion, 5 um2 a device. The rising threshold
+* sits some 90 mV under its 1.0 V limit, so offset hardly matters. O1E on the EN
+* side falls when EN is above VREF.
+XEC1 O1E EN ECS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XEC2 ED2 VREF ECS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ENI, high while enabled, gates the tail switch
+* hysteresis, two more EN devices switched onto O1E while enabled
+* With three EN devices against one, EN falls back through VREF less
+* n Vt ln 3, about 30 mV at -40 C and 50 mV at 125 C.
+XEC3 EH EN ECS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XEC4 EH EN ECS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XEHS O1E ENI EH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low-threshold PMOS mirror load, diode on the VREF side
+XEL2 ED2 ED2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEL1 O1E ED2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, a quarter unit, four NMOS unit fingers in series, about 0.45 uA
+* It has no switch, since the comparator must see EN rise in power-down, and
+* its current counts in the power-down current.
+XETA ECS IBIAS ET1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XETB ET1 IBIAS ET2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XETC ET2 IBIAS ET3 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XETD ET3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second stage, O2E high while EN is high, as in the lockout below
+XECS O2E O1E VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEDN1 O2E O1E EDN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEDN2 EDN1 O1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ENB, high while EN is low
+XEBN ENB O2E VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEBP ENB O2E VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* EN pull-down, a quarter unit, so an open EN means off
+XEPA EN IBIAS EP1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPB EP1 IBIAS EP2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPC EP2 IBIAS EP3 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEPD EP3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ENI, high while enabled, gates the lockout's tail switch and the hysteresis
 XEN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEP ENI ENB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -121,9 +153,10 @@ XPA NP ENB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps
 XPB PDB UV NP VIN sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PD = NOT PDB, drives 0.5 pF
-* XOP2, low-threshold, holds PD at VIN below the threshold of XOP on a 1 us
-* power-up (PD fell to 0.3 V at 0.9 V VIN at slow_cold without it). Its leakage
-* at fast is 0.03 uA.
+* XOP2, low-threshold, holds PD near VIN below the threshold of XOP on a 1 us
+* power-up (PD fell to 0.3 V at 0.9 V VIN at slow_cold without it). It does not
+* hold PD on a 100 us ramp, where PD still falls to 0 V for 3 to 7 us while the
+* comparator's bias comes up. Its leakage at fast is 0.03 uA.
 XON PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOP PD PDB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOP2 PD PDB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -156,6 +156,11 @@ def test_step_first_order_recovery_and_peaks(tmp_path):
     run.check("vout_before_rise_v", at(40e-6), 2e-5)
     run.check("vout_final_fall_v", at(80e-6), 2e-5)
 
+    # PG rests at 0 V, so its lowest level through the step is left out
+    run.check("pg_before_step_v", 0, 1e-6)
+    assert "so pg_step_min_v is not printed" in run.text
+    assert not run.printed("pg_step_min_v")
+
 
 def test_step_waveform_peaks_and_last_exit(tmp_path):
     run = simulate(tmp_path, "step", ["step_waveform.spice"])
@@ -174,6 +179,10 @@ def test_step_waveform_peaks_and_last_exit(tmp_path):
               "final_rise": 1.195, "before_fall": 1.195, "final_fall": 1.2}
     for name, value in levels.items():
         run.check(f"vout_{name}_v", value, 1e-5)
+
+    # PG is up by 21 us and dips to 0.93 V after the falling edge
+    run.check("pg_before_step_v", 1.2, 1e-5)
+    run.check("pg_step_min_v", 0.93, 1e-4)
 
 
 def test_step_without_regulator_fails(tmp_path):
@@ -598,6 +607,16 @@ def test_startup_known_waveform(tmp_path, ramp, ref_ramp):
     run.check("startup_settle_us", ramp_us + 10.2, 0.03)
     run.check("vout_last_v", 1.2, 1e-5)
 
+    # VOUT passes 1.110 V on the kick, where 1.1 x + 1.6 x^2 (reference ramping)
+    # or 2.7 x (reference held) reaches it, x being the time over the ramp.
+    # PG holds 50 mV until 6 us after the ramp.
+    if ref_ramp:
+        passing = brentq(lambda x: 2.7 * x - 1.6 * x * x - 1.11, 0.5, 0.84)
+    else:
+        passing = 1.11 / 2.7
+    run.check("pg_early_v", 0.05, 1e-5)
+    run.check("pg_delay_us", ramp_us + 6 - passing * ramp_us, 0.03)
+
 
 def test_startup_wrong_ports_fails(tmp_path):
     run = simulate(tmp_path, "startup", ["regulation_wrong_ports.spice"], clean=False)
@@ -707,6 +726,11 @@ def test_wake_known_waveform(tmp_path):
     run.check("wake_up_us", (last_outside(times, vout, 1.2, 0.012, rise, 140e-6) - rise) * 1e6, 0.03)
     run.check("wake_peak_v", vout.max(), 2e-4)
     run.check("vout_final_v", 1.2, 1e-5)
+
+    # PG holds 30 mV until 115 us, after VOUT first passes 1.110 V
+    passing = times[np.argmax(vout >= 1.11)]
+    run.check("pg_early_v", 0.03, 1e-5)
+    run.check("pg_delay_us", (115e-6 - passing) * 1e6, 0.03)
 
 
 def test_wake_never_settling_prints_no_figure(tmp_path):
@@ -1333,3 +1357,213 @@ def test_limit_wrong_ports_fails(tmp_path):
     print("limit: running a stand-in without IBIAS")
     run = simulate(tmp_path, "limit", ["regulation_wrong_ports.spice"], clean=False)
     check_stopped(run, ["limit_quiet_pct", "limit_onset_ma"])
+
+
+# EN level bench
+
+def test_en_level_known_thresholds(tmp_path):
+    params = {"en_supply": 1.5, "en_on": 0.93, "en_off": 0.87}
+    run = simulate(tmp_path, "en_level", ["en_level_known.spice", "enable_bias_diode.spice"], params=params)
+
+    # EN moves 12 mV a microsecond, so the lags add 0.83 mV rising and 1.66 mV falling
+    slope = 1.2 / 100e-6
+    run.check("en_rise_v", 0.93 + slope * 100e-9 * np.log(2), 2e-4)
+    run.check("en_fall_v", 0.87 - slope * 200e-9 * np.log(2), 2e-4)
+
+
+def test_en_level_above_logic_prints_no_figure(tmp_path):
+    # a threshold of 1.3 V is never reached by 1.2 V logic
+    params = {"en_supply": 1.98, "en_on": 1.3, "en_off": 1.25}
+    run = simulate(tmp_path, "en_level", ["en_level_known.spice", "enable_bias_diode.spice"], params=params)
+    assert "PD never releases" in run.text
+    assert not run.printed("en_rise_v")
+    assert not run.printed("en_fall_v")
+
+
+def test_en_level_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "en_level", ["enable_wrong_ports.spice", "enable_bias_diode.spice"], clean=False)
+    check_stopped(run, ["en_rise_v", "en_fall_v"])
+
+
+# Open EN bench
+
+@pytest.mark.parametrize("ramp", ["1u", "100u"])
+def test_en_open_held_low(tmp_path, ramp):
+    vdd = 1.8
+    run = simulate(tmp_path, "en_open", ["en_open_known.spice"], vdd=vdd,
+                   params={"ramp": ramp, "open_level": 0})
+
+    # only the 30 mV pulse, and VIN / 3.6 MOhm into the pin
+    run.check("en_open_vout_mv", 30, 0.01)
+    run.check("en_open_en_v", 0, 1e-6)
+    run.check("en_open_current_ua", vdd / 3.6e6 * 1e6, 0.002)
+
+
+def test_en_open_floating_high_reads_vout(tmp_path):
+    run = simulate(tmp_path, "en_open", ["en_open_known.spice"], params={"ramp": "1u", "open_level": 1})
+    run.check("en_open_vout_mv", 1200, 0.01)
+
+
+def test_en_open_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "en_open", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["en_open_vout_mv", "en_open_current_ua"])
+
+
+# Supply current with EN from logic
+
+def iq_supply(vdd, extra):
+    # solve the VIN and IBIAS nodes of one copy, as in the quiescent current test
+    matrix = np.array([[1 + 1 / 1e8, -1 / 1e8],
+                       [-1 / 1e8, 1 / 1e8 + 1 / 300e3]])
+    vin, bias = np.linalg.solve(matrix, [vdd - 2e-6 - 57.3e-6 - extra, 2e-6])
+    return (vdd - vin) * 1e6
+
+
+def test_iq_logic_known_currents(tmp_path):
+    vdd = 1.8
+    run = simulate(tmp_path, "iq_logic", ["iq_logic_en_current.spice"], vdd=vdd)
+
+    # 3 uA more with EN at 1.2 V, 0.6 V under VIN
+    run.check("iq_en_vin_ua", iq_supply(vdd, 0), 0.002)
+    run.check("iq_en_logic_ua", iq_supply(vdd, 3e-6), 0.002)
+    run.check("iq_logic_delta_ua", 3, 0.002)
+
+
+def test_iq_logic_ringing_output_prints_no_figure(tmp_path):
+    run = simulate(tmp_path, "iq_logic", ["iq_known_current.spice"], params={"ring_amplitude": 5e-3})
+    assert "so iq_logic_delta_ua is left out" in run.text
+    assert not run.printed("iq_logic_delta_ua")
+
+
+def test_iq_logic_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "iq_logic", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["iq_logic_delta_ua"])
+
+
+# PG off bench
+
+def test_pg_off_known_pull_downs(tmp_path):
+    run = simulate(tmp_path, "pg_off", ["pg_off_known.spice"])
+
+    # 10 uA into 4, 6 and 8 kOhm, the highest of the three the figure
+    run.check("pg_off_en_v", 0.04, 1e-5)
+    run.check("pg_off_uv_v", 0.06, 1e-5)
+    run.check("pg_off_nobias_v", 0.08, 1e-5)
+    run.check("pg_off_v", 0.08, 1e-5)
+    for name in ["vout_off_en_v", "vout_off_uv_v", "vout_off_nobias_v"]:
+        run.check(name, 0, 1e-6)
+
+
+def test_pg_off_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "pg_off", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["pg_off_v", "pg_off_en_v", "pg_off_uv_v", "pg_off_nobias_v"])
+
+
+# PG on a fading bias
+
+def test_pg_fade_known_waveform(tmp_path):
+    run = simulate(tmp_path, "pg_fade", ["pg_fade_waveform.spice"])
+
+    # VOUT leaves the 36 mV band at 501.8 us and PG passes 0.6 V at 520 us,
+    # which is the longest stretch. On the return VOUT enters the band at
+    # 1508.2 us, 3.2 us after PG passes 0.6 V. The grid is 0.2 us.
+    run.check("pg_fade_wrong_us", 520 - 501.8, 0.41)
+    run.check("fade_peak_v", 1.3, 1e-4)
+    run.check("fade_vout_min_v", 1.0, 1e-5)
+
+
+def test_pg_fade_wrong_ports_fails(tmp_path):
+    run = simulate(tmp_path, "pg_fade", ["regulation_wrong_ports.spice"], clean=False)
+    check_stopped(run, ["pg_fade_wrong_us", "fade_peak_v"])
+
+
+# Power-good benches
+
+PGOOD_CASES = ["pgood_known_thresholds.spice", "enable_bias_diode.spice"]
+PGOOD_FIGURES = ["pg_rising_frac", "pg_falling_frac", "pg_hyst_mv"]
+PGOOD_FILTER_FIGURES = [
+    "pg_vin_current_ua", "pg_vout_current_ua", "pg_filter_low_us", "pg_filter_hold_v", "pg_sink_v",
+    "pg_off_vin_current_na", "pg_off_vout_current_na", "pg_collapse_v",
+]
+
+# pg_rise, pg_fall, pg_up_us and pg_down_us of each case
+PGOOD_KNOWN = {
+    "slow_filter": (0.946, 0.92, 4, 5),
+    "short_filter": (0.95, 0.93, 2, 1),
+}
+
+
+def pgood_params(case):
+    rise, fall, up_us, down_us = PGOOD_KNOWN[case]
+    print(f"pgood: stand-in at {rise} and {fall} of 4/3 VREF, {up_us} us up and {down_us} us down")
+    return {"pg_rise": rise, "pg_fall": fall, "pg_up_us": up_us, "pg_down_us": down_us}
+
+
+@pytest.mark.parametrize("case", list(PGOOD_KNOWN))
+def test_pgood_known_thresholds(tmp_path, case):
+    rise, fall, up_us, down_us = PGOOD_KNOWN[case]
+    run = simulate(tmp_path, "pgood", PGOOD_CASES, params=pgood_params(case))
+
+    # VOUT moves 0.25 mV a microsecond, and PG crosses VOUT/2 one filter delay after each flag
+    # One 100 ns step of the deck moves VOUT 25 uV, 2e-5 of 4/3 VREF.
+    nominal = 4 / 3 * 0.9
+    rising = rise + 250 * up_us * 1e-6 / nominal
+    falling = fall - 250 * down_us * 1e-6 / nominal
+    run.check("pg_rising_frac", rising, 1e-4)
+    run.check("pg_falling_frac", falling, 1e-4)
+    run.check("pg_hyst_mv", (rising - falling) * nominal * 1e3, 0.15)
+
+
+@pytest.mark.parametrize("case", list(PGOOD_KNOWN))
+def test_pgood_filter_known_delays(tmp_path, case):
+    vdd = 1.8
+    rise, fall, up_us, down_us = PGOOD_KNOWN[case]
+    run = simulate(tmp_path, "pgood_filter", PGOOD_CASES, vdd=vdd, params=pgood_params(case))
+
+    # B: the filter fills from PD's fall at 5 us, and empties once VOUT, falling
+    # 0.2 V a microsecond from 1.2 V at 60 us, crosses the falling threshold.
+    # PG reaches 0.1 V and the 63 us sample after VOUT has settled at 1 V, less
+    # 10 uV across the source's 10 Ohm.
+    nominal = 4 / 3 * 0.9
+    up, down = up_us * 1e-6 / np.log(2), down_us * 1e-6 / np.log(2)
+    flag = 60e-6 + (nominal - fall * nominal) / 0.2e6
+    full = 1 - np.exp(-(flag - 5e-6) / up)
+    low = 1 / (1 + 1e-5)
+    # The flag drops some 20 ns after the crossing, within one of the deck's 100 ns steps.
+    run.check("pg_filter_low_us", (flag + down * np.log(full * low / 0.1) - 60e-6) * 1e6, 0.05)
+    run.check("pg_filter_hold_v", low * full * np.exp(-(63e-6 - flag) / down), 5e-3)
+    run.check("pg_vin_current_ua", vdd / 3.6e6 * 1e6, 1e-3)
+    run.check("pg_vout_current_ua", 1.2 / (1e6 + 10) * 1e6, 1e-3)
+
+    # C: 10 uA into 4.5 kOhm at VIN 0.9 V, the highest of the rise
+    run.check("pg_sink_v", 10e-6 * 4500, 2e-4)
+    run.check("pg_off_vin_current_na", vdd / 90e6 * 1e9, 0.05)
+    run.check("pg_off_vout_current_na", 0, 0.01)
+
+    # D: PG is VOUT times the filter's state, so it falls with VOUT
+    run.check("pg_collapse_v", 0, 1e-4)
+
+
+def test_pgood_never_rising_prints_no_threshold(tmp_path):
+    # PG waits for 1.1 x 4/3 VREF, 1.32 V, above the ramp's 1.25 V
+    params = {"pg_rise": 1.1, "pg_fall": 0.92, "pg_up_us": 4, "pg_down_us": 5}
+    print("pgood: stand-in that never rises")
+    run = simulate(tmp_path, "pgood", PGOOD_CASES, params=params)
+    assert "PG never rises on the rising ramp, so pg_rising_frac is not printed" in run.text, run.tail()
+    for name in PGOOD_FIGURES:
+        assert not run.printed(name), f"pgood: {name} printed with PG never high"
+
+    # the filter copies find PG never at VOUT, and print only the sink
+    run = simulate(tmp_path, "pgood_filter", PGOOD_CASES, params=params)
+    for name in ["pg_filter_low_us", "pg_filter_hold_v", "pg_collapse_v", "pg_vin_current_ua"]:
+        assert not run.printed(name), f"pgood_filter: {name} printed with PG never high"
+    run.check("pg_sink_v", 10e-6 * 4500, 2e-4)
+
+
+@pytest.mark.parametrize("bench, figures", [("pgood", PGOOD_FIGURES), ("pgood_filter", PGOOD_FILTER_FIGURES)])
+def test_pgood_wrong_ports_fails(tmp_path, bench, figures):
+    # The diode stand-in is there, so the block's missing port is the only fault
+    print(f"{bench}: stand-in without IBIAS")
+    run = simulate(tmp_path, bench, ["pgood_wrong_ports.spice", PGOOD_CASES[1]], clean=False)
+    assert 'Too many parameters for subcircuit type "nagel_pgood"' in run.text, run.tail()
+    check_stopped(run, figures)

@@ -7,7 +7,7 @@
 * triangle of height wobble, from 30 us to 50 us, rides on the level without
 * bias, and a 200 mV kick at 5.5 us comes before that window. bias_level,
 * wobble and vout_final are set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * bias comparator
 RIBIAS IBIAS VSS 300k
@@ -27,4 +27,5 @@ BOUT VOUT VSS V = {bias_level} * (1 - V(SLOW)) + {vout_final} * V(SLOW) + 1.5 * 
 
 * supply load
 RSUPPLY VIN VSS 180k
+RPG PG VSS 1meg
 .ends nagel_ldo

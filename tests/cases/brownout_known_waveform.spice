@@ -6,7 +6,7 @@
 * VIN dips under 1 V and overshoots once it returns. The first rise, during
 * the supply ramp, peaks at 1.283 V and tops the peak after the dip.
 * vout_final and bump are set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * supply comparator
 BSTEP STEP VSS V = u(V(VIN) - 1)
@@ -23,4 +23,5 @@ BOUT VOUT VSS V = {vout_final} * V(SLOW) + {bump} * (V(FAST) - V(SLOW))
 * supply and bias loads
 RSUPPLY VIN VSS 180k
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_ldo

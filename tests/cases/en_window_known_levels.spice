@@ -6,11 +6,12 @@
 * SLOW and FAST follow PD's release with time constants of 2 us and 0.5 us.
 * VOUT is -15 mV x (1 - SLOW) + vout_final x SLOW + 1.5 V x (FAST - SLOW),
 * with a 100 mV kick at 5.5 us, before EN rises.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
-XCORE VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VOUT ADPT nagel_core
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
+XCORE VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VOUT ADPT PG nagel_core
+RPG PG VSS 1meg
 .ends nagel_ldo
 
-.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT
+.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT PG
 
 * under-voltage flag, 1 while VIN is low
 VONE ONE VSS 1
@@ -37,4 +38,5 @@ BOUT VOUT VSS V = -0.015 * (1 - V(SLOW)) + {vout_final} * V(SLOW) + 1.5 * (V(FAS
 RGATE GATE VSS 1meg
 RADPT ADPT VSS 1meg
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_core

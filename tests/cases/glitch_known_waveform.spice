@@ -5,7 +5,7 @@
 * SLOW + 1.5 V x (FAST - SLOW), decays with 10 us after EN falls and
 * overshoots after EN returns. The first rise, during the supply ramp, peaks
 * at 1.283 V and tops the peak after a short glitch. vout_final is set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * enable comparator
 * The 1 mV offset keeps STEP low at time zero, where EN and VIN both sit at 0 V.
@@ -23,4 +23,5 @@ BOUT VOUT VSS V = {vout_final} * V(SLOW) + 1.5 * (V(FAST) - V(SLOW))
 * supply and bias loads
 RSUPPLY VIN VSS 180k
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_ldo

@@ -89,3 +89,8 @@ BOUT OUT VSS V = V(VIN) - pwl(V(ADPT), 0.001, 0.3, 0.1, 0.5, 1, 0.9)
 RPD PD VSS 1meg
 RPDB PDB VIN 1meg
 .ends nagel_enable
+
+* power-good, PG held low
+.subckt nagel_pgood VIN VSS VOUT VREF IBIAS PD PG
+RPG PG VSS 1meg
+.ends nagel_pgood

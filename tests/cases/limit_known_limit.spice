@@ -4,7 +4,7 @@
 * load, until the current reaches current_limit. From there a further
 * limit_ohm in series holds the current near the limit as VOUT falls. VIN
 * draws that output current and 1 mA more at 1.8 V. All these are set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * output current through a 1 us lag
 * A resistance that acts at once would make a pole of under 1 ns at the
@@ -22,4 +22,5 @@ VSENSE DRIVE VOUT 0
 BSUPPLY VIN VSS I = I(VSENSE)
 RSUPPLY VIN VSS 1.8k
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_ldo

@@ -4,7 +4,7 @@
 * The break at GATE sees only the loop from GATE through SENSE and ADPT back to
 * GATE. Each pole is a 1 kOhm and capacitor section behind an ideal buffer.
 
-.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT
+.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT PG
 
 * regulation loop, VSENSE to VOUT, settling at vout_target
 RINV VSENSE VSS {rin_vsense}
@@ -43,6 +43,7 @@ ROUTG BG2 GATE {rout_gate}
 
 * bias input
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_core
 
 .subckt nagel_pass VIN GATE VOUT SENSE

@@ -1,5 +1,5 @@
 * Core for the wires test
-.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT
+.subckt nagel_core VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 GATE VOUT VSENSE ADPT PG
 Cw0 GATE VSS 1e-15
 Cw1 VIN VOUT 6e-16
 Cw2 ADPT VIN 1e-15

@@ -1,5 +1,5 @@
 * Top for the wires test
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 Cw0 gate VSS 5e-15
 Cw1 VIN VOUT 1e-15
 Cw2 adpt VIN 3e-15

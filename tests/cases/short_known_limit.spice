@@ -9,7 +9,7 @@
 * latches the first short and takes drop off the source for good. A 100 kHz
 * ring of relative size ring scales both the source and the limit in the last
 * 10 us of each overload. All these are set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * short detector
 * The 1 mV offset keeps SHORT low at time zero, where VOUT sits at 0 V.
@@ -50,4 +50,5 @@ VSENSE DRIVE VOUT 0
 * supply and bias loads
 BSUPPLY VIN VSS I = I(VSENSE) + {rest_current}
 RIBIAS IBIAS VSS 300k
+RPG PG VSS 1meg
 .ends nagel_ldo

@@ -7,7 +7,7 @@
 *   + pwl of the load current through load_10u_v, load_1m_v and load_10m_v
 * with every term set by .param. The op fails at code fail_code, and below
 * fail_temp, through a current that no node voltage balances.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * code from the pins
 BCODE CODE VSS V = (V(TRIM0) > V(VIN) / 2 ? 1 : 0) + (V(TRIM1) > V(VIN) / 2 ? 2 : 0)
@@ -33,4 +33,5 @@ RTRIM1 TRIM1 VSS 1meg
 RTRIM2 TRIM2 VSS 1meg
 RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
+RPG PG VSS 1meg
 .ends nagel_ldo

@@ -6,8 +6,8 @@
 * 20 mV and bump 1.5 it overshoots by 90 mV 2 us after EN. A 1.4 V kick at
 * 5.5 us, during the supply ramp, tops every later peak. VIN draws 2.5 uA at
 * 1.8 V, and 60 uA more while STEP is high. vout_off, vout_final and bump are
-* set by .param.
-.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT
+* set by .param. PG sits at 30 mV until 5 us after EN's edge, then follows VOUT.
+.subckt nagel_ldo VIN VSS VREF IBIAS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT PG
 
 * enable comparator
 * The 1 mV offset keeps STEP low at time zero, where EN and VIN both sit at 0 V.
@@ -26,5 +26,6 @@ BOUT VOUT VSS V = {vout_off} * (1 - V(SLOW)) + {vout_final} * V(SLOW) + {bump} *
 * supply current
 ROFF VIN VSS 720k
 BON VIN VSS I = 60u * V(STEP)
+BPG PG VSS V = time < 115u ? 0.03 : V(VOUT)
 RIBIAS IBIAS VSS 300k
 .ends nagel_ldo

@@ -139,16 +139,16 @@ Release of a 40 Ohm overload overshoots
    The review asked for the return from an overload, so bench short also releases 40 Ohm and 18 Ohm before the short. The 18 Ohm release peaks at the regulation level, but the 40 Ohm release peaks at 1.361 V at slow_hot and 1.357 V at fast on the extracted regulator, against 1.32 V. VOUT sits near 0.88 V with the array at the limit, about 22 mA, and the release is a 22 mA load step in 10 ns, so VOUT crosses 1.2 V within a few ns, before the amplifier can lift GATE. The feedback clamp on nfet_01v8_lvt and the smaller limit diode changed the peak by under 10 mV. The release path and Cc set it, as they set the overshoot after the specification's 10 mA load step, at most 76 mV with its 1 us edges. Row overload_return_peak stays in signoff/pending.
 
 EN left open settled inside the Schmitt trigger
-   EN was first a Schmitt trigger referred to VIN. Left open it settled at 0.47 to 0.58 VIN, inside the hysteresis, so the regulator came up on at fast and off at typical while the trigger drew 52 to 61 uA, and from 1.2 V logic it drew crowbar current and sat inside the corner spread of its rising threshold. EN is now compared with VREF on a quarter-unit tail, four NMOS unit fingers in series on the IBIAS diode's gate, with two more EN devices switched onto the output for about 50 mV of hysteresis, and a quarter-unit pull-down holds an open EN low. EN reaches only gates and the pull-down. The rising threshold is 0.908 to 0.920 V at VIN 1.5 V and 1.98 V at every corner on the schematic of the enable block, and the supply current with EN at 1.2 V is 0.48 uA lower than with EN at VIN at typical, since the pull-down then draws from the logic level.
+   EN was first a Schmitt trigger referred to VIN. Left open it settled at 0.47 to 0.58 VIN, inside the hysteresis, so the regulator came up on at fast and off at typical while the trigger drew 52 to 61 uA, and from 1.2 V logic it drew crowbar current and sat inside the corner spread of its rising threshold. EN is now compared with VREF on a quarter-unit tail, four NMOS unit fingers in series on the IBIAS diode's gate, with two more EN devices switched onto the output for about 50 mV of hysteresis, and a quarter-unit pull-down holds an open EN low. EN reaches only gates and the pull-down. The rising threshold is 0.908 to 0.920 V at VIN 1.5 V and 1.98 V at every corner on the schematic of the enable block (bench en_level of ``signoff run signoff/nagel.toml``), and the supply current with EN at 1.2 V is 0.48 uA lower than with EN at VIN at typical on the extracted regulator (bench iq_logic), since the pull-down then draws from the logic level.
 
 Power-good pull-up held PG up after VOUT collapsed
-   The first PG output had only a PMOS from VOUT to PG with its gate at 0 V while good. When VOUT fell to 0 V the PMOS could pull PG down only to its own threshold, so PG sat at 0.79 to 1.06 V for the 3.5 to 5.2 us of the filter delay, and about 40 us with a fading bias at slow_cold. An NMOS from VOUT to PG, gated by the inverse of BAD from VIN, now takes PG down with VOUT. Row pg_collapse holds PG within 0.1 V of VOUT from 1 us after VOUT falls from 1.2 V to 0 V in 1 us, and reads at most 0.13 mV on the schematic of the block.
+   The first PG output had only a PMOS from VOUT to PG with its gate at 0 V while good. In the review's runs on the schematic, when VOUT fell to 0 V the PMOS could pull PG down only to its own threshold, so PG sat at 0.79 to 1.06 V for the 3.5 to 5.2 us of the filter delay, and about 40 us with a fading bias at slow_cold. An NMOS from VOUT to PG, gated by the inverse of BAD from VIN, now takes PG down with VOUT. Row pg_collapse holds PG within 0.1 V of VOUT from 1 us after VOUT falls from 1.2 V to 0 V in 1 us, and reads at most 0.13 mV on the schematic of the block (bench pgood_filter of ``signoff run signoff/nagel.toml``).
 
 Start-up hold reset before the lockout on a fading bias
-   Four pfet_01v8 w=0.42 l=5 in series lifted the hold's reset node against one NMOS unit on BN, so the hold emptied its capacitor and turned the pass off at 0.75 uA of IBIAS at fast, while the lockout still reported the bias good down to 0.21 uA. A copy of the lockout's leaker, six l=8 devices, still let the hold reset first at fast, 0.316 uA against 0.233 uA, because the two leakers work at different drain voltages, and PG then went low 23.3 us after VOUT left regulation. The reset pull-up is now twelve l=8 devices, twice the leaker's length, so a fading bias asserts PD first, which resets the hold through XPR and empties the power-good filter.
+   Four pfet_01v8 w=0.42 l=5 in series lifted the hold's reset node against one NMOS unit on BN, so the hold emptied its capacitor and turned the pass off at 0.75 uA of IBIAS at fast, while the lockout still reported the bias good down to 0.21 uA. In the review's runs on the schematic at fast, a copy of the lockout's leaker, six l=8 devices, still let the hold reset first, 0.316 uA against 0.233 uA, because the two leakers work at different drain voltages, and PG then went low 23.3 us after VOUT left regulation. The reset pull-up is now twelve l=8 devices, twice the leaker's length, so a fading bias asserts PD first, which resets the hold through XPR and empties the power-good filter.
 
 Power-good sink at slow_hot
-   With a w=1 pull-down PG sank 10 uA at 0.103 V at VIN 0.9 V at slow_hot, against 0.1 V. The pull-down is now nfet_01v8_lvt w=2, and row pg_sink reads at most 40 mV.
+   With a w=1 pull-down PG sank 10 uA at 0.103 V at VIN 0.9 V at slow_hot, against 0.1 V. The pull-down is now nfet_01v8_lvt w=2, and row pg_sink reads at most 40 mV on the schematic of the block (bench pgood_filter).
 
 VOUT rises during a fast power-up with the regulator powered down
    With EN open, or held low through 1 kOhm, a 1 us VIN ramp lifts VOUT to 84 mV at typical and 189 mV at slow_hot on the extracted regulator, with 120 kOhm and 200 pF on VOUT, and a 100 us ramp to 30 to 59 mV. Driven low through 1 kOhm instead of open, EN gives 180 mV and 52 mV at slow_hot, so the cause is the power-up and not the EN input. While VIN passes 0.5 to 0.9 V the enable block's gates are below their thresholds, PDB rises partway with VIN, and the start-up hold's XCL, whose gate sits at 0 V, cannot lift the pass gate as fast as VIN, so the pass array conducts into VOUT. Three changes were run on the schematic at typical on the 1 us ramp, against 71.5 mV: a pfet_01v8_lvt w=32 l=1 from VIN to GATE gated by PDB gave 73.6 mV, since PDB is not low during the ramp; a leaker on the EN comparator's output, twelve l=8 devices from VIN, gave 71.5 mV, since ENB was not the cause; and XCL at w=24 gave 58.9 mV, and 51.8 mV with the discharge at w=4. None reached 50 mV, so no change was kept, and row en_open stays in signoff/pending with its figures.

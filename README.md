@@ -180,7 +180,7 @@ The layout picture is drawn by `make layout-png` from the GDS that `make layout`
 | nagel_pass | VIN GATE VOUT SENSE | 250 fingers of 10 um by 0.18 um, and one more as the 1:250 sense finger, drawn as one cell |
 | nagel_wires | VIN_PIN VIN VOUT_PIN VOUT GATE_TAP GATE SENSE ADPT VSENSE_TAP VSENSE VSS | wiring between the drawn cells for the loop and headroom benches, written by `scripts/wires_from_top.py` from the regulator's extraction, with the hand estimates of the strap and gate-bus resistance that extraction leaves out. spice/nagel_wires.spice is the estimate made before the top was drawn, and only the core's own configuration still uses it |
 
-The regulator pins are those of nagel_ldo. EN high turns the regulator on and EN low powers it down, with VOUT pulled to VSS by a discharge that sinks 0.44 mA at 1.2 V at typical. Tie EN to VIN if you do not use it, but only where VREF has settled before VIN reaches the lockout's rising threshold, about 1.41 V. Otherwise drive EN high only after VREF has settled, since every threshold of the regulator, PG's among them, is a ratio to VREF. TRIM0 to TRIM4 are static CMOS inputs referred to VIN, TRIM0 the least significant bit. Code 16 (TRIM4 high, the others low) is the untrimmed setting, and each code up raises VOUT by about 0.2 %. Every bench sets code 16 through 1 kOhm unless it drives the trim. EN is compared with VREF, so its rising threshold is about 0.91 V at every corner and supply, and an open EN is held low by a pull-down of about 0.45 uA. PG is at VOUT's level while VOUT is good and is pulled low, sinking 10 uA at under 0.1 V, while VOUT is below its threshold, in power-down, under the lockout and without IBIAS. It rises at about 0.945 and falls at about 0.92 of 4/3 VREF, about 4 us after VOUT crosses either threshold. The datasheet gives EN's and PG's levels and timing. The regulator also stays powered down while VIN is below the under-voltage threshold and while IBIAS is absent, so IBIAS may arrive before or after VIN. Each wake-up, whether from EN, from VIN or from IBIAS, repeats the start-up sequence, since power-down empties the start-up hold's capacitor. Every bench ties EN to VIN through 1 kOhm unless it drives EN, and loads PG with 1 pF. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
+The regulator pins are those of nagel_ldo. EN high turns the regulator on and EN low powers it down, with VOUT pulled to VSS by a discharge that sinks 0.44 mA at 1.2 V at typical. Tie EN to VIN if you do not use it, but only where VREF has settled before VIN reaches the lockout's rising threshold, about 1.41 V. Otherwise drive EN high only after VREF has settled, since every threshold of the regulator, PG's among them, is a ratio to VREF. TRIM0 to TRIM4 are static CMOS inputs referred to VIN, TRIM0 the least significant bit. Code 16 (TRIM4 high, the others low) is the untrimmed setting, and each code up raises VOUT by about 0.2 %. Every bench sets code 16 through 1 kOhm unless it drives the trim. EN is compared with VREF, so its rising threshold is 0.908 to 0.920 V at every corner with VIN at 1.5 V and 1.98 V (bench en_level on the schematic of nagel_enable), and an open EN is held low by a pull-down of about 0.45 uA. PG is at VOUT's level while VOUT is good and is pulled low, sinking 10 uA at under 0.1 V, while VOUT is below its threshold, in power-down, under the lockout and without IBIAS. On the schematic of the block (bench pgood of `signoff run signoff/nagel.toml`) it rises at 0.943 to 0.949 and falls at 0.919 to 0.927 of 4/3 VREF. On the extracted regulator it rises 2.1 to 3.2 us after VOUT passes 1.110 V (benches startup and wake), and on the block it falls 4.0 to 4.2 us after VOUT steps to 1.0 V (bench pgood_filter). The datasheet gives EN's and PG's levels and timing. The regulator also stays powered down while VIN is below the under-voltage threshold and while IBIAS is absent, so IBIAS may arrive before or after VIN. Each wake-up, whether from EN, from VIN or from IBIAS, repeats the start-up sequence, since power-down empties the start-up hold's capacitor. Every bench ties EN to VIN through 1 kOhm unless it drives EN, and loads PG with 1 pF. The bench supplies VIN from {vdd} through 1 Ohm, VREF at 0.9 V through 10 kOhm and IBIAS as 2 uA drawn from VIN with 100 MOhm across the source. The load is a current source in parallel with 200 pF, with 1 us edges.
 
 Every current ratio is a count of whole unit fingers of one width and length, so each mirror stays in one model bin. The NMOS unit is w=4 l=2 at 2 uA and the PMOS unit w=8 l=2.5 at 1 uA. doc/layout.rst gives the floorplan of the three drawn cells, their pins and the hand estimate of the strap resistance. An integrator places the regulator from its LEF abstract, which `make layout` writes to build/lef/nagel_ldo.lef.
 
@@ -231,9 +231,9 @@ The plan budgets 96.5 uA of quiescent current with EN and power-good in place. R
 
 The specification names schematic transistors for output_error_mc. Its 40-sample run here uses the extracted regulator, with the kit's mismatch on every merged finger, and the schematic Monte Carlo is not run.
 
-These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch, and `make crossings` does not yet run the EN level, open-EN, power-good and bias-fade benches. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the high-gain chain from the enable block's comparators to PD defeats gmin and source stepping. The design review found the fallback still needed with the Schmitt trigger's feedback, its hysteresis switch and the leaker removed, and the operating point converging at once with PD and PDB held from sources, and it found the fallback's operating point at slow_cold to be the one that a 300 us transient reaches. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V. Bench trimmed_error now needs the same fallback for at least one of its operating points in 132 of its 160 runs on the extracted regulator. On the schematic at typical it needed it once with the feedback clamp and once without, with the same trimmed VOUT within 0.02 mV, so the clamp is not its cause. That bench prints the code that it finds and VOUT at each point.
+These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch, and `make crossings` does not yet run the EN level, open-EN, power-good and bias-fade benches. Mismatch is run on the PG thresholds only, not on the PG filter, sink and collapse rows. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the high-gain chain from the enable block's comparators to PD defeats gmin and source stepping. The design review found the fallback still needed with the Schmitt trigger's feedback, its hysteresis switch and the leaker removed, and the operating point converging at once with PD and PDB held from sources, and it found the fallback's operating point at slow_cold to be the one that a 300 us transient reaches. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V. Bench trimmed_error now needs the same fallback for at least one of its operating points in 132 of its 160 runs on the extracted regulator. On the schematic at typical it needed it once with the feedback clamp and once without, with the same trimmed VOUT within 0.02 mV, so the clamp is not its cause. That bench prints the code that it finds and VOUT at each point.
 
-`.ci/run` installs the Python packages, runs `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Its CPU time, user plus system of `time bash .ci/run`, must stay under 200 minutes so that a 2-core machine ends it well within CI's 120-minute limit, and it is over that now. The last clean-clone `.ci/run` with an empty HOME, on the circuits before EN levels and power-good, took 77 min 52 s and 299.4 CPU minutes (296.2 user and 3.2 system) on 8 cores, while other simulations shared the machine. With EN levels and power-good in place, `make signoff`, the four configurations without the rest of `.ci/run`, took 47 min 14 s and 356.4 CPU minutes (352.9 user and 3.5 system) on 8 otherwise idle cores. By the run folders, the step bench takes about 113 of those minutes, mostly the 40 samples of recovery_fall_mc at four corners, trimmed_error 42, the regulation bench 38, mostly the 40 samples of startup_mc at four corners, the model 20 and the enable block bench 17. The EN and power-good benches add about 19. signoff/pending carries this as item ci_cpu_time. The model bench takes 3 to 6 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
+`.ci/run` installs the Python packages, runs `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Its CPU time, user plus system of `time bash .ci/run`, must stay under 200 minutes so that a 2-core machine ends it well within CI's 120-minute limit, and it is over that now. The last clean-clone `.ci/run` with an empty HOME, of the commit that added EN levels and power-good, took 68 min 34 s and 388.0 CPU minutes (384.3 user and 3.8 system) on 8 otherwise idle cores. `make typical` took about 30 minutes of that wall time, since it runs the 40 typical-corner samples of its benches on 2 jobs before `signoff run` runs them again. `make signoff` alone, the four configurations, took 47 min 14 s and 356.4 CPU minutes (352.9 user and 3.5 system). By the run folders, the step bench takes about 113 of those minutes, mostly the 40 samples of recovery_fall_mc at four corners, trimmed_error 42, the regulation bench 38, mostly the 40 samples of startup_mc at four corners, the model 20 and the enable block bench 17. The EN and power-good benches add about 19. signoff/pending carries this as item ci_cpu_time. The model bench takes 3 to 6 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
 
 ## Documents
 

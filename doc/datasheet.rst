@@ -173,12 +173,12 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
 Sequencing
 ----------
 
-Every threshold of the regulator is a ratio to VREF, so with VREF ramping together with VIN the regulator would regulate VOUT at 4/3 of a VREF that is still rising, and PG would report good at a VOUT of 0.8 V. Drive EN high only after VREF has settled. You may tie EN to VIN only where VREF settles before VIN reaches the lockout's rising threshold, about 1.41 V. The benches of the PG rows hold VREF at 0.9 V from the start.
+Every threshold of the regulator is a ratio to VREF, so with VREF ramping together with VIN the regulator would regulate VOUT at 4/3 of a VREF that is still rising, and PG would report good at a VOUT of 0.8 V. Drive EN high only after VREF has settled. You may tie EN to VIN only where VREF settles before VIN reaches the lockout's rising threshold, about 1.41 V. The benches of the PG rows hold VREF at 0.9 V from the start. Rows startup and startup_mc ramp VREF and IBIAS with VIN. With VREF settled first, as this section asks, the lockout releases later in the ramp and start-up takes longer than those rows give.
 
 Absolute maximum ratings
 ------------------------
 
-These limits come from the kit's 1.8 V devices and from the pass array's body diode. They were not run as rows.
+These limits come from the operating range, the kit's 1.8 V devices and the pass array's body diode. They were not run as rows.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ These limits come from the kit's 1.8 V devices and from the pass array's body di
      - Note
    * - VIN
      - 1.98 V
-     - The kit's 1.8 V devices, as in the operating conditions.
+     - The top of the operating range. The kit gives its 1.8 V devices' models as valid up to 1.95 V across any two terminals, and the devices that span VIN and VSS see all of VIN, so figures at VIN 1.98 V lie just outside that range.
    * - EN, TRIM0 to TRIM4, VREF
      - VSS to VIN
      - Each reaches only gates, or a pull-down in the case of EN.
@@ -253,7 +253,7 @@ Operating conditions
      - The benches drive it through 10 kOhm, and that resistor's noise is included in the noise figures.
    * - IBIAS
      - 1.4 uA to 2.6 uA
-     - 2 uA within 30 % either way. The benches draw it from VIN, with 100 MOhm across the source, and run 2 uA unless a row sets 1.4 uA or 2.6 uA.
+     - 2 uA within 30 % either way. Below 2 uA the current limit's threshold falls with IBIAS. At 1.4 uA with fast transistors, at VIN 1.5 V or at -40 C, the limit cuts into the 10 mA load and VOUT falls more than 3 % low, so at 1.4 uA the 10 mA rating holds only at the four corners below. The benches draw it from VIN, with 100 MOhm across the source, and run 2 uA unless a row sets 1.4 uA or 2.6 uA.
    * - PG load
      - 1 pF, and up to 10 uA sunk while low
      - The benches load PG with 1 pF.
@@ -337,7 +337,7 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - nagel.toml
      - met
    * - startup
-     - Start of the 10 us VIN ramp until VOUT stays within 3% of 1.2 V, 10 uA load
+     - Start of the 10 us VIN ramp until VOUT stays within 3% of 1.2 V, VREF and IBIAS ramping with VIN over the same 10 us, 10 uA load
      - at most 20 us
      - 9.881
      - 10.52
@@ -553,7 +553,7 @@ Min and Max are the least and greatest figures over every corner, mismatch sampl
      - nagel.toml
      - met
    * - startup_mc
-     - Start-up within 3% at 10 uA, every one of 40 mismatch samples
+     - Start-up within 3% at 10 uA, VREF and IBIAS ramping with VIN over the same 10 us VIN ramp, every one of 40 mismatch samples
      - at most 20 us
      - 9.758
      -
@@ -1434,7 +1434,7 @@ Written by ``scripts/datasheet.py`` from ``signoff run signoff/nagel.toml`` (ver
 Current limit
 -------------
 
-The limit keeps a short on VOUT from destroying the pass array and its straps, which are drawn for 10 mA. The sense finger's current into ADPT is a copy of the array's, about 1:250. One more finger of the adaptive-bias diode's own size copies a quarter of it and compares that quarter with 20 PMOS bias units, 20 uA. Above that threshold, 80 uA of sense current, the excess flows in a PMOS diode, and 32 copies of the diode lift GATE from VIN, eight times the excess of the sense current. That gain outweighs the boost and the amplifier, which pull GATE down with about 100 uA while VOUT is collapsed, within about 12 uA of excess. Below the threshold the diode carries nothing, so the limit draws no current at rest and none at the rated load.
+The limit keeps a short on VOUT from destroying the pass array and its straps, which are drawn for 10 mA. The sense finger's current into ADPT is a copy of the array's, about 1:250. One more finger of the adaptive-bias diode's own size copies a quarter of it and compares that quarter with 20 PMOS bias units, 20 uA. Above that threshold, 80 uA of sense current, the excess flows in a PMOS diode, and 32 copies of the diode lift GATE from VIN, eight times the excess of the sense current. That gain outweighs the boost and the amplifier, which pull GATE down with about 100 uA while VOUT is collapsed, within about 12 uA of excess. Below the threshold the diode carries nothing, so the limit draws no current at rest and none at the rated load with IBIAS at 2 uA.
 
 In a short, Cf would drag FB below VSS, where the trim tree cannot conduct, and FB would lag VOUT after the short's release. A clamp in the trim block, one nfet_01v8 from FB to TOP with its gate on VREF, holds FB at TOP while VOUT is below about 0.5 V. In regulation FB sits at VREF, so the clamp has no gate drive.
 

@@ -271,3 +271,7 @@ The plan was reviewed twice before the first circuit, by reading and by hand cal
      - low
      - The pull-down is nfet_01v8_lvt w=2.
      - Row pg_sink on the block, at most 40 mV, and row pg_off on the regulator, at most 40 mV.
+   * - Review of the datasheet: the 10 mA rating at IBIAS 1.4 uA, the start-up rows' reference ramp and VIN's 1.98 V limit held under fewer conditions than stated.
+     - low
+     - The datasheet states each condition.
+     - None. No row is missed.

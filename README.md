@@ -233,7 +233,7 @@ The specification names schematic transistors for output_error_mc. Its 40-sample
 
 These were not run. Antenna rules are not checked. The specification asks for output_noise from schematic .noise, and the noise bench runs .noise on the extracted regulator instead. The model's noise, built from the schematic amplifier and bias, agrees with it within 1 % at every corner. Magic extracts capacitance only here, so the resistance of the VIN and VOUT straps (about 0.2 Ohm each with the load spread along them) is in no simulated netlist except the loop and headroom benches, which take it from the hand estimate in nagel_wires. Mismatch is not simulated in the drawn cells' own configurations. The crossings run without mismatch, and `make crossings` does not yet run the EN level, open-EN, power-good and bias-fade benches. Mismatch is run on the PG thresholds only, not on the PG filter, sink and collapse rows. The start-up bench's 10 uA load is a current source, as the specification sets, so it pulls VOUT below ground while the start-up hold keeps the pass off, down to about -0.47 V at slow_cold on a 100 us ramp. A real digital load draws no current there. The loop bench at every corner and the headroom bench at typical and slow_cold reach their operating point only through ngspice's transient fallback, which the sign-off notes, since the high-gain chain from the enable block's comparators to PD defeats gmin and source stepping. The design review found the fallback still needed with the Schmitt trigger's feedback, its hysteresis switch and the leaker removed, and the operating point converging at once with PD and PDB held from sources, and it found the fallback's operating point at slow_cold to be the one that a 300 us transient reaches. Each prints VOUT at its operating point, and every one of those runs sits within 0.6 mV of 1.2 V. Bench trimmed_error now needs the same fallback for at least one of its operating points in 132 of its 160 runs on the extracted regulator. On the schematic at typical it needed it once with the feedback clamp and once without, with the same trimmed VOUT within 0.02 mV, so the clamp is not its cause. That bench prints the code that it finds and VOUT at each point.
 
-`.ci/run` installs the Python packages, runs `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Its CPU time, user plus system of `time bash .ci/run`, must stay under 200 minutes so that a 2-core machine ends it well within CI's 120-minute limit, and it is over that now. The last clean-clone `.ci/run` with an empty HOME, of the commit that added EN levels and power-good, took 68 min 34 s and 388.0 CPU minutes (384.3 user and 3.8 system) on 8 otherwise idle cores. `make typical` took about 30 minutes of that wall time, since it runs the 40 typical-corner samples of its benches on 2 jobs before `signoff run` runs them again. `make signoff` alone, the four configurations, took 47 min 14 s and 356.4 CPU minutes (352.9 user and 3.5 system). By the run folders, the step bench takes about 113 of those minutes, mostly the 40 samples of recovery_fall_mc at four corners, trimmed_error 42, the regulation bench 38, mostly the 40 samples of startup_mc at four corners, the model 20 and the enable block bench 17. The EN and power-good benches add about 19. signoff/pending carries this as item ci_cpu_time. The model bench takes 3 to 6 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
+`.ci/run` installs the Python packages, runs `make typical`, the layout, the extraction, the pytest tests and `signoff run` on the four configurations. Its CPU time, user plus system of `time bash .ci/run`, must stay under 200 minutes so that a 2-core machine ends it well within CI's 120-minute limit, and it is over that now. Clean-clone runs of `.ci/run` with an empty HOME on 8 otherwise idle cores took 68 min 34 s and 388.0 CPU minutes (384.3 user and 3.8 system) for the commit that added EN levels and power-good, and 82 min 12 s and 458.0 CPU minutes (453.6 user and 4.5 system) for the datasheet's later corrections, with no change to the circuits or benches between them. `make typical` took about 30 minutes of the first run's wall time, since it runs the 40 typical-corner samples of its benches on 2 jobs before `signoff run` runs them again. `make signoff` alone, the four configurations, took 47 min 14 s and 356.4 CPU minutes (352.9 user and 3.5 system). By the run folders, the step bench takes about 113 of those minutes, mostly the 40 samples of recovery_fall_mc at four corners, trimmed_error 42, the regulation bench 38, mostly the 40 samples of startup_mc at four corners, the model 20 and the enable block bench 17. The EN and power-good benches add about 19. signoff/pending carries this as item ci_cpu_time. The model bench takes 3 to 6 minutes a corner, and signoff/nagel.toml gives it a time-out of 15 minutes.
 
 ## Documents
 
